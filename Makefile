@@ -1,0 +1,50 @@
+# Brovek analog: primitive library layouts, tests and sign-off
+
+SHELL = /bin/bash
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF = signoff
+
+PRIM_CELLS = pair_n pair_n8 pair_p pair_p8
+CELLS = $(PRIM_CELLS) enclosure_np
+GDS = $(CELLS:%=build/gds/%.gds)
+PRIMS = $(wildcard prims/*.tcl)
+
+.PHONY: all layouts test check-rings signoff images clean
+
+all: layouts signoff
+
+layouts: $(GDS)
+
+$(PRIM_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.tcl layout/prim_cell.tcl $(PRIMS)
+	@mkdir -p build/logs
+	@CELL=$* $(MAGIC) layout/prim_cell.tcl > build/logs/layout_$*.log 2>&1 || \
+		{ grep -A20 "layout failed" build/logs/layout_$*.log; exit 1; }
+	@test -s $@ && echo "layout $*"
+
+build/gds/enclosure_np.gds: cells/enclosure_np.tcl layout/enclosure_np.tcl $(PRIMS)
+	@mkdir -p build/logs
+	@$(MAGIC) layout/enclosure_np.tcl > build/logs/layout_enclosure_np.log 2>&1 || \
+		{ grep -A20 "layout failed" build/logs/layout_enclosure_np.log; exit 1; }
+	@test -s $@ && echo "layout enclosure_np"
+
+test: layouts
+	tclsh tests/all.tcl
+
+check-rings: layouts
+	@RINGS_GDS_DIR=build/gds RINGS_SHIELD=1 \
+		RINGS_CELLS="$(foreach cell,$(CELLS),$(cell):$(shell tclsh layout/ring_nets.tcl $(cell)))" \
+		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[A-Za-z0-9_]+: (pass|fail)|^rings:' ; \
+		exit $${PIPESTATUS[0]}
+
+signoff: layouts
+	$(SIGNOFF) run signoff/prims.toml
+
+images: layouts
+	@mkdir -p doc/images
+	@for cell in $(CELLS); do \
+		klayout -zz -r doc/render.py -rd gds=build/gds/$$cell.gds -rd out=doc/images/$$cell.png || exit 1; \
+	done
+
+clean:
+	rm -rf build

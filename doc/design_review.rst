@@ -1,0 +1,219 @@
+Design review
+=============
+
+Three reviewers examined the plan before any circuit existed, working from the
+plan and the specification with calculation, a few operating-point decks and a
+Python loop model. The table gives each of their twelve findings with what was
+changed and the test or run that covers it, and where that is not built yet,
+the step of the order of work and the rows of ``signoff/pending`` that stand
+for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The v1 switch into Cs2 was classed as a rail switch, but v1 spans 0.39 V
+       to 0.81 V per side. At slow_cold the base transmission gate reaches
+       312 kOhm, a 62 ns time constant on 0.2 pF where 12 ns is allowed, and
+       an nfet alone cuts off near 0.55 V, which drops the loop model to
+       36 dB SNDR. Top-plate returns and plate shorts at 0.6 V have the same
+       problem.
+     - high
+     - Switches are split into a rail and a mid-rail class. A mid-rail switch
+       keeps Ron C under T/40 over its whole node range at slow_cold (30 kOhm
+       into Cs1, 60 kOhm into Cs2), as a large transmission gate or a
+       bootstrapped nfet. No capacitor may carry common-mode charge into a
+       summing node.
+     - ``switch_ron`` at every corner over 0.38 V to 0.82 V in step 2
+       (``prims:spec:switch_midrail_ron*``, ``prims:spec:switch_rail_ron*``).
+       Modulator SNDR at slow_cold in steps 8 and 9 (``sdm2:spec:sndr*``).
+   * - 2
+     - The folded cascode slews unevenly when the summing node steps by
+       0.11 V to 0.45 V, far past the pair's 26 mV linear range. About 8.5 uA
+       per side becomes common-mode current and kicks the outputs by 50 mV to
+       240 mV per period at slow_cold. A CMFB built from weak-inversion pairs
+       loses 22 dB to 47 dB of sense gain at those swings and cannot recover,
+       and the outputs drop under the 0.3 V floor. The common-mode rows
+       average end-of-phase values and do not see it.
+     - high
+     - The CMFB senses linearly over +-0.25 V per side and has at least
+       10 uA of authority per side on the sinks. The modulator bench prints
+       the worst end-of-phase common mode and the lowest output of each run.
+       Larger cascode currents for even slewing were rejected because they
+       cost 34 uA per OTA.
+     - The CMFB with the OTA in step 5 (``unbuilt:sdm2:ota``). Modulator at
+       slow_cold printing the int1 common mode at the end of phase 2 and the
+       lowest output, in step 8 (``sdm2:spec:int1_cm*``,
+       ``sdm2:spec:int2_cm*``).
+   * - 3
+     - With the fix for finding 2 and a 42 uA to 46 uA tail, which was needed
+       because the pair's 0.16 pF gate load in the unity-feedback bench left
+       only 5 % to 8 % of UGF margin at fast_hot, the supply current comes to
+       149 uA to 157 uA against the 150 uA limit.
+     - high
+     - UGF is measured open loop in ``ota_ac``, so the load is the 2 pF and
+       the OTA's own output capacitance. A wider input pair (gm/Id about 17 at
+       85 C) lets the tail drop to 36 uA. The budget is 53 uA per OTA and
+       129 uA in all.
+     - ``ota_ac`` at fast_hot in step 5 (``sdm2:spec:ugf*``). Supply current
+       at every corner in steps 8 and 9 (``sdm2:spec:supply_current*``).
+   * - 4
+     - At fast_hot the folding node is the pair's 48 kOhm in parallel with the
+       sink, about 36 kOhm. A short cascode with gm ro of 15 to 30 then gives
+       45 dB to 51 dB of DC gain against the 50 dB row.
+     - high
+     - The nfet cascode has L of 1 um or more in weak inversion, for gm ro of
+       at least 100. We target 56 dB at fast_hot with the folding-node pole
+       above 80 MHz, and gain boosting is the fallback. ``ota_loop`` reports
+       the pair, cascode and sink conductances and the folding-node pole.
+     - ``ota_loop`` at fast_hot in step 5 (``sdm2:spec:loop_gain*``). The
+       ff, 85 C, 1.14 V crossing in step 10 (``unbuilt:study:crossings``).
+   * - 5
+     - Noise uses up the loss budget. kT/C (31 uV) and the OTA's sampled
+       thermal noise (25 uV to 29 uV) add to 40 uV to 46 uV, which moves the
+       ideal mean from 71.5 dB to about 70 dB and the 1st percentile to about
+       65.3 dB. The noiseless transient does not see it, and the
+       ``input_noise`` row covers only 20 Hz to 16 kHz.
+     - medium
+     - The SNDR row stays on the noiseless transient because trnoise does not
+       repeat and a gate must be deterministic, and the row's description
+       says so. A noise study with fixed-seed trrandom sources for kT/C and
+       the OTA decides whether Cs1, Cdac1 and Ci1 grow by 1.5 times. Case 2
+       below moves that decision to the loop model.
+     - The size decision in the loop study, step 4
+       (``unbuilt:study:loop_model``, ``unbuilt:study:noise``). The
+       transistor-level noise study at tt and fast_hot in step 10
+       (``unbuilt:study:noise``).
+   * - 6
+     - The modulator transient is 2176 periods, or 1.06 ms. At the speed of a
+       public SKY130 modulator (16 h for 32 ms) that is 32 minutes per corner
+       and 64 minutes for three corners on two cores, before DRC, LVS and
+       extraction, which is over the 60 minute CI limit.
+     - medium
+     - One corner on the extracted netlist may take at most 12 minutes on one
+       core. The run is timed on the schematic netlist as soon as the
+       modulator exists and again after extraction, and the deck's time step
+       control is set from the start.
+     - Timing of the modulator bench on the schematic netlist in step 8
+       (``unbuilt:sdm2:integrators``, ``sdm2:spec:sndr*``) and on the
+       extracted netlist in step 9 (``unbuilt:sdm2:layout``), recorded in the
+       bench's document.
+   * - 7
+     - The ``removed_guard_ring`` fault could pass. Magic's sky130 generators
+       give every device its own contacted guard ring by default (guard 1),
+       so a primitive with its ring removed still has rings that meet the
+       definition.
+     - medium
+     - Units are drawn with guard 0, and the check requires the primitive's
+       own labelled ring around the whole group, dummies included.
+     - Built now, in step 1. ``prims::pair`` draws its units with guard 0.
+       ``tests/rings.test`` has a case in which a layout with device rings
+       only and no primitive ring must fail ``make check-rings``. The
+       ``removed_guard_ring`` fault in ``signoff/prims.toml`` leaves the ring
+       out of the layout of ``pair_n`` and is run by
+       ``signoff run signoff/prims.toml``.
+   * - 8
+     - ``sinc_check`` decimating by 16 differs from the 2048-point SNDR by up
+       to 1.9 dB on 2 % of 300 ideal records, because noise aliased from
+       112 kHz to 128 kHz is suppressed by only about 51 dB. The 1.5 dB rule
+       would then fail correct modulators.
+     - medium
+     - Decimation by 8, which put none of 300 records outside 1.5 dB (extremes
+       -1.40 dB and +0.66 dB).
+     - ``sinc_check`` over 300 or more model bitstreams in the loop study,
+       step 4 (``unbuilt:study:sinc_check``).
+   * - 9
+     - ``missized_cmfb`` at a quarter width moves the output common mode by
+       n UT ln 2, only 20 mV at slow_cold, which is on the edge of the
+       ``output_cm`` row.
+     - low
+     - No design change. The patch uses a factor that moves the common mode
+       by 40 mV or more at every corner, and its header states the expected
+       shift.
+     - The fault run at all three corners with the OTA in step 5
+       (``unbuilt:fault:missized_cmfb``, ``sdm2:spec:output_cm*``).
+   * - 10
+     - The comparator was strobed at the end of phase 1 with 50 ns to decide,
+       but the DAC switches close 2 ns to 15 ns later. In the 54 % of periods
+       where the bit changes, OTA1 first takes charge of the wrong sign.
+     - low
+     - The comparator is strobed at the start of phase 1, when v2 has settled
+       and integrator 2 holds. That leaves about 230 ns, and the decision
+       limit becomes 100 ns.
+     - The comparator in step 7 (``unbuilt:sdm2:comparator``). Modulator at
+       fast_hot comparing the DAC control edges with the latch output in
+       step 8 (``unbuilt:sdm2:integrators``).
+   * - 11
+     - The shared deep n-well puts the pfet bodies at VDD. At slow_cold the
+       pair's Vsg rises from 0.63 V to 0.66 V, and the tail keeps 0.18 V
+       instead of 0.21 V.
+     - low
+     - The headroom budget includes the body effect. A separate well for the
+       pair, tied to the tail node, remains open to the designers.
+     - OTA operating point at slow_cold in step 5 (``unbuilt:sdm2:ota``).
+   * - 12
+     - Once the SNDR row is met and leaves pending, a later extraction that
+       draws a low record fails CI, because the ideal loop is under 66 dB on
+       0.5 % to 1.1 % of records. The row cannot be listed again.
+     - low
+     - None, because the specification sets the rule. The design aims at a
+       70 dB mean at every corner on the schematic, and the loop study
+       records the ideal figure for the fixed stimulus.
+     - Loop study in step 4 (``unbuilt:study:loop_model``). Modulator bench
+       on the schematic at every corner in step 8 (``sdm2:spec:sndr*``).
+
+Second review
+-------------
+
+A second review read the plan and the specification and found two more cases.
+Nothing was simulated for it. We repeated the arithmetic of both cases from the
+plan's figures, and both hold on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 34 23
+
+   * - No.
+     - Failing case
+     - Status and rule
+     - Covered by
+   * - 1
+     - Cdac2 is one 50 fF unit per side and cannot be reset within the plan's
+       DAC rules. For b2 = 0.5 it must deliver +-Vref Cdac2, so its plate has
+       to rest halfway between the references in phase 1, yet no DAC node may
+       be reset at mid-rail and the common mode must match in both phases.
+       With the p plate resting at VREFP and the n plate at VREFN, the
+       differential charge is -2 Vref Cdac2 for one bit and 0 for the other.
+       That is +-Vref Cdac2 around an offset of -Vref Cdac2, or 0.5 FS
+       (0.15 V per side) at integrator 1, whose 0.21 V peak grows to 0.36 V
+       and puts an output at 0.24 V or 0.96 V, outside the OTA's 0.3 V to
+       0.84 V. Resting at the opposite of y[n] gives b2 = 1 instead.
+     - Holds on the plan. Every DAC capacitor is split into an even number of
+       units, and half of them rest at VREFP and half at VREFN in phase 1.
+       Integrator 2 becomes Cs2 8, Cdac2 2 and Ci2 16 units, and the v1
+       switch into Cs2 is held to 30 kOhm at slow_cold.
+     - The integrators in step 8 (``unbuilt:sdm2:integrators``), with the MIM
+       array of integrator 2 drawn with these unit counts.
+   * - 2
+     - The noise study settles the capacitor sizes after layout from a
+       difference smaller than its own scatter. Noise is expected to take
+       1.3 dB to 1.6 dB off the 71.5 dB mean against a 1.5 dB threshold, and
+       one noisy run is compared with one noiseless run while a 2048-sample
+       record scatters by about +-4 dB. The SNDR code also counts bins 1 to 5
+       as signal, which leaves 5 of the 16 in-band bins of white noise out and
+       reads that noise 10 log10(16/11) = 1.6 dB low. The study comes in
+       step 10, after sign-off.
+     - Holds on the plan. The capacitor sizes are decided before the
+       integrators are drawn, from the loop model's mean SNDR over at least
+       200 fixed seeds with and without noise. White noise is counted over
+       all 16 in-band bins, with the 5 signal bins filled in from the
+       neighbouring noise density.
+     - The loop study in step 4 (``unbuilt:study:loop_model``,
+       ``unbuilt:study:noise``). The transistor-level noise study in step 10
+       confirms the sizes (``unbuilt:study:noise``).

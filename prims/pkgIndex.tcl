@@ -1,0 +1,6 @@
+package ifneeded prims 0.1 [list apply {{dir} {
+    foreach file {util.tcl unit.tcl tapring.tcl enclosure.tcl pair.tcl} {
+        source [file join $dir $file]
+    }
+    package provide prims 0.1
+}} $dir]

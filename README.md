@@ -1,0 +1,52 @@
+# Brovek analog
+
+A Magic Tcl primitive library for SKY130 (sky130A) and, built from it, sdm2: a fully
+differential switched-capacitor second-order 1-bit sigma-delta modulator at 1.2 V,
+fs 2.048 MHz and OSR 64, laid out whole and signed off after extraction.
+
+The library, `prims`, draws common-centroid pairs of nfet_01v8_lvt and pfet_01v8_lvt,
+and deep n-well enclosures with their guard rings, so far. Cascode mirrors, CMOS
+switches and cap_mim_m3_1 unit arrays follow. In Magic with sky130A loaded:
+
+```tcl
+lappend auto_path prims
+package require prims
+prims::pair my_pair -type p -w 4 -l 0.5 -units 4 -order abba -dummies 1
+```
+
+`doc/prims.rst` explains the procedures and their parameters.
+
+## Building and testing
+
+```sh
+make        # builds every layout under build/ from source and runs the sign-off
+make test   # runs the project's tests; the last line is "N passed, N failed"
+```
+
+`make check-rings` runs our ring and shield check on every signed-off cell, and
+`make signoff` runs the sign-off alone.
+
+## Sign-off
+
+The sign-off is `signoff`, a command installed on the machine and needed by the
+project. `signoff run signoff/prims.toml` checks DRC (the kit's KLayout deck and Magic's
+full rules), LVS with Magic and Netgen, extraction, and the benches on the extracted
+netlists at every corner. Only a run whose last line is SIGNOFF PASS is signed off.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+These versions were found on the development machine.
+
+| Tool | Version |
+|---|---|
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| ngspice | 45 |
+| KLayout | 0.30.8 |
+| tclsh, with tcllib and tcltest | 8.6.16, tcllib 2.0, tcltest 2.5.9 |
+| python3 with numpy | 3.11, numpy 2.4.6 |
+| signoff | 1.6c |
+
+The process kit is sky130A under `$PDK_ROOT` (`/opt/pdk` by default). numpy is used
+only by the decimation check of the loop study, which is not built yet.
