@@ -34,7 +34,7 @@ test: layouts
 check-rings: layouts
 	@RINGS_GDS_DIR=build/gds RINGS_SHIELD=1 \
 		RINGS_CELLS="$(foreach cell,$(CELLS),$(cell):$(shell tclsh layout/ring_nets.tcl $(cell)))" \
-		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[A-Za-z0-9_]+: (pass|fail)|^rings:' ; \
+		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[^ ]+: (pass|fail)|^rings' ; \
 		exit $${PIPESTATUS[0]}
 
 signoff: layouts

@@ -1,0 +1,63 @@
+# Generates the test layouts for the ring check as GDS files in $RINGS_CASE_DIR
+# Usage: RINGS_CASE_DIR=build/tests/rings magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/make_ring_layouts.tcl
+
+source [file join [file dirname [file normalize [info script]]] ring_layouts.tcl]
+
+proc make_ring_layouts {directory} {
+    file mkdir $directory
+    set directory [file normalize $directory]
+
+    # Magic would load a stale NAME.mag from the current folder instead of
+    # starting an empty cell, so we work from the output folder, which holds GDS only
+    cd $directory
+
+    set cases {
+        ring_good {ring_layouts::pair good}
+        ring_gap {ring_layouts::pair gap}
+        ring_nocont {ring_layouts::pair nocont}
+        ring_m1gap {ring_layouts::pair m1gap}
+        ring_ligap {ring_layouts::pair ligap}
+        ring_untied {ring_layouts::pair untied}
+        ring_nolabel {ring_layouts::pair nolabel}
+        ring_nodnw {ring_layouts::pair nodnw}
+        ring_devguard {ring_layouts::device_rings}
+    }
+    foreach {name body} $cases {
+        file delete [file join $directory $name.gds]
+        load $name
+        {*}$body
+        gds write [file join $directory $name.gds]
+    }
+
+    # Damaged and mismatched files
+    set handle [open [file join $directory ring_good.gds] rb]
+    set good [read $handle]
+    close $handle
+
+    set handle [open [file join $directory ring_truncated.gds] wb]
+    puts -nonewline $handle [string range $good 0 [expr {[string length $good] * 3 / 5}]]
+    close $handle
+
+    expr {srand(20261)}
+    set noise ""
+    for {set i 0} {$i < 4096} {incr i} {
+        append noise [binary format c [expr {int(rand() * 256)}]]
+    }
+    set handle [open [file join $directory ring_garbled.gds] wb]
+    puts -nonewline $handle $noise
+    close $handle
+
+    file copy -force [file join $directory ring_good.gds] [file join $directory ring_renamed.gds]
+    file delete [file join $directory ring_absent.gds]
+}
+
+if {![info exists env(RINGS_CASE_DIR)]} {
+    puts "make_ring_layouts: RINGS_CASE_DIR is not set"
+    exit 2
+}
+if {[catch {make_ring_layouts $env(RINGS_CASE_DIR)} message]} {
+    puts "make_ring_layouts: $message"
+    exit 1
+}
+puts "make_ring_layouts: done"
+quit -noprompt

@@ -1,0 +1,131 @@
+# Generates test layouts for the ring check (sourced by make_ring_layouts.tcl under Magic)
+
+namespace eval ring_layouts {
+    # Device at the origin, p-tap ring, n-tap ring in the n-well ring, deep n-well (um)
+    variable pRing {-1.0 -1.0 2.08 2.88}
+    variable nRing {-2.3 -2.3 3.38 4.18}
+    variable dnwell {-2.4 -2.4 3.48 4.28}
+    variable width 0.34
+}
+
+proc ring_layouts::paint_box {layers x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layers
+}
+
+proc ring_layouts::erase_box {layers x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    erase $layers
+}
+
+proc ring_layouts::side_boxes {outer width} {
+    lassign $outer x1 y1 x2 y2
+    dict create \
+        bottom [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        top [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        left [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        right [list [expr {$x2 - $width}] $y1 $x2 $y2]
+}
+
+# Contact stripes down the middle of each side. They stop short of the
+# corners because a cut in a corner has only 0.085 um of tap on every side
+# (licon.7 wants 0.12 um in one direction).
+proc ring_layouts::stripe_boxes {outer} {
+    lassign $outer x1 y1 x2 y2
+    dict create \
+        bottom [list [expr {$x1 + 0.12}] [expr {$y1 + 0.085}] [expr {$x2 - 0.12}] [expr {$y1 + 0.255}]] \
+        top [list [expr {$x1 + 0.12}] [expr {$y2 - 0.255}] [expr {$x2 - 0.12}] [expr {$y2 - 0.085}]] \
+        left [list [expr {$x1 + 0.085}] [expr {$y1 + 0.51}] [expr {$x1 + 0.255}] [expr {$y2 - 0.51}]] \
+        right [list [expr {$x2 - 0.255}] [expr {$y1 + 0.51}] [expr {$x2 - 0.085}] [expr {$y2 - 0.51}]]
+}
+
+# Tap ring with contacts, locali, mcon and metal1; skip lists the sides
+# that get no tap contacts
+proc ring_layouts::tap_ring {tap contact outer {skip {}}} {
+    variable width
+    dict for {side rect} [side_boxes $outer $width] {
+        paint_box $tap {*}$rect
+        paint_box locali {*}$rect
+        paint_box metal1 {*}$rect
+    }
+    dict for {side rect} [stripe_boxes $outer] {
+        if {$side ni $skip} {
+            paint_box $contact {*}$rect
+        }
+        paint_box viali {*}$rect
+    }
+}
+
+proc ring_layouts::nfet {name x y guard} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 1 l 0.5 nf 1 m 1 guard $guard full_metal 1
+}
+
+# Wells go down before the taps: painting nwell over psubdiff turns it into nsubdiff
+proc ring_layouts::wells {withDnwell} {
+    variable dnwell
+    lassign $dnwell x1 y1 x2 y2
+    paint_box nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    erase_box nwell [expr {$x1 + 1.03}] [expr {$y1 + 1.03}] [expr {$x2 - 1.03}] [expr {$y2 - 1.03}]
+    if {$withDnwell} {
+        paint_box dnwell {*}$dnwell
+    }
+}
+
+proc ring_layouts::label_at {text x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $text c metal1
+}
+
+# The passing layout and its variants
+proc ring_layouts::pair {variant} {
+    variable pRing
+    variable nRing
+
+    nfet XM1 0 0 0
+    wells [expr {$variant ne "nodnw"}]
+    set skip {}
+    if {$variant eq "nocont"} {
+        set skip left
+    }
+    tap_ring psubdiff psc $pRing $skip
+    tap_ring nsubdiff nsc $nRing
+
+    switch -- $variant {
+        gap {
+            erase_box psubdiff,psc,locali,viali,metal1 -1.0 0.6 -0.66 1.2
+        }
+        m1gap {
+            erase_box viali,metal1 1.74 0.6 2.08 1.2
+            paint_box locali 1.74 0.6 2.08 1.2
+        }
+        ligap {
+            erase_box psc,locali,viali 0.3 2.54 0.9 2.88
+            paint_box psubdiff 0.3 2.54 0.9 2.88
+            paint_box metal1 0.3 2.54 0.9 2.88
+        }
+    }
+
+    switch -- $variant {
+        untied {
+            paint_box metal1 0.2 -0.5 0.8 -0.2
+            label_at VSS 0.5 -0.35
+        }
+        nolabel {
+        }
+        default {
+            label_at VSS 0.5 -0.99
+        }
+    }
+    label_at VDD 0.5 -2.29
+}
+
+# Two devices, each in the generator's own guard ring, strapped to VSS on metal1
+proc ring_layouts::device_rings {} {
+    nfet XM1 0 0 1
+    nfet XM2 3 0 1
+    paint_box viali 0.5 -0.085 0.67 0.085
+    paint_box viali 3.5 -0.085 3.67 0.085
+    paint_box metal1 0.44 -0.15 3.73 0.15
+    label_at VSS 2.5 0
+}
