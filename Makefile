@@ -10,7 +10,7 @@ CELLS = $(PRIM_CELLS) enclosure_np
 GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)
 
-.PHONY: all layouts test check-rings signoff images clean
+.PHONY: all layouts extract test check-rings signoff images clean
 
 all: layouts signoff
 
@@ -28,7 +28,10 @@ build/gds/enclosure_np.gds: cells/enclosure_np.tcl layout/enclosure_np.tcl $(PRI
 		{ grep -A20 "layout failed" build/logs/layout_enclosure_np.log; exit 1; }
 	@test -s $@ && echo "layout enclosure_np"
 
-test: layouts
+extract: layouts
+	$(SIGNOFF) extract signoff/prims.toml
+
+test: layouts extract
 	tclsh tests/all.tcl
 
 check-rings: layouts

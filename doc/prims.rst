@@ -168,6 +168,70 @@ extraction, and the ring and shield check through the fault
        2/0.5 in an n-well, inside ``prims::enclosure``
      - ND NG NS VPW PD PG PS VDD VSS
 
+Pair matching
+-------------
+
+The two halves of a pair must load the circuit equally, so the ``pair_match``
+testbench measures the capacitance of DA, DB, GA and GB on the extracted netlist.
+Each pair is biased as an input pair in saturation (nfet: source at 0 V, gates
+at 0.7 V, drains at 0.6 V; pfet: source at vdd, gates at vdd - 0.7 V, drains at
+vdd - 0.6 V). One terminal at a time carries 1 V AC at 1 MHz while every other
+node sits on its DC source, and C = Im(I) / (2 pi f). A pair's mismatch is the
+larger of its drain and gate mismatch, each ``100 abs(Ca - Cb) / ((Ca + Cb) / 2)``.
+The rows ``pair_n_symmetry`` and ``pair_p_symmetry`` hold it under 2 % at every
+corner. The second sizes are printed as ``n8_cap_mismatch_pct`` and
+``p8_cap_mismatch_pct`` and gate nothing.
+
+=====================  ======  =========  ========  ===========
+Figure (%)             tt      slow_cold  fast_hot  larger term
+=====================  ======  =========  ========  ===========
+n_cap_mismatch_pct     0.6068  0.6121     0.6024    gate
+p_cap_mismatch_pct     0.3252  0.5240     0.2960    gate
+n8_cap_mismatch_pct    0.8954  0.8715     0.9292    drain
+p8_cap_mismatch_pct    0.8546  0.8493     0.8593    drain
+=====================  ======  =========  ========  ===========
+
+The first two lines are the worst values that ``signoff run
+signoff/prims.toml`` reported in its spec table (0.6121 % and 0.524 %, both at
+slow_cold). The capacitances below, and the lines for the second sizes, were
+printed by ``benches/pair_match_post.tcl`` after ``ngspice -b`` runs of
+``benches/pair_match.sp`` at each corner on the extracted netlists, and agree
+with ``signoff sim`` to the digits it prints.
+
+========  ========  =======  =========  ========
+Cell      Terminal  tt (fF)  slow_cold  fast_hot
+========  ========  =======  =========  ========
+pair_n    DA        13.524   13.853     13.114
+pair_n    DB        13.576   13.905     13.166
+pair_n    GA        30.944   30.693     31.187
+pair_n    GB        30.757   30.506     31.000
+pair_p    DA        18.149   18.341     17.893
+pair_p    DB        18.184   18.377     17.929
+pair_p    GA        51.194   31.799     56.241
+pair_p    GB        51.028   31.632     56.074
+pair_n8   DA        42.672   43.840     41.128
+pair_n8   DB        42.292   43.460     40.747
+pair_n8   GA        46.368   45.102     47.313
+pair_n8   GB        46.314   45.048     47.259
+pair_p8   DA        38.980   39.223     38.767
+pair_p8   DB        38.649   38.891     38.436
+pair_p8   GA        95.933   76.234     99.860
+pair_p8   GB        95.863   76.164     99.790
+========  ========  =======  =========  ========
+
+The devices of both halves are the same in the extracted netlists, so the
+differences come from wiring. pair_n's GA carries 6.67 fF of extracted wiring
+against 6.48 fF on GB. The pfet gate capacitance drops at slow_cold because
+0.7 V of gate drive is only just above the pfet_01v8_lvt threshold there
+(0.64 V), so the channel is barely inverted.
+
+As a second source, ``benches/pair_match_handcalc.tcl`` estimates pair_n's DA
+at tt from the extracted ad and pd, the junction and overlap parameters of the
+kit's nfet_01v8_lvt model and the extracted wiring: 13.49 fF against 13.52 fF
+simulated (area junction 2.19 fF, sidewall 0.34 fF, gate-edge sidewall 0.89 fF,
+overlap 2.03 fF, wiring 8.03 fF). ``tests/pair_match.test`` runs the tt deck and
+holds the two within 20 %.
+
 .. figure:: images/pair_n.png
 
    pair_n
