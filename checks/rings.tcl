@@ -486,43 +486,38 @@ proc rings::grid {rects} {
         nx [expr {[llength $xs] - 1}] ny [expr {[llength $ys] - 1}]
 }
 
+# Flat cell indices covered by one rectangle
+proc rings::grid_indices {grid rect} {
+    lassign $rect x1 y1 x2 y2
+    set ny [dict get $grid ny]
+    set i1 [dict get $grid xIndex $x1]
+    set i2 [dict get $grid xIndex $x2]
+    set j1 [dict get $grid yIndex $y1]
+    set j2 [dict get $grid yIndex $y2]
+    set indices {}
+    for {set i $i1} {$i < $i2} {incr i} {
+        for {set j $j1} {$j < $j2} {incr j} {
+            lappend indices [expr {$i * $ny + $j}]
+        }
+    }
+    return $indices
+}
+
 # Sets the cells of each rectangle to value in a flat cell list
 proc rings::grid_mark {grid cellsVar rects value} {
     upvar 1 $cellsVar cells
-    set xIndex [dict get $grid xIndex]
-    set yIndex [dict get $grid yIndex]
-    set ny [dict get $grid ny]
     foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        set i1 [dict get $xIndex $x1]
-        set i2 [dict get $xIndex $x2]
-        set j1 [dict get $yIndex $y1]
-        set j2 [dict get $yIndex $y2]
-        for {set i $i1} {$i < $i2} {incr i} {
-            set base [expr {$i * $ny}]
-            for {set j $j1} {$j < $j2} {incr j} {
-                lset cells [expr {$base + $j}] $value
-            }
+        foreach index [grid_indices $grid $rect] {
+            lset cells $index $value
         }
     }
 }
 
 proc rings::grid_any {grid cells rects} {
-    set xIndex [dict get $grid xIndex]
-    set yIndex [dict get $grid yIndex]
-    set ny [dict get $grid ny]
     foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        set i1 [dict get $xIndex $x1]
-        set i2 [dict get $xIndex $x2]
-        set j1 [dict get $yIndex $y1]
-        set j2 [dict get $yIndex $y2]
-        for {set i $i1} {$i < $i2} {incr i} {
-            set base [expr {$i * $ny}]
-            for {set j $j1} {$j < $j2} {incr j} {
-                if {[lindex $cells [expr {$base + $j}]]} {
-                    return 1
-                }
+        foreach index [grid_indices $grid $rect] {
+            if {[lindex $cells $index]} {
+                return 1
             }
         }
     }

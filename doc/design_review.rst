@@ -112,8 +112,8 @@ for it.
      - medium
      - Units are drawn with guard 0, and the check requires the primitive's
        own labelled ring around the whole group, dummies included.
-     - Built now, in step 1. ``prims::pair`` draws its units with guard 0.
-       ``tests/rings.test`` has a case in which a layout with device rings
+     - Built in step 1. ``prims::pair`` draws its units with guard 0.
+       ``tests/rings.test`` has a case (rings-magic-4) in which a layout with device rings
        only and no primitive ring must fail ``make check-rings``. The
        ``removed_guard_ring`` fault in ``signoff/prims.toml`` leaves the ring
        out of the layout of ``pair_n`` and is run by

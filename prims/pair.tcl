@@ -96,7 +96,6 @@ proc prims::pair {cell args} {
             lassign $rect -> ya -> yb
             dict set centre $net [expr {($ya + $yb) / 2.0}]
         }
-        dict set centre st [dict get $centre s]
         dict set centre sb [expr {$bottom - $bus / 2.0}]
         dict set centre st [expr {$top + $bus / 2.0}]
 
@@ -201,8 +200,6 @@ proc prims::pair {cell args} {
     }
 
     # ring around everything drawn so far
-    set ylow [lindex [lindex $buses [expr {[llength $buses] - 1}]] 1]
-    set yhigh [lindex [lindex $buses [expr {[llength $buses] - 7}]] 3]
     set ylow [tcl::mathfunc::min {*}[lmap {n r} $buses {lindex $r 1}]]
     set yhigh [tcl::mathfunc::max {*}[lmap {n r} $buses {lindex $r 3}]]
     set clear 0.6
