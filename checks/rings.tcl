@@ -560,23 +560,19 @@ proc rings::enclosure {blockers targets frame} {
     grid_mark $grid state $clipped 1
 
     # Breadth-first fill from the border; 2 marks a reached cell
-    set queue {}
+    set border {}
     for {set i 0} {$i < $nx} {incr i} {
-        foreach j [list 0 [expr {$ny - 1}]] {
-            set cell [expr {$i * $ny + $j}]
-            if {[lindex $state $cell] == 0} {
-                lset state $cell 2
-                lappend queue $i $j
-            }
-        }
+        lappend border $i 0 $i [expr {$ny - 1}]
     }
     for {set j 0} {$j < $ny} {incr j} {
-        foreach i [list 0 [expr {$nx - 1}]] {
-            set cell [expr {$i * $ny + $j}]
-            if {[lindex $state $cell] == 0} {
-                lset state $cell 2
-                lappend queue $i $j
-            }
+        lappend border 0 $j [expr {$nx - 1}] $j
+    }
+    set queue {}
+    foreach {i j} $border {
+        set cell [expr {$i * $ny + $j}]
+        if {[lindex $state $cell] == 0} {
+            lset state $cell 2
+            lappend queue $i $j
         }
     }
     set head 0
