@@ -2,3 +2,4 @@
 set nfet {w 2 l 0.5}
 set pfet {w 2 l 0.5}
 set ring_nets {VSS VDD}
+set shield 1

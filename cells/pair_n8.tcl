@@ -2,3 +2,4 @@
 set procedure prims::pair
 set parameters {-type n -w 3 -l 0.15 -units 8 -fingers 1 -order crossquad -dummies 2 -ring 1 -shield 1}
 set ring_nets {VSS VDD}
+set shield 1

@@ -2,3 +2,4 @@
 set procedure prims::pair
 set parameters {-type p -w 4 -l 0.5 -units 4 -fingers 1 -order abba -dummies 1 -ring 1 -shield 1}
 set ring_nets {VDD}
+set shield 1
