@@ -35,8 +35,8 @@ test: layouts extract
 	tclsh tests/all.tcl
 
 check-rings: layouts
-	@RINGS_GDS_DIR=build/gds RINGS_SHIELD=1 \
-		RINGS_CELLS="$(foreach cell,$(CELLS),$(cell):$(shell tclsh layout/ring_nets.tcl $(cell)))" \
+	@entries=$$(for cell in $(CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
+		RINGS_GDS_DIR=build/gds RINGS_CELLS="$$entries" \
 		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[^ ]+: (pass|fail)|^rings' ; \
 		exit $${PIPESTATUS[0]}
 

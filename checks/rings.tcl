@@ -191,6 +191,7 @@ proc rings::parse_mag {text tech} {
     set layers [dict create]
     set tris [dict create]
     set labels {}
+    set uses {}
     set magscale {1 1}
     set techName ""
     set section header
@@ -294,8 +295,29 @@ proc rings::parse_mag {text tech} {
                 continue
             }
         }
-        if {[regexp {^(use|transform|box|array)\s} $line]} {
-            error "line $number: subcell in a flattened layout"
+        if {[regexp {^use\s+(\S+)\s+(\S+)(\s+\S+)?$} $line -> def instance]} {
+            if {$section in {labels properties}} {
+                error "line $number: use after the $section section"
+            }
+            lappend uses [dict create def $def instance $instance line $number]
+            set section use
+            continue
+        }
+        if {$section eq "use"} {
+            if {[regexp {^(timestamp|box)\s} $line]} {
+                continue
+            }
+            if {[regexp "^transform\\s+$int\\s+$int\\s+$int\\s+$int\\s+$int\\s+$int\$" $line -> a b c d e f]} {
+                if {!(($a == 0 && $e == 0 && abs($b) == 1 && abs($d) == 1)
+                      || ($b == 0 && $d == 0 && abs($a) == 1 && abs($e) == 1))} {
+                    error "line $number: transform is not a Manhattan rotation or mirror"
+                }
+                lset uses end [dict replace [lindex $uses end] transform [list $a $b $c $d $e $f]]
+                continue
+            }
+            if {[regexp {^array\s} $line]} {
+                error "line $number: arrays of instances are not read"
+            }
         }
         error "line $number: cannot read \"$line\""
     }
@@ -303,12 +325,17 @@ proc rings::parse_mag {text tech} {
     if {!$ended} {
         error "no << end >> line, the file is truncated"
     }
+    foreach use $uses {
+        if {![dict exists $use transform]} {
+            error "line [dict get $use line]: use of [dict get $use def] has no transform"
+        }
+    }
     if {$techName ne [dict get $tech name]} {
         error "layout is for tech \"$techName\", not [dict get $tech name]"
     }
     lassign $magscale numerator denominator
     set unitUm [expr {[dict get $tech lambda] * $numerator / double($denominator)}]
-    return [dict create layers $layers tris $tris labels $labels unit $unitUm]
+    return [dict create layers $layers tris $tris labels $labels uses $uses unit $unitUm]
 }
 
 proc rings::parse_mag_file {path tech} {
@@ -316,6 +343,128 @@ proc rings::parse_mag_file {path tech} {
     set text [read $handle]
     close $handle
     return [parse_mag $text $tech]
+}
+
+# Hierarchy
+
+proc rings::transform_rect {transform rect} {
+    lassign $transform a b c d e f
+    lassign $rect x1 y1 x2 y2
+    set xa [expr {$a * $x1 + $b * $y1 + $c}]
+    set ya [expr {$d * $x1 + $e * $y1 + $f}]
+    set xb [expr {$a * $x2 + $b * $y2 + $c}]
+    set yb [expr {$d * $x2 + $e * $y2 + $f}]
+    list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+}
+
+proc rings::compose {outer inner} {
+    lassign $outer a1 b1 c1 d1 e1 f1
+    lassign $inner a2 b2 c2 d2 e2 f2
+    list [expr {$a1 * $a2 + $b1 * $d2}] [expr {$a1 * $b2 + $b1 * $e2}] [expr {$a1 * $c2 + $b1 * $f2 + $c1}] \
+        [expr {$d1 * $a2 + $e1 * $d2}] [expr {$d1 * $b2 + $e1 * $e2}] [expr {$d1 * $c2 + $e1 * $f2 + $f1}]
+}
+
+proc rings::scale_def {def factor} {
+    if {$factor == 1} {
+        return $def
+    }
+    foreach key {layers tris} {
+        set scaled [dict create]
+        dict for {type rects} [dict get $def $key] {
+            dict set scaled $type [lmap rect $rects {lmap value $rect {expr {$value * $factor}}}]
+        }
+        dict set def $key $scaled
+    }
+    dict set def labels [lmap label [dict get $def labels] {
+        dict replace $label rect [lmap value [dict get $label rect] {expr {$value * $factor}}]
+    }]
+    dict set def uses [lmap use [dict get $def uses] {
+        lassign [dict get $use transform] a b c d e f
+        dict replace $use transform [list $a $b [expr {$c * $factor}] $d $e [expr {$f * $factor}]]
+    }]
+    return $def
+}
+
+proc rings::labels_net {labels nets} {
+    foreach label $labels {
+        if {[dict get $label text] in $nets} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Flattens cell top from defs (cell name to parsed layout). Every instance
+# whose cell labels a ring net is a scope of its own: it owns its paint and
+# the paint of its unlabelled subcells, such as the kit's device cells.
+proc rings::build_layout {defs top nets} {
+    if {![dict exists $defs $top]} {
+        error "cell $top is not among the layouts read"
+    }
+    # Magic saves a cell without magscale in lambda, so every cell is
+    # brought to the finest unit among them
+    set unit [tcl::mathfunc::min {*}[lmap {name def} $defs {dict get $def unit}]]
+    set scaled [dict create]
+    dict for {name def} $defs {
+        set ratio [expr {[dict get $def unit] / $unit}]
+        set factor [expr {round($ratio)}]
+        if {abs($ratio - $factor) > 1e-9} {
+            error "cell $name is saved at a scale that is no whole multiple of the finest"
+        }
+        dict set scaled $name [scale_def $def $factor]
+    }
+    set defs $scaled
+    array set flat {}
+    array set owner {}
+    array set tris {}
+    set scopes [list [dict create path "" parent -1 labels [dict get $defs $top labels]]]
+    flatten_into flat owner tris scopes $defs $top {1 0 0 0 1 0} 0 [list $top] $nets
+
+    set layers [dict create]
+    set owners [dict create]
+    foreach type [lsort [array names flat]] {
+        dict set layers $type $flat($type)
+        dict set owners $type $owner($type)
+    }
+    dict create layers $layers owners $owners tris [array get tris] scopes $scopes unit $unit
+}
+
+proc rings::flatten_into {flatVar ownerVar trisVar scopesVar defs name transform scope stack nets} {
+    upvar 1 $flatVar flat $ownerVar owner $trisVar tris $scopesVar scopes
+    set def [dict get $defs $name]
+    dict for {type rects} [dict get $def layers] {
+        foreach rect $rects {
+            lappend flat($type) [transform_rect $transform $rect]
+            lappend owner($type) $scope
+        }
+    }
+    dict for {type shapes} [dict get $def tris] {
+        foreach shape $shapes {
+            lappend tris($type) [transform_rect $transform $shape]
+        }
+    }
+    foreach use [dict get $def uses] {
+        set child [dict get $use def]
+        if {$child in $stack} {
+            error "cell $child contains itself"
+        }
+        if {![dict exists $defs $child]} {
+            error "cell $name uses $child, which was not read"
+        }
+        set placed [compose $transform [dict get $use transform]]
+        set childScope $scope
+        set childLabels [dict get $defs $child labels]
+        if {[labels_net $childLabels $nets]} {
+            set path [string trimleft "[dict get [lindex $scopes $scope] path]/[dict get $use instance]" /]
+            set moved {}
+            foreach label $childLabels {
+                lappend moved [dict replace $label rect [transform_rect $placed [dict get $label rect]]]
+            }
+            lappend scopes [dict create path $path parent $scope labels $moved]
+            set childScope [expr {[llength $scopes] - 1}]
+        }
+        flatten_into flat owner tris scopes $defs $child $placed $childScope [linsert $stack end $child] $nets
+    }
 }
 
 # Rectangles
@@ -666,6 +815,151 @@ proc rings::uncovered {targets covers} {
     return {}
 }
 
+# Disjoint rectangles covering the union of rects, band by band
+proc rings::union_rects {rects} {
+    if {![llength $rects]} {
+        return {}
+    }
+    set ys {}
+    foreach rect $rects {
+        lappend ys [lindex $rect 1] [lindex $rect 3]
+    }
+    set ys [lsort -integer -unique $ys]
+    set pending [lsort -integer -index 1 $rects]
+    set next 0
+    set count [llength $pending]
+    set active {}
+    set open [dict create]
+    set result {}
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        while {$next < $count && [lindex $pending $next 1] <= $ya} {
+            lappend active [lindex $pending $next]
+            incr next
+        }
+        set active [lmap rect $active {if {[lindex $rect 3] <= $ya} continue; set rect}]
+
+        set spans {}
+        foreach rect [lsort -integer -index 0 $active] {
+            lassign $rect x1 -> x2
+            if {[llength $spans] && $x1 <= [lindex $spans end 1]} {
+                lset spans end 1 [expr {max([lindex $spans end 1], $x2)}]
+            } else {
+                lappend spans [list $x1 $x2]
+            }
+        }
+        set still [dict create]
+        foreach span $spans {
+            if {[dict exists $open $span]} {
+                dict set still $span [dict get $open $span]
+            } else {
+                dict set still $span $ya
+            }
+        }
+        dict for {span start} $open {
+            if {![dict exists $still $span]} {
+                lassign $span x1 x2
+                lappend result [list $x1 $start $x2 $ya]
+            }
+        }
+        set open $still
+    }
+    set last [lindex $ys end]
+    dict for {span start} $open {
+        lassign $span x1 x2
+        lappend result [list $x1 $start $x2 $last]
+    }
+    return $result
+}
+
+# Covers that come within limit of a point
+proc rings::near_covers {bins size x y limit} {
+    set found {}
+    set bx1 [expr {int(floor(($x - $limit) / $size))}]
+    set bx2 [expr {int(floor(($x + $limit) / $size))}]
+    set by1 [expr {int(floor(($y - $limit) / $size))}]
+    set by2 [expr {int(floor(($y + $limit) / $size))}]
+    for {set bx $bx1} {$bx <= $bx2} {incr bx} {
+        for {set by $by1} {$by <= $by2} {incr by} {
+            if {![dict exists $bins $bx,$by]} {
+                continue
+            }
+            foreach rect [dict get $bins $bx,$by] {
+                if {[distance $rect $x $y] <= $limit} {
+                    lappend found $rect
+                }
+            }
+        }
+    }
+    lsort -unique $found
+}
+
+proc rings::distance {rect x y} {
+    lassign $rect x1 y1 x2 y2
+    expr {hypot(max($x1 - $x, 0, $x - $x2), max($y1 - $y, 0, $y - $y2))}
+}
+
+# A point of the targets farther than reach from every cover, or an empty
+# list. The points within reach of one cover form a convex set, so a piece
+# whose corners all lie within reach of one cover is covered whole; a piece
+# whose centre lies beyond reach of every cover gives the point. Other
+# pieces are halved down to the layout grid, where a piece still undecided
+# is counted as beyond reach.
+proc rings::beyond {targets covers reach} {
+    if {![llength $targets]} {
+        return {}
+    }
+    set size [expr {max(1, int($reach))}]
+    set bins [bin_index $covers $size]
+    set step [expr {max(1.0, $reach / 2.0)}]
+    set stack {}
+    foreach rect [lsort -real -decreasing -index 1 [lsort -real -decreasing -index 0 $targets]] {
+        lassign $rect x1 y1 x2 y2
+        set columns [expr {max(1, int(ceil(($x2 - $x1) / $step)))}]
+        set rows [expr {max(1, int(ceil(($y2 - $y1) / $step)))}]
+        set width [expr {double($x2 - $x1) / $columns}]
+        set height [expr {double($y2 - $y1) / $rows}]
+        for {set i [expr {$columns - 1}]} {$i >= 0} {incr i -1} {
+            for {set j [expr {$rows - 1}]} {$j >= 0} {incr j -1} {
+                lappend stack [list [expr {$x1 + $i * $width}] [expr {$y1 + $j * $height}] \
+                    [expr {$x1 + ($i + 1) * $width}] [expr {$y1 + ($j + 1) * $height}]]
+            }
+        }
+    }
+    while {[llength $stack]} {
+        lassign [lindex $stack end] x1 y1 x2 y2
+        set stack [lreplace $stack end end]
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        set half [expr {hypot($x2 - $x1, $y2 - $y1) / 2.0}]
+        set candidates [near_covers $bins $size $x $y [expr {$reach + $half}]]
+        set covered 0
+        set closest -1
+        foreach rect $candidates {
+            set centre [distance $rect $x $y]
+            if {$closest < 0 || $centre < $closest} {
+                set closest $centre
+            }
+            if {[distance $rect $x1 $y1] <= $reach && [distance $rect $x1 $y2] <= $reach
+                && [distance $rect $x2 $y1] <= $reach && [distance $rect $x2 $y2] <= $reach} {
+                set covered 1
+                break
+            }
+        }
+        if {$covered} {
+            continue
+        }
+        if {$closest < 0 || $closest > $reach || ($x2 - $x1 <= 1 && $y2 - $y1 <= 1)} {
+            return [list $x $y]
+        }
+        if {$x2 - $x1 >= $y2 - $y1} {
+            lappend stack [list $x $y1 $x2 $y2] [list $x1 $y1 $x $y2]
+        } else {
+            lappend stack [list $x1 $y $x2 $y2] [list $x1 $y1 $x2 $y]
+        }
+    }
+    return {}
+}
+
 # Reporting
 
 proc rings::um {value unit} {
@@ -695,6 +989,147 @@ proc rings::sides_text {sides} {
 
 # Layout check
 
+proc rings::layer_rects {layers type} {
+    if {[dict exists $layers $type]} {
+        return [dict get $layers $type]
+    }
+    return {}
+}
+
+# Kind, polarity and contact reach of one ring, the same in every scope
+proc rings::ring_facts {members nodeType nodeRect tech nwell reach unit} {
+    set planeTypes [dict get $tech planeTypes]
+    set ptapTypes [dict get $planeTypes ptap]
+    set tapContacts [dict get $tech tapContacts]
+    set rects {}
+    set contacts {}
+    set kinds {}
+    set polarity ""
+    foreach member $members {
+        set type [dict get $nodeType $member]
+        set rect [dict get $nodeRect $member]
+        lappend rects $rect
+        if {$type in $tapContacts} {
+            lappend contacts $rect
+        }
+        if {$type in $ptapTypes} {
+            lappend kinds p
+            if {$polarity eq ""} {
+                foreach well $nwell {
+                    if {[overlapping $rect $well]} {
+                        set polarity "tap at [center [list $rect] $unit] is p-tap in n-well"
+                        break
+                    }
+                }
+            }
+        } else {
+            lappend kinds n
+            if {$polarity eq "" && [llength [uncovered [list $rect] $nwell]]} {
+                set polarity "tap at [center [list $rect] $unit] is n-tap outside n-well"
+            }
+        }
+    }
+    set kinds [lsort -unique $kinds]
+    set kind [expr {[llength $kinds] == 1 ? $kinds : "mixed"}]
+
+    set area [union_rects $rects]
+    if {![llength $contacts]} {
+        set contact "has no tap contact"
+    } else {
+        set spot [beyond $area $contacts $reach]
+        set contact ""
+        if {[llength $spot]} {
+            set contact "not contacted: tap at [point {*}$spot $unit] is more than [um $reach $unit] um from a tap contact"
+        }
+    }
+    dict create rects $rects area $area kind $kind polarity $polarity contact $contact
+}
+
+# Where one ring's tap, locali and metal1 enclose the targets
+proc rings::ring_reach {facts targets frame planeItems netVar} {
+    upvar 1 $netVar net
+    set ringBox [dict get $facts box]
+    set roots [dict get $facts roots]
+    set fill [enclosure [dict get $facts area] $targets $frame]
+    set result [dict create tap [dict get $fill enclosed] sides [dict get $fill sides]]
+
+    set rects [dict get $facts rects]
+    set size [bin_size $rects]
+    set ringBins [bin_index $rects $size]
+    foreach plane {locali metal1} {
+        set over {}
+        if {[dict exists $planeItems $plane]} {
+            foreach item [dict get $planeItems $plane] {
+                lassign $item member rect
+                if {![overlapping $rect $ringBox] || [uf_find net $member] ni $roots} {
+                    continue
+                }
+                set hit 0
+                foreach key [bin_keys $rect $size] {
+                    if {![dict exists $ringBins $key]} {
+                        continue
+                    }
+                    foreach ringRect [dict get $ringBins $key] {
+                        if {[overlapping $rect $ringRect]} {
+                            set hit 1
+                            break
+                        }
+                    }
+                    if {$hit} {
+                        break
+                    }
+                }
+                if {$hit} {
+                    lappend over $rect
+                }
+            }
+        }
+        if {![llength $over]} {
+            dict set result $plane {}
+            continue
+        }
+        set loop [enclosure [union_rects $over] $targets $frame]
+        dict set result $plane [dict get $loop enclosed]
+        dict set result ${plane}Sides [dict get $loop sides]
+    }
+    return $result
+}
+
+# Why a ring fails as the ring of a net around every target
+proc rings::ring_failures {facts reached count} {
+    set flags [dict get $reached tap]
+    set inside [llength [lsearch -all -exact $flags 1]]
+    set failures {}
+    if {$inside == 0} {
+        if {[llength [dict get $reached sides]]} {
+            lappend failures [list text "open on [sides_text [dict get $reached sides]]"]
+        } else {
+            lappend failures {text "does not surround any transistor"}
+        }
+    } elseif {$inside < $count} {
+        lappend failures [list outside [lsearch -exact $flags 0] $inside]
+    } else {
+        foreach key {contact polarity} {
+            if {[dict get $facts $key] ne ""} {
+                lappend failures [list text [dict get $facts $key]]
+            }
+        }
+        foreach plane {locali metal1} {
+            set loop [dict get $reached $plane]
+            if {![llength $loop]} {
+                lappend failures [list text "has no $plane over it"]
+            } elseif {0 in $loop} {
+                if {[llength [dict get $reached ${plane}Sides]]} {
+                    lappend failures [list text "$plane loop open on [sides_text [dict get $reached ${plane}Sides]]"]
+                } else {
+                    lappend failures [list text "$plane loop does not surround every transistor"]
+                }
+            }
+        }
+    }
+    list $inside $failures
+}
+
 # Returns the list of reasons the layout fails, empty when it passes
 proc rings::check_layout {layout tech nets shield} {
     variable contactReachUm
@@ -702,24 +1137,29 @@ proc rings::check_layout {layout tech nets shield} {
     variable ignoredSections
 
     set layers [dict get $layout layers]
+    set owners [dict get $layout owners]
+    set scopes [dict get $layout scopes]
     set unit [dict get $layout unit]
     set typePlanes [dict get $tech typePlanes]
-    set tapContacts [dict get $tech tapContacts]
     set mosfets [dict get $tech mosfets]
 
     # Shapes the check cannot read
-    set used [concat $mosfets [dict keys $typePlanes] dnwell]
+    set used [concat $mosfets [dict keys $typePlanes] dnwell nwell]
     dict for {type shapes} [dict get $layout tris] {
         if {$type in $used} {
             error "non-Manhattan $type shape at [center [list [lindex $shapes 0]] $unit]"
         }
     }
+    set nwell [union_rects [layer_rects $layers nwell]]
+    set dnwell [layer_rects $layers dnwell]
 
-    # Transistors
+    # Transistors in order of place, each with its scope and body
     set fetRects {}
+    set fetOwners {}
     foreach type $mosfets {
         if {[dict exists $layers $type]} {
             lappend fetRects {*}[dict get $layers $type]
+            lappend fetOwners {*}[dict get $owners $type]
         }
     }
     if {![llength $fetRects]} {
@@ -727,16 +1167,22 @@ proc rings::check_layout {layout tech nets shield} {
     }
     set transistors {}
     foreach group [components $fetRects] {
-        set rects {}
-        foreach index $group {
-            lappend rects [lindex $fetRects $index]
+        set rects [lmap index $group {lindex $fetRects $index}]
+        set scope [lsort -integer -unique [lmap index $group {lindex $fetOwners $index}]]
+        if {[llength $scope] > 1} {
+            error "transistor at [center $rects $unit] is drawn by two instances"
         }
-        lappend transistors [list [bbox $rects] $rects]
+        set body p
+        foreach rect $rects {
+            foreach well $nwell {
+                if {[overlapping $rect $well]} {
+                    set body n
+                }
+            }
+        }
+        lappend transistors [list [bbox $rects] $rects $scope $body]
     }
-    set transistors [lmap entry [lsort -integer -index {0 0} [lsort -integer -index {0 1} $transistors]] {
-        lindex $entry 1
-    }]
-    set fetCount [llength $transistors]
+    set transistors [lsort -integer -index {0 0} [lsort -integer -index {0 1} $transistors]]
 
     set everything {}
     dict for {type rects} $layers {
@@ -750,6 +1196,7 @@ proc rings::check_layout {layout tech nets shield} {
     set node 0
     set nodeRect [dict create]
     set nodeType [dict create]
+    set nodeOwner [dict create]
     set planeItems [dict create]
     array set net {}
     array set tap {}
@@ -757,9 +1204,10 @@ proc rings::check_layout {layout tech nets shield} {
         if {![dict exists $layers $type]} {
             continue
         }
-        foreach rect [dict get $layers $type] {
+        foreach rect [dict get $layers $type] owner [dict get $owners $type] {
             dict set nodeRect $node $rect
             dict set nodeType $node $type
+            dict set nodeOwner $node $owner
             set net($node) $node
             set tap($node) $node
             foreach plane [dict get $typePlanes $type] {
@@ -770,21 +1218,21 @@ proc rings::check_layout {layout tech nets shield} {
     }
     dict for {plane items} $planeItems {
         join_touching net $items
-        if {$plane in {ptap ntap}} {
-            join_touching tap $items
-        }
     }
 
-    # Rings: connected tap shapes, in a fixed order
-    set ringGroups [dict create]
+    # Rings: tap of either kind in one touching piece, so that a stretch of
+    # the wrong kind shows as such and not as a gap
+    set tapItems {}
     foreach plane {ptap ntap} {
-        if {![dict exists $planeItems $plane]} {
-            continue
+        if {[dict exists $planeItems $plane]} {
+            lappend tapItems {*}[dict get $planeItems $plane]
         }
-        foreach item [dict get $planeItems $plane] {
-            set member [lindex $item 0]
-            dict lappend ringGroups [uf_find tap $member] $member
-        }
+    }
+    join_touching tap $tapItems
+    set ringGroups [dict create]
+    foreach item $tapItems {
+        set member [lindex $item 0]
+        dict lappend ringGroups [uf_find tap $member] $member
     }
     set rings {}
     dict for {root members} $ringGroups {
@@ -793,15 +1241,85 @@ proc rings::check_layout {layout tech nets shield} {
         lappend rings [list [bbox $rects] $members]
     }
     set rings [lsort -integer -index {0 0} [lsort -integer -index {0 1} [lsort -integer -index {0 3} [lsort -integer -index {0 2} $rings]]]]
+    set reach [expr {$contactReachUm / $unit}]
+    set ringInfo {}
+    foreach ring $rings {
+        lassign $ring ringBox members
+        set facts [ring_facts $members $nodeType $nodeRect $tech $nwell $reach $unit]
+        dict set facts box $ringBox
+        dict set facts roots [lsort -integer -unique [lmap member $members {uf_find net $member}]]
+        dict set facts owners [lsort -integer -unique [lmap member $members {dict get $nodeOwner $member}]]
+        dict set facts where "[point {*}[lrange $ringBox 0 1] $unit] to [point {*}[lrange $ringBox 2 3] $unit]"
+        lappend ringInfo $facts
+    }
+
+    # Each scope with the transistors it holds, its own and its instances'
+    set reasons {}
+    set scopeIndex 0
+    foreach scope $scopes {
+        set scopeReasons [check_scope $scopeIndex $scopes $transistors $ringInfo $nets $shield \
+            $planeItems net $frame $dnwell $tech $unit]
+        set path [dict get $scope path]
+        foreach reason $scopeReasons {
+            lappend reasons [expr {$path eq "" ? $reason : "$path: $reason"}]
+        }
+        incr scopeIndex
+    }
+    return $reasons
+}
+
+proc rings::meets {first second} {
+    foreach item $first {
+        if {$item in $second} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc rings::in_scope {scopes inner outer} {
+    while {$inner >= 0} {
+        if {$inner == $outer} {
+            return 1
+        }
+        set inner [dict get [lindex $scopes $inner] parent]
+    }
+    return 0
+}
+
+proc rings::check_scope {index scopes transistors ringInfo nets shield planeItems netVar frame dnwell tech unit} {
+    upvar 1 $netVar net
+    variable conductorPlanes
+
+    set typePlanes [dict get $tech typePlanes]
+    set targets {}
+    set own {}
+    foreach transistor $transistors {
+        lassign $transistor box rects scope body
+        if {[in_scope $scopes $scope $index]} {
+            lappend targets $rects
+            lappend own [expr {$scope == $index ? $body : ""}]
+        }
+    }
+    set count [llength $targets]
+    if {!$count} {
+        return {}
+    }
+    set labels [dict get [lindex $scopes $index] labels]
+    if {$index == 0 && [llength [lsearch -all -not -exact $own ""]]} {
+        set scopeNets $nets
+    } else {
+        set scopeNets [lmap name $nets {if {![labels_net $labels [list $name]]} continue; set name}]
+    }
 
     # Labels of the ring nets
     set labelRoots [dict create]
     set labelProblems [dict create]
-    foreach name $nets {
+    foreach name $scopeNets {
         set found 0
         set roots {}
         set loose {}
-        foreach label [dict get $layout labels] {
+        foreach label $labels {
             if {[dict get $label text] ne $name} {
                 continue
             }
@@ -809,17 +1327,13 @@ proc rings::check_layout {layout tech nets shield} {
             set layer [dict get $label layer]
             set labelRect [dict get $label rect]
             lassign $labelRect lx1 ly1 lx2 ly2
+            set attached 0
             set planes {}
             if {[dict exists $typePlanes $layer]} {
-                foreach plane [dict get $typePlanes $layer] {
-                    if {$plane in $conductorPlanes} {
-                        lappend planes $plane
-                    }
-                }
+                set planes [dict get $typePlanes $layer]
             }
-            set attached 0
-            foreach plane $planes {
-                if {![dict exists $planeItems $plane]} {
+            foreach plane $conductorPlanes {
+                if {![dict exists $planeItems $plane] || $plane ni $planes} {
                     continue
                 }
                 foreach item [dict get $planeItems $plane] {
@@ -843,164 +1357,124 @@ proc rings::check_layout {layout tech nets shield} {
         }
     }
 
-    # Each ring judged once
-    set verdicts [dict create]
-    set index 0
-    foreach ring $rings {
-        lassign $ring ringBox members
-        set rects [lmap member $members {dict get $nodeRect $member}]
-        set contacts {}
-        foreach member $members {
-            if {[dict get $nodeType $member] in $tapContacts} {
-                lappend contacts [dict get $nodeRect $member]
-            }
+    # Rings drawn by this scope, judged against its transistors
+    set ownRings {}
+    set reached [dict create]
+    set ringIndex 0
+    foreach facts $ringInfo {
+        if {$index in [dict get $facts owners]} {
+            lappend ownRings $ringIndex
+            dict set reached $ringIndex [ring_reach $facts $targets $frame $planeItems net]
         }
-        set root [uf_find net [lindex $members 0]]
-        set failures {}
+        incr ringIndex
+    }
+    set reasons {}
 
-        set fill [enclosure $rects $transistors $frame]
-        set flags [dict get $fill enclosed]
-        set inside [llength [lsearch -all -exact $flags 1]]
-        if {$inside == 0} {
-            if {[llength [dict get $fill sides]]} {
-                set enclosureText "open on [sides_text [dict get $fill sides]]"
-            } else {
-                set enclosureText "does not surround any transistor"
-            }
-            lappend failures $enclosureText
-        } elseif {$inside < $fetCount} {
-            set outside [lsearch -exact $flags 0]
-            set where [center [lindex $transistors $outside] $unit]
-            lappend failures "surrounds only $inside of $fetCount transistors (transistor [expr {$outside + 1}] at $where is outside)"
-        } else {
-            if {![llength $contacts]} {
-                lappend failures "has no tap contact"
-            } else {
-                set reach [expr {round($contactReachUm / $unit)}]
-                set spot [uncovered $rects [lmap rect $contacts {grow $rect $reach}]]
-                if {[llength $spot]} {
-                    lappend failures "not contacted: tap at [point {*}$spot $unit] is more than [um $reach $unit] um from a tap contact"
+    # One ring per ring net: two ring labels on one net fail once
+    set shared {}
+    set good [lmap name $scopeNets {if {[dict exists $labelProblems $name]} continue; set name}]
+    foreach name $good {
+        foreach other [lrange $good [expr {[lsearch -exact $good $name] + 1}] end] {
+            set common {}
+            foreach root [dict get $labelRoots $name] {
+                if {$root in [dict get $labelRoots $other]} {
+                    lappend common $root
                 }
             }
-            set size [bin_size $rects]
-            set ringBins [bin_index $rects $size]
-            foreach plane {locali metal1} {
-                set over {}
-                if {[dict exists $planeItems $plane]} {
-                    foreach item [dict get $planeItems $plane] {
-                        lassign $item member rect
-                        if {[uf_find net $member] != $root || ![overlapping $rect $ringBox]} {
-                            continue
-                        }
-                        set hit 0
-                        foreach key [bin_keys $rect $size] {
-                            if {![dict exists $ringBins $key]} {
-                                continue
-                            }
-                            foreach ringRect [dict get $ringBins $key] {
-                                if {[overlapping $rect $ringRect]} {
-                                    set hit 1
-                                    break
-                                }
-                            }
-                            if {$hit} {
-                                break
-                            }
-                        }
-                        if {$hit} {
-                            lappend over $rect
-                        }
-                    }
-                }
-                if {![llength $over]} {
-                    lappend failures "has no $plane over it"
-                    continue
-                }
-                set loop [enclosure $over $transistors $frame]
-                if {0 in [dict get $loop enclosed]} {
-                    if {[llength [dict get $loop sides]]} {
-                        lappend failures "$plane loop open on [sides_text [dict get $loop sides]]"
-                    } else {
-                        lappend failures "$plane loop does not surround every transistor"
-                    }
+            if {![llength $common]} {
+                continue
+            }
+            lappend shared {*}$common
+            set text "labels $name and $other are on one net"
+            foreach ring $ownRings {
+                if {[meets [dict get [lindex $ringInfo $ring] roots] $common]} {
+                    set text "one ring carries labels $name and $other (the ring at [dict get [lindex $ringInfo $ring] where])"
+                    break
                 }
             }
+            lappend reasons $text
         }
-        dict set verdicts $index [dict create root $root inside $inside failures $failures \
-            where "[point {*}[lrange $ringBox 0 1] $unit] to [point {*}[lrange $ringBox 2 3] $unit]"]
-        incr index
     }
 
-    # Ring nets
-    set reasons {}
-    foreach name $nets {
+    foreach name $scopeNets {
         if {[dict exists $labelProblems $name]} {
             lappend reasons [dict get $labelProblems $name]
             continue
         }
         set roots [dict get $labelRoots $name]
         set tied {}
-        dict for {index verdict} $verdicts {
-            if {[dict get $verdict root] in $roots} {
-                lappend tied $index
+        set tiedShared 0
+        foreach ring $ownRings {
+            set ringRoots [dict get [lindex $ringInfo $ring] roots]
+            if {[meets $ringRoots $roots]} {
+                if {[meets $ringRoots $shared]} {
+                    set tiedShared 1
+                } else {
+                    lappend tied $ring
+                }
             }
         }
         if {[llength $tied]} {
             set best ""
-            foreach index $tied {
-                set verdict [dict get $verdicts $index]
-                if {![llength [dict get $verdict failures]]} {
+            set bestInside -1
+            set bestFailures {}
+            foreach ring $tied {
+                lassign [ring_failures [lindex $ringInfo $ring] [dict get $reached $ring] $count] inside failures
+                if {![llength $failures]} {
                     set best ""
                     break
                 }
-                if {$best eq ""} {
-                    set best $index
-                    continue
-                }
-                set current [dict get $verdicts $best]
-                if {[dict get $verdict inside] > [dict get $current inside]
-                    || ([dict get $verdict inside] == [dict get $current inside]
-                        && [llength [dict get $verdict failures]] < [llength [dict get $current failures]])} {
-                    set best $index
+                if {$best eq "" || $inside > $bestInside
+                    || ($inside == $bestInside && [llength $failures] < [llength $bestFailures])} {
+                    set best $ring
+                    set bestInside $inside
+                    set bestFailures $failures
                 }
             }
             if {$best ne ""} {
-                foreach failure [dict get $verdicts $best failures] {
-                    lappend reasons "$name ring $failure"
+                foreach failure $bestFailures {
+                    lappend reasons "$name ring [failure_text $failure $targets $count $unit]"
                 }
             }
+            continue
+        }
+        if {$tiedShared} {
             continue
         }
 
         # No ring on the label's net: name a closed ring that is on no other ring net
         set otherRoots {}
-        foreach other $nets {
-            if {$other ne $name} {
+        foreach other $scopeNets {
+            if {$other ne $name && [dict exists $labelRoots $other]} {
                 lappend otherRoots {*}[dict get $labelRoots $other]
             }
         }
         set loose ""
         set closed ""
-        dict for {index verdict} $verdicts {
-            if {[dict get $verdict root] in $otherRoots || [dict get $verdict inside] < $fetCount} {
+        set closedFailures {}
+        foreach ring $ownRings {
+            set facts [lindex $ringInfo $ring]
+            lassign [ring_failures $facts [dict get $reached $ring] $count] inside failures
+            if {[meets [dict get $facts roots] $otherRoots] || $inside < $count} {
                 continue
             }
-            if {![llength [dict get $verdict failures]]} {
-                set loose $index
+            if {![llength $failures]} {
+                set loose $ring
+                set closedFailures {}
                 break
             }
             if {$closed eq ""} {
-                set closed $index
+                set closed $ring
+                set closedFailures $failures
             }
         }
         if {$loose eq ""} {
             set loose $closed
         }
         if {$loose ne ""} {
-            set verdict [dict get $verdicts $loose]
-            set text "$name ring not tied to its label: the ring at [dict get $verdict where] is not connected to label $name"
-            if {[llength [dict get $verdict failures]]} {
-                append text " (it also [join [dict get $verdict failures] {, }])"
+            set text "$name ring not tied to its label: the ring at [dict get [lindex $ringInfo $loose] where] is not connected to label $name"
+            if {[llength $closedFailures]} {
+                append text " (it also [join [lmap failure $closedFailures {lindex $failure 1}] {, }])"
             }
             lappend reasons $text
         } else {
@@ -1008,16 +1482,50 @@ proc rings::check_layout {layout tech nets shield} {
         }
     }
 
+    # Every transistor of the scope's own in a whole ring of its body's kind.
+    # Asked only when the ring nets pass, because it is there for a ring that
+    # went missing together with its label, which only an instance can do.
+    set labelled {}
+    dict for {name roots} $labelRoots {
+        lappend labelled {*}$roots
+    }
+    set bare {}
+    set number 0
+    foreach rects $targets body $own {
+        incr number
+        if {$body eq ""} {
+            continue
+        }
+        set held 0
+        foreach ring $ownRings {
+            set facts [lindex $ringInfo $ring]
+            set where [dict get $reached $ring]
+            set k [expr {$number - 1}]
+            if {[dict get $facts kind] eq $body && [meets [dict get $facts roots] $labelled]
+                && [dict get $facts contact] eq "" && [dict get $facts polarity] eq ""
+                && [lindex [dict get $where tap] $k] == 1
+                && [lindex [dict get $where locali] $k] == 1
+                && [lindex [dict get $where metal1] $k] == 1} {
+                set held 1
+                break
+            }
+        }
+        if {!$held} {
+            lappend bare [list $number $rects $body]
+        }
+    }
+    if {![llength $reasons] && [llength $bare]} {
+        lassign [lindex $bare 0] first rects body
+        set ownCount [llength [lsearch -all -not -exact $own ""]]
+        lappend reasons "[llength $bare] of $ownCount transistors lie in no whole $body-tap ring tied to a ring label (transistor $first at [center $rects $unit])"
+    }
+
     # Deep n-well shield
     if {$shield} {
-        set dnwell {}
-        if {[dict exists $layers dnwell]} {
-            set dnwell [dict get $layers dnwell]
-        }
         set number 0
-        foreach rects $transistors {
+        foreach rects $targets body $own {
             incr number
-            if {[llength [uncovered $rects $dnwell]]} {
+            if {$body ne "" && [llength [uncovered $rects $dnwell]]} {
                 lappend reasons "transistor $number at [center $rects $unit] not over deep n-well"
             }
         }
@@ -1025,11 +1533,12 @@ proc rings::check_layout {layout tech nets shield} {
     return $reasons
 }
 
-# Returns the reasons a flattened .mag file fails; errors when it cannot be read
-proc rings::check_mag {path nets shield techPath} {
-    set tech [load_tech $techPath]
-    set layout [parse_mag_file $path $tech]
-    return [check_layout $layout $tech $nets $shield]
+proc rings::failure_text {failure targets count unit} {
+    if {[lindex $failure 0] eq "outside"} {
+        lassign $failure -> outside inside
+        return "surrounds only $inside of $count transistors (transistor [expr {$outside + 1}] at [center [lindex $targets $outside] $unit] is outside)"
+    }
+    return [lindex $failure 1]
 }
 
 # GDS stream
@@ -1087,7 +1596,10 @@ proc rings::gds_structures {path} {
 
 # Magic side
 
-proc rings::flatten_to_mag {gdsPath cell workDir} {
+# Reads the GDS and saves each of its cells in workDir under its own name;
+# returns the file of every cell by name. Saving under another name would
+# rename the cell, and parents saved later would then use the new name.
+proc rings::save_cells {gdsPath cell workDir} {
     if {[info commands ::magic::gds] eq ""} {
         error "not running under Magic"
     }
@@ -1098,19 +1610,44 @@ proc rings::flatten_to_mag {gdsPath cell workDir} {
     if {$cell ni $cells} {
         error "Magic did not read cell $cell from the GDS"
     }
-    ::magic::load $cell
-    set flat ${cell}_rings_flat
-    while {$flat in $cells} {
-        append flat _
+    set files [dict create]
+    set here [pwd]
+    cd $workDir
+    set code [catch {
+        foreach name $cells {
+            if {$name eq "(UNNAMED)"} {
+                continue
+            }
+            if {![regexp {^[A-Za-z0-9_$.-]+$} $name]} {
+                error "cell name \"$name\" cannot be a file name"
+            }
+            ::magic::load $name
+            ::magic::save $name
+            set path [file join $workDir $name.mag]
+            if {![file exists $path]} {
+                error "Magic did not write $path"
+            }
+            dict set files $name $path
+        }
+    } message]
+    cd $here
+    if {$code} {
+        error $message
     }
-    ::magic::flatten $flat
-    ::magic::load $flat
-    set magPath [file join $workDir $flat.mag]
-    ::magic::save $magPath
-    if {![file exists $magPath]} {
-        error "Magic did not write $magPath"
+    return $files
+}
+
+# Returns the reasons the saved cells fail as a layout of top
+proc rings::check_files {files top nets shield techPath} {
+    set tech [load_tech $techPath]
+    set defs [dict create]
+    dict for {name path} $files {
+        if {[catch {parse_mag_file $path $tech} parsed]} {
+            error "cell $name: $parsed"
+        }
+        dict set defs $name $parsed
     }
-    return $magPath
+    check_layout [build_layout $defs $top $nets] $tech $nets $shield
 }
 
 # Checks one cell under Magic and returns "pass" or "fail: REASON"
@@ -1142,9 +1679,10 @@ proc rings::check_cell {gdsDir cell nets shield {techPath ""}} {
         incr serial
     }
     file mkdir $workDir
+    set workDir [file normalize $workDir]
     set code [catch {
-        set magPath [flatten_to_mag $gdsPath $cell $workDir]
-        check_mag $magPath $nets $shield $techPath
+        set files [save_cells [file normalize $gdsPath] $cell $workDir]
+        check_files $files $cell $nets $shield $techPath
     } reasons]
     file delete -force $workDir
 

@@ -1,4 +1,6 @@
-# Usage: RINGS_GDS_DIR=DIR RINGS_CELLS="CELL:NET1,NET2 ..." RINGS_SHIELD=1|0 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/run_rings.tcl
+# Usage: RINGS_GDS_DIR=DIR RINGS_CELLS="CELL:NET1,NET2:SHIELD ..." magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/run_rings.tcl
+# SHIELD is 1 for a cell that carries its own deep n-well and 0 for one whose
+# shield the cell above it provides.
 
 source [file join [file dirname [file normalize [info script]]] rings.tcl]
 
@@ -7,14 +9,14 @@ namespace eval run_rings {
 }
 
 proc run_rings::parse_entry {entry} {
-    if {![regexp {^([^\s:/]+):([^\s:]+)$} $entry -> cell netText]} {
+    if {![regexp {^([^\s:/]+):([^\s:]+):([01])$} $entry -> cell netText shield]} {
         return {}
     }
     set nets [split $netText ,]
     if {"" in $nets} {
         return {}
     }
-    list $cell $nets
+    list $cell $nets $shield
 }
 
 # Runs one entry in a Magic process of its own, so that cells read from
@@ -76,25 +78,17 @@ proc run_rings::main {} {
             return 2
         }
     }
-    set shield 1
-    if {[info exists ::env(RINGS_SHIELD)]} {
-        set shield $::env(RINGS_SHIELD)
-    }
-    if {$shield ni {0 1}} {
-        puts "rings: RINGS_SHIELD must be 0 or 1, not \"$shield\""
-        return 2
-    }
     set entries [regexp -all -inline {\S+} $::env(RINGS_CELLS)]
 
     set failed 0
     foreach entry $entries {
         set parsed [parse_entry $entry]
         if {![llength $parsed]} {
-            puts "$entry: fail: malformed entry, expected CELL:NET1,NET2"
+            puts "$entry: fail: malformed entry, expected CELL:NET1,NET2:SHIELD with SHIELD 0 or 1"
             set failed 1
             continue
         }
-        lassign $parsed cell nets
+        lassign $parsed cell nets shield
         if {[llength $entries] == 1} {
             set line "$cell: [rings::check_cell $::env(RINGS_GDS_DIR) $cell $nets $shield]"
         } else {

@@ -49,7 +49,8 @@ proc ring_layers {outer {contacts {}}} {
 
 proc check_text {text nets {shield 1}} {
     set tech [rings::load_tech $::techPath]
-    rings::check_layout [rings::parse_mag $text $tech] $tech $nets $shield
+    set layout [rings::build_layout [dict create top [rings::parse_mag $text $tech]] top $nets]
+    rings::check_layout $layout $tech $nets $shield
 }
 
 set fet {nmoslvt {{0 0 100 200}}}
@@ -104,10 +105,10 @@ test rings-parse-5 {an unknown layer fails} -body {
     rings::parse_mag [mag_text {unobtainium {{0 0 1 1}}}] [rings::load_tech $techPath]
 } -returnCodes error -result {line 5: unknown layer unobtainium}
 
-test rings-parse-6 {a subcell left in the flat layout fails} -body {
+test rings-parse-6 {a subcell without its transform fails} -body {
     set text [string map {"<< end >>" "use cellA inst1\n<< end >>"} [mag_text $fet]]
     rings::parse_mag $text [rings::load_tech $techPath]
-} -returnCodes error -result {line 7: subcell in a flattened layout}
+} -returnCodes error -result {line 7: use of cellA has no transform}
 
 test rings-parse-7 {a layout for another kit fails} -body {
     rings::parse_mag [mag_text $fet {} "tech nokit\ntimestamp 0"] [rings::load_tech $techPath]
@@ -178,30 +179,76 @@ test rings-flood-4 {a target beside a closed frame is not enclosed} -body {
 # Contact reach, 200 units to the um
 
 test rings-reach-1 {tap 0.95 um beyond a contact is covered} -body {
-    rings::uncovered {{0 0 224 34}} [list [rings::grow {0 0 34 34} 200]]
+    rings::beyond {{0 0 224 34}} {{0 0 34 34}} 200
 } -result {}
 
 test rings-reach-2 {tap 1.05 um beyond a contact is not} -body {
-    rings::uncovered {{0 0 244 34}} [list [rings::grow {0 0 34 34} 200]]
-} -result {239.0 17.0}
+    set spot [rings::beyond {{0 0 244 34}} {{0 0 34 34}} 200]
+    expr {[rings::distance {0 0 34 34} {*}$spot] > 200}
+} -result 1
 
-proc reach_ring {gap} {
-    set outer {-400 -200 600 400}
-    set contacts [frame_rects {-383 -183 583 383} 34]
-    set left [expr {100 - $gap / 2}]
-    set right [expr {100 + $gap / 2}]
-    lset contacts 0 [list -383 -183 $left -149]
-    lappend contacts [list $right -183 583 -149]
-    ring_layers $outer $contacts
-}
+test rings-reach-5 {tap 1.05 um from a contact on a diagonal is not covered} -body {
+    set spot [rings::beyond {{-149 -149 34 34}} {{0 0 34 34}} 200]
+    expr {hypot(-[lindex $spot 0], -[lindex $spot 1]) > 200}
+} -result 1
 
-test rings-reach-3 {a 0.95 um stretch each way from a contact passes} -body {
-    check_text [mag_text [concat $fet $deep [reach_ring 380]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
+test rings-reach-6 {tap just inside 1 um from a contact on a diagonal is covered} -body {
+    rings::beyond {{-141 -141 34 34}} {{0 0 34 34}} 200
 } -result {}
 
-test rings-reach-4 {a 1.05 um stretch each way from a contact fails} -body {
-    check_text [mag_text [concat $fet $deep [reach_ring 420]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
-} -result {{VSS ring not contacted: tap at 0.5,-0.958 is more than 1 um from a tap contact}}
+test rings-reach-7 {the nearer of two contacts counts, in either order} -body {
+    list [rings::beyond {{0 0 400 34}} {{0 0 34 34} {366 0 400 34}} 200] \
+        [rings::beyond {{0 0 400 34}} {{366 0 400 34} {0 0 34 34}} 200] \
+        [llength [rings::beyond {{0 0 600 34}} {{566 0 600 34} {0 0 34 34}} 200]]
+} -result {{} {} 2}
+
+test rings-reach-8 {a tap with no contact at all is beyond reach} -body {
+    llength [rings::beyond {{0 0 34 34}} {} 200]
+} -result 2
+
+test rings-reach-9 {tap exactly 1 um from a contact is covered, one grid step more is not} -body {
+    list [rings::beyond {{0 0 234 34}} {{0 0 34 34}} 200] [llength [rings::beyond {{0 0 235 34}} {{0 0 34 34}} 200]]
+} -result {{} 2}
+
+# Union of rectangles
+
+proc union_area {rects} {
+    set area 0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
+    }
+    return $area
+}
+
+test rings-union-1 {overlapping rectangles become disjoint ones of the same area} -body {
+    set union [rings::union_rects {{0 0 10 10} {5 5 15 15} {20 0 30 10}}]
+    set pairs 0
+    foreach a $union {
+        foreach b $union {
+            if {$a ne $b && [rings::overlapping $a $b]} {
+                incr pairs
+            }
+        }
+    }
+    list [union_area $union] $pairs
+} -result {275 0}
+
+test rings-union-2 {a ring of many small pieces becomes its four sides or fewer} -body {
+    set pieces {}
+    for {set x 0} {$x < 1000} {incr x 10} {
+        lappend pieces [list $x 0 [expr {$x + 10}] 34] [list $x 966 [expr {$x + 10}] 1000]
+    }
+    for {set y 34} {$y < 966} {incr y 2} {
+        lappend pieces [list 0 $y 34 [expr {$y + 2}]] [list 966 $y 1000 [expr {$y + 2}]]
+    }
+    set union [rings::union_rects $pieces]
+    list [expr {[llength $union] <= 4}] [union_area $union]
+} -result [list 1 [expr {1000 * 1000 - 932 * 932}]]
+
+test rings-union-3 {no rectangles give none} -body {
+    rings::union_rects {}
+} -result {}
 
 # Whole layouts
 
@@ -314,6 +361,139 @@ test rings-check-12 {a ring without tap contacts cannot reach its label, and the
     check_text [mag_text [concat $fet $deep $layers] $vssLabel] VSS
 } -result {{VSS ring not tied to its label: the ring at -1,-1 to 1.5,2 is not connected to label VSS (it also has no tap contact, has no locali over it, has no metal1 over it)}}
 
+# Hierarchy
+
+test rings-hier-1 {a rotated and mirrored placement moves a rectangle as Magic does} -body {
+    list [rings::transform_rect {0 1 100 1 0 50} {10 20 30 60}] \
+        [rings::transform_rect {-1 0 0 0 1 0} {10 20 30 60}]
+} -result {{120 60 160 80} {-30 20 -10 60}}
+
+test rings-hier-2 {composed placements equal placing twice} -body {
+    set outer {0 -1 40 1 0 -5}
+    set inner {-1 0 7 0 1 3}
+    expr {[rings::transform_rect [rings::compose $outer $inner] {1 2 5 9}]
+        eq [rings::transform_rect $outer [rings::transform_rect $inner {1 2 5 9}]]}
+} -result 1
+
+proc good_cell {} {
+    mag_text [concat $::fet $::deep [ring_layers $::ringA]] $::vssLabel
+}
+
+proc top_text {uses {header "tech sky130A\nmagscale 1 2\ntimestamp 0"} {layers {}}} {
+    set text "magic\n$header\n"
+    foreach {layer rects} $layers {
+        append text "<< $layer >>\n"
+        foreach rect $rects {
+            append text "rect $rect\n"
+        }
+    }
+    foreach {def instance transform} $uses {
+        append text "use $def  $instance\ntimestamp 0\ntransform $transform\nbox 0 0 1 1\n"
+    }
+    append text "<< end >>\n"
+}
+
+proc check_defs {texts top nets {shield 1}} {
+    set tech [rings::load_tech $::techPath]
+    set defs [dict create]
+    foreach {name text} $texts {
+        dict set defs $name [rings::parse_mag $text $tech]
+    }
+    rings::check_layout [rings::build_layout $defs $top $nets] $tech $nets $shield
+}
+
+test rings-hier-3 {instances of a good cell at other orientations pass with their pins inside} -body {
+    check_defs [list cell [good_cell] top [top_text {cell XA {1 0 0 0 1 0} cell XB {0 1 3000 1 0 0} cell XC {-1 0 0 0 -1 -3000}}]] top VSS
+} -result {}
+
+test rings-hier-4 {a broken instance is named by its path} -body {
+    set open [mag_text [concat $::fet $::deep [open_left [ring_layers $::ringA]]] {{metal1 50 -190 50 -190 0 VSS}}]
+    check_defs [list cell [good_cell] bad $open top [top_text {cell XA {1 0 0 0 1 0} bad XB {1 0 3000 0 1 0}}]] top VSS
+} -result {{XB: VSS ring open on the left side}}
+
+test rings-hier-5 {a transistor drawn in the top cell needs every ring net labelled there} -body {
+    check_defs [list cell [good_cell] top [top_text {cell XA {1 0 0 0 1 0}} "tech sky130A\nmagscale 1 2\ntimestamp 0" {nmoslvt {{3000 0 3100 200}} dnwell {{2500 -500 3600 700}}}]] top VSS
+} -result {{label VSS missing}}
+
+test rings-hier-6 {a cell saved in lambda holds cells saved in half lambda} -body {
+    check_defs [list cell [good_cell] top [top_text {cell XA {1 0 1500 0 1 0}} "tech sky130A\ntimestamp 0"]] top VSS
+} -result {}
+
+test rings-hier-7 {a cell that holds itself fails} -body {
+    check_defs [list top [top_text {top XA {1 0 0 0 1 0}}]] top VSS
+} -returnCodes error -result {cell top contains itself}
+
+test rings-hier-8 {a cell whose subcell was not read fails} -body {
+    check_defs [list top [top_text {cell XA {1 0 0 0 1 0}}]] top VSS
+} -returnCodes error -result {cell top uses cell, which was not read}
+
+test rings-hier-9 {a transform that is not a Manhattan rotation fails} -body {
+    rings::parse_mag [top_text {cell XA {1 1 0 0 1 0}}] [rings::load_tech $techPath]
+} -returnCodes error -result {line 7: transform is not a Manhattan rotation or mirror}
+
+test rings-hier-10 {an array of instances is not read} -body {
+    set text [string map {"box 0 0 1 1" "array 0 1 100 0 0 0\nbox 0 0 1 1"} [top_text {cell XA {1 0 0 0 1 0}}]]
+    rings::parse_mag $text [rings::load_tech $techPath]
+} -returnCodes error -result {line 8: arrays of instances are not read}
+
+test rings-hier-11 {the top cell must be among the cells read} -body {
+    check_defs [list cell [good_cell]] top VSS
+} -returnCodes error -result {cell top is not among the layouts read}
+
+# One ring per ring net, and its polarity
+
+test rings-net-1 {one ring carrying both ring labels fails} -body {
+    check_text [mag_text [concat $fet $deep [ring_layers $ringA]] {{metal1 -200 0 -200 0 0 VSS} {metal1 -200 100 -200 100 0 VDD}}] {VSS VDD}
+} -result {{one ring carries labels VSS and VDD (the ring at -1,-1 to 1.5,2)}}
+
+test rings-net-2 {the same with the labels listed the other way} -body {
+    check_text [mag_text [concat $fet $deep [ring_layers $ringA]] {{metal1 -200 0 -200 0 0 VSS} {metal1 -200 100 -200 100 0 VDD}}] {VDD VSS}
+} -result {{one ring carries labels VDD and VSS (the ring at -1,-1 to 1.5,2)}}
+
+proc n_ring_layers {outer} {
+    set layers [ring_layers $outer]
+    string map {psubdiffcont nsubdiffcont psubdiff nsubdiff} $layers
+}
+
+test rings-net-3 {an n-tap ring outside n-well fails on its polarity} -body {
+    check_text [mag_text [concat $fet $deep [n_ring_layers $ringA]] $vssLabel] VSS
+} -result {{VSS ring tap at 0.25,-0.83 is n-tap outside n-well}}
+
+test rings-net-4 {the same n-tap ring inside n-well passes, around a pfet} -body {
+    set pfet {pmoslvt {{0 0 100 200}}}
+    check_text [mag_text [concat $pfet $deep {nwell {{-300 -300 400 500}}} [n_ring_layers $ringA]] {{metal1 -200 0 -200 0 0 VDD}}] VDD
+} -result {}
+
+test rings-net-5 {a p-tap ring in n-well fails on its polarity} -body {
+    check_text [mag_text [concat $fet $deep {nwell {{-300 -300 400 500}}} [ring_layers $ringA]] $vssLabel] VSS
+} -match glob -result {{VSS ring tap at * is p-tap in n-well}}
+
+test rings-net-6 {a ring with one side of n-tap is closed but fails on its polarity} -body {
+    set layers [ring_layers $ringA]
+    set left [lindex [dict get $layers psubdiff] 2]
+    dict set layers psubdiff [lreplace [dict get $layers psubdiff] 2 2]
+    dict set layers nsubdiff [list $left]
+    check_text [mag_text [concat $fet $deep $layers] $vssLabel] VSS
+} -result {{VSS ring tap at -0.83,0.5 is n-tap outside n-well}}
+
+proc reach_ring {gap} {
+    set outer {-400 -200 600 400}
+    set contacts [frame_rects {-383 -183 583 383} 34]
+    set left [expr {100 - $gap / 2}]
+    set right [expr {100 + $gap / 2}]
+    lset contacts 0 [list -383 -183 $left -149]
+    lappend contacts [list $right -183 583 -149]
+    ring_layers $outer $contacts
+}
+
+test rings-reach-3 {a 0.95 um stretch each way from a contact passes} -body {
+    check_text [mag_text [concat $fet $deep [reach_ring 380]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
+} -result {}
+
+test rings-reach-4 {a 1.05 um stretch each way from a contact fails} -body {
+    check_text [mag_text [concat $fet $deep [reach_ring 420]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
+} -result {{VSS ring not contacted: tap at 0.469,-0.958 is more than 1 um from a tap contact}}
+
 # GDS record framing
 
 proc gds_record {type datatype {payload ""}} {
@@ -366,6 +546,38 @@ test rings-gds-6 {bytes after ENDLIB fail} -body {
     rings::gds_structures [write_bytes tail.gds "[small_gds]junk"]
 } -returnCodes error -result {data after the ENDLIB record}
 
+# Entries from the cells' sizes files
+
+proc ring_entry {directory cell} {
+    set here [pwd]
+    cd $directory
+    set code [catch {exec [info nameofexecutable] [file join $::root layout ring_nets.tcl] $cell 2>@1} output]
+    cd $here
+    list $code $output
+}
+
+proc sizes_file {name text} {
+    set directory [file join $::scratch sizes]
+    file mkdir [file join $directory cells]
+    set handle [open [file join $directory cells $name.tcl] w]
+    puts $handle $text
+    close $handle
+    return $directory
+}
+
+test rings-sizes-1 {a sizes file gives the cell, its ring nets and its shield flag} -body {
+    list [ring_entry [sizes_file bare "set ring_nets {VSS}\nset shield 0"] bare] [ring_entry $root pair_n]
+} -result {{0 bare:VSS:0} {0 pair_n:VSS,VDD:1}}
+
+test rings-sizes-2 {a sizes file without a shield flag, or with a bad one, fails} -body {
+    list [lindex [ring_entry [sizes_file noflag "set ring_nets {VSS}"] noflag] 0] \
+        [lindex [ring_entry [sizes_file badflag "set ring_nets {VSS}\nset shield yes"] badflag] 0]
+} -result {1 1}
+
+test rings-sizes-3 {a missing sizes file fails} -body {
+    lindex [ring_entry [file join $scratch sizes] nosuchcell] 0
+} -result 1
+
 # Under Magic: layouts drawn by tests/cases/make_ring_layouts.tcl
 
 set caseDir [file join $root build tests rings]
@@ -377,7 +589,7 @@ proc run_magic {script environment} {
     if {$magic eq ""} {
         return [list missing "magic not found"]
     }
-    set names {RINGS_GDS_DIR RINGS_CELLS RINGS_SHIELD RINGS_CASE_DIR}
+    set names {RINGS_GDS_DIR RINGS_CELLS RINGS_CASE_DIR}
     set saved {}
     foreach name $names {
         if {[info exists ::env($name)]} {
@@ -412,18 +624,21 @@ lassign [run_magic [file join $root tests cases make_ring_layouts.tcl] [list RIN
     generatorStatus generatorOutput
 
 set mainCells {
-    ring_good:VSS,VDD ring_gap:VSS,VDD ring_nocont:VSS,VDD ring_m1gap:VSS,VDD ring_ligap:VSS,VDD
-    ring_untied:VSS,VDD ring_nolabel:VSS,VDD ring_nodnw:VSS,VDD ring_absent:VSS
-    ring_garbled:VSS ring_truncated:VSS ring_renamed:VSS bad-entry
+    ring_good:VSS,VDD:1 ring_gap:VSS,VDD:1 ring_nocont:VSS,VDD:1 ring_m1gap:VSS,VDD:1 ring_ligap:VSS,VDD:1
+    ring_untied:VSS,VDD:1 ring_nolabel:VSS,VDD:1 ring_nodnw:VSS,VDD:1 ring_absent:VSS:1
+    ring_garbled:VSS:1 ring_truncated:VSS:1 ring_renamed:VSS:1 bad-entry ring_good:VSS,VDD
+    ring_good:VSS,VDD:2 ring_ntap:VSS,VDD:1 ring_ptap:VSS,VDD:1 ring_swapped:VSS,VDD:1
+    ring_vss_moved:VSS,VDD:1 ring_vss_noptap:VSS,VDD:1 ring_hier:VSS,VDD:1 ring_hier_noring:VSS,VDD:1
+    ring_hier_noshield:VSS,VDD:1
 }
 set driver [file join $root checks run_rings.tcl]
-lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS $mainCells RINGS_SHIELD 1]] \
-    mainStatus mainOutput
+lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS $mainCells]] mainStatus mainOutput
 set main [result_lines $mainOutput]
-lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS "ring_nodnw:VSS,VDD ring_devguard:VSS" \
-    RINGS_SHIELD 0]] openStatus openOutput
+lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS \
+    "ring_nodnw:VSS,VDD:0 ring_devguard:VSS:0 ring_diagonal_far:VSS:0 ring_diagonal_near:VSS:0 ring_hier_noshield:VSS,VDD:0"]] \
+    openStatus openOutput
 set open [result_lines $openOutput]
-lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS ring_good:VSS,VDD]] goodStatus goodOutput
+lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS ring_good:VSS,VDD:1]] goodStatus goodOutput
 set good [result_lines $goodOutput]
 
 proc main_result {cell} {
@@ -435,7 +650,7 @@ proc main_result {cell} {
 
 test rings-magic-1 {the generator draws every case} -body {
     list $generatorStatus [lsort [glob -nocomplain -tails -directory $caseDir ring_*.gds]]
-} -result {0 {ring_devguard.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_ligap.gds ring_m1gap.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_renamed.gds ring_truncated.gds ring_untied.gds}}
+} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_ligap.gds ring_m1gap.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_truncated.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds}}
 
 test rings-magic-2 {the good layout passes for VSS and VDD} -body {
     main_result ring_good
@@ -495,11 +710,56 @@ test rings-magic-15 {a missing label fails} -body {
 
 test rings-magic-16 {a malformed entry fails} -body {
     main_result bad-entry
-} -result {fail: malformed entry, expected CELL:NET1,NET2}
+} -result {fail: malformed entry, expected CELL:NET1,NET2:SHIELD with SHIELD 0 or 1}
+
+test rings-magic-16a {an entry without its shield flag, or with one other than 0 or 1, fails} -body {
+    list [regexp -line {^ring_good:VSS,VDD: fail: malformed entry} $mainOutput] \
+        [regexp -line {^ring_good:VSS,VDD:2: fail: malformed entry} $mainOutput]
+} -result {1 1}
 
 test rings-magic-17 {exit status is 1 when a cell fails and 0 when all pass} -body {
     list $mainStatus $openStatus $goodStatus $good
 } -result {1 1 0 {ring_good pass}}
+
+test rings-magic-19 {pair_n with its VSS pin on the VDD ring and the p-tap ring unlabelled fails} -body {
+    main_result ring_vss_moved
+} -match glob -result {fail: one ring carries labels VSS and VDD (the ring at *)}
+
+test rings-magic-20 {pair_n with no p-tap ring and its VSS pin on the VDD ring fails} -body {
+    main_result ring_vss_noptap
+} -match glob -result {fail: one ring carries labels VSS and VDD (the ring at *)}
+
+test rings-magic-21 {a stretch of n-tap in the p-tap ring fails on its polarity} -body {
+    main_result ring_ntap
+} -result {fail: VSS ring tap at -0.83,0.9 is n-tap outside n-well}
+
+test rings-magic-22 {a stretch of p-tap in the n-tap ring fails on its polarity} -body {
+    main_result ring_ptap
+} -match glob -result {fail: VDD ring tap at * is p-tap in n-well}
+
+test rings-magic-23 {a whole p-tap ring drawn as n-tap names its polarity} -body {
+    main_result ring_swapped
+} -match glob -result {fail: VSS ring not tied to its label: * is n-tap outside n-well*}
+
+test rings-magic-24 {tap 1.05 um from its nearest contact on a diagonal fails} -body {
+    dict get $open ring_diagonal_far
+} -match glob -result {fail: VSS ring not contacted: tap at * is more than 1 um from a tap contact}
+
+test rings-magic-25 {tap just inside 1 um from its nearest contact on a diagonal passes} -body {
+    dict get $open ring_diagonal_near
+} -result pass
+
+test rings-magic-26 {a good pair_n placed three times, turned and mirrored, passes} -body {
+    main_result ring_hier
+} -result pass
+
+test rings-magic-27 {one instance drawn without its ring fails by its name} -body {
+    main_result ring_hier_noring
+} -match glob -result {fail: XB: 10 of 10 transistors lie in no whole p-tap ring tied to a ring label (transistor 1 at *)}
+
+test rings-magic-28 {instances drawn without deep n-well fail with the shield on and pass with it off} -body {
+    list [main_result ring_hier_noshield] [dict get $open ring_hier_noshield]
+} -match glob -result {{fail: XA: transistor 1 at * not over deep n-well; *XC: transistor 10 at * not over deep n-well} pass}
 
 test rings-magic-18 {the driver stops with status 2 when RINGS_CELLS is not set} -body {
     lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir]] status output

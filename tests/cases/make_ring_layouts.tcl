@@ -1,4 +1,5 @@
-# Generates the test layouts for the ring check as GDS files in $RINGS_CASE_DIR
+# Generates the test layouts for the ring check as GDS files in $RINGS_CASE_DIR.
+# The GDS files are made here at test time and never committed.
 # Usage: RINGS_CASE_DIR=build/tests/rings magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/make_ring_layouts.tcl
 
 source [file join [file dirname [file normalize [info script]]] ring_layouts.tcl]
@@ -21,11 +22,21 @@ proc make_ring_layouts {directory} {
         ring_nolabel {ring_layouts::pair nolabel}
         ring_nodnw {ring_layouts::pair nodnw}
         ring_devguard {ring_layouts::device_rings}
+        ring_ntap {ring_layouts::pair ntap}
+        ring_ptap {ring_layouts::pair ptap}
+        ring_swapped {ring_layouts::pair swapped}
+        ring_diagonal_far {ring_layouts::pair diagonal_far}
+        ring_diagonal_near {ring_layouts::pair diagonal_near}
+        ring_vss_moved {ring_layouts::pair_n_vss_on_vdd ring_vss_moved moved}
+        ring_vss_noptap {ring_layouts::pair_n_vss_on_vdd ring_vss_noptap erased}
+        ring_hier {ring_layouts::pair_n hier_pair_n; load ring_hier; ring_layouts::hierarchy hier_pair_n}
+        ring_hier_noring {ring_layouts::pair_n hier_pair_n_noring -ring 0; load ring_hier_noring; ring_layouts::hierarchy hier_pair_n hier_pair_n_noring}
+        ring_hier_noshield {ring_layouts::pair_n hier_pair_n_noshield -shield 0; load ring_hier_noshield; ring_layouts::hierarchy hier_pair_n_noshield}
     }
     foreach {name body} $cases {
         file delete [file join $directory $name.gds]
         load $name
-        {*}$body
+        eval $body
         gds write [file join $directory $name.gds]
     }
 

@@ -1,5 +1,8 @@
 # Generates test layouts for the ring check (sourced by make_ring_layouts.tcl under Magic)
 
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] prims]
+package require prims
+
 namespace eval ring_layouts {
     # Device at the origin, p-tap ring, n-tap ring in the n-well ring, deep n-well (um)
     variable pRing {-1.0 -1.0 2.08 2.88}
@@ -83,15 +86,43 @@ proc ring_layouts::pair {variant} {
     variable nRing
 
     nfet XM1 0 0 0
-    wells [expr {$variant ne "nodnw"}]
+    set diagonal [expr {$variant in {diagonal_far diagonal_near}}]
+    if {!$diagonal} {
+        wells [expr {$variant ne "nodnw"}]
+    }
     set skip {}
     if {$variant eq "nocont"} {
         set skip left
     }
-    tap_ring psubdiff psc $pRing $skip
+    switch -- $variant {
+        swapped {
+            tap_ring nsubdiff nsc $pRing
+        }
+        diagonal_far - diagonal_near {
+            tap_ring psubdiff psc $pRing
+            corner_contact $pRing [expr {$variant eq "diagonal_far" ? 0.745 : 0.705}]
+        }
+        default {
+            tap_ring psubdiff psc $pRing $skip
+        }
+    }
+    if {$diagonal} {
+        label_at VSS 0.5 -0.99
+        return
+    }
     tap_ring nsubdiff nsc $nRing
 
     switch -- $variant {
+        ntap {
+            erase_box psubdiff,psc -1.0 0.3 -0.66 1.5
+            paint_box nsubdiff -1.0 0.3 -0.66 1.5
+            paint_box nsc -0.915 0.4 -0.745 1.4
+        }
+        ptap {
+            erase_box nsubdiff,nsc -2.3 0.3 -1.96 1.5
+            paint_box psubdiff -2.3 0.3 -1.96 1.5
+            paint_box psc -2.215 0.4 -2.045 1.4
+        }
         gap {
             erase_box psubdiff,psc,locali,viali,metal1 -1.0 0.6 -0.66 1.2
         }
@@ -120,6 +151,17 @@ proc ring_layouts::pair {variant} {
     label_at VDD 0.5 -2.29
 }
 
+# One cut-sized contact in the lower left corner, the bottom and left
+# stripes pulled back past it, and a tap pad whose far corner lies d um
+# from the contact's corner in both x and y. The layout has no wells, so
+# that the pad stays clear of the n-well ring.
+proc ring_layouts::corner_contact {outer d} {
+    lassign $outer x1 y1 x2 y2
+    erase_box psc [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    paint_box psc [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.255}] [expr {$y1 + 0.255}]
+    paint_box psubdiff [expr {$x1 + 0.085 - $d}] [expr {$y1 + 0.085 - $d}] [expr {$x1 + 0.34}] [expr {$y1 + 0.34}]
+}
+
 # Two devices, each in the generator's own guard ring, strapped to VSS on metal1
 proc ring_layouts::device_rings {} {
     nfet XM1 0 0 1
@@ -128,4 +170,38 @@ proc ring_layouts::device_rings {} {
     paint_box viali 3.5 -0.085 3.67 0.085
     paint_box metal1 0.44 -0.15 3.73 0.15
     label_at VSS 2.5 0
+}
+
+# The signed-off nfet pair, drawn by the primitive
+proc ring_layouts::pair_n {cell args} {
+    prims::pair $cell -type n -w 2 -l 0.5 -units 4 -fingers 1 -order abba -dummies 1 {*}$args
+}
+
+# pair_n with its VSS pin moved onto the VDD ring, or with no p-tap ring at
+# all and the VSS pin on the VDD ring
+proc ring_layouts::pair_n_vss_on_vdd {cell variant} {
+    if {$variant eq "moved"} {
+        pair_n $cell
+        findlabel VSS
+        erase labels
+    } else {
+        pair_n $cell -ring 0
+    }
+    findlabel VDD
+    label VSS c metal1
+}
+
+# Three instances of one good primitive at other orientations, pins only in
+# the subcell; child names the primitive's cell, drawn beforehand
+proc ring_layouts::hierarchy {child {odd ""}} {
+    set placements {XA 0 0 90h XB 40 0 180 XC 0 40 v}
+    foreach {name x y orientation} $placements {
+        set use $child
+        if {$name eq "XB" && $odd ne ""} {
+            set use $odd
+        }
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $use $orientation
+        identify $name
+    }
 }

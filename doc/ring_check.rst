@@ -1,0 +1,86 @@
+Ring and shield check
+=====================
+
+Every primitive draws its own tap ring around the whole group of devices,
+dummies included, and most draw a deep n-well shield under them. DRC and LVS
+cannot tell when such a ring is missing, because a layout without it can still
+be clean. ``checks/rings.tcl`` looks for it. ``make check-rings`` runs it on
+every signed-off cell, and the ``removed_guard_ring`` fault in
+``signoff/prims.toml`` runs it on a copy of ``pair_n`` drawn without its ring.
+
+The check judges presence only: a ring for every ring net, of the right kind,
+closed, contacted and tied to its label. Well spacing, well enclosure and
+shorts between ports stay with the kit's DRC deck and with LVS in ``signoff``,
+and the check does not repeat them.
+
+Running it
+----------
+
+The driver reads a GDS file for each cell and is run under Magic::
+
+    RINGS_GDS_DIR=build/gds RINGS_CELLS="pair_n:VSS,VDD:1 pair_p:VDD:1" \
+        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+        checks/run_rings.tcl
+
+Each entry is ``CELL:NET1,NET2:SHIELD``. The nets are the cell's ring nets and
+SHIELD is 1 when the cell carries its own deep n-well, 0 when the cell above it
+provides one. ``make check-rings`` takes both from the cell's sizes file
+(``set ring_nets {VSS VDD}`` and ``set shield 1`` in ``cells/CELL.tcl``), through
+``layout/ring_nets.tcl``. An entry without its shield flag is refused. The
+driver prints ``CELL: pass`` or ``CELL: fail: REASON`` for each entry and exits
+with 1 when any cell fails. A file that is missing, truncated or unreadable, a
+cell that is not in its file, a shape the check cannot read and a check that
+times out all count as failures.
+
+Rules
+-----
+
+Magic reads the GDS and saves every cell of it, and the check flattens the
+hierarchy itself, so it knows which instance drew each shape. A ring is one
+touching piece of tap, n-tap and p-tap together, so that a stretch of the wrong
+kind shows up as such and not as a gap. For every ring net the cell labels, the
+check asks for a ring that
+
+- is tied to the net's label through tap contacts, locali or metal, and to no
+  other ring net's label, so one ring may not carry two ring labels;
+- surrounds every transistor of the cell, which a flood fill from outside the
+  layout decides for the tap, for the locali over it and for the metal1 over it;
+- is p-tap wherever it lies outside n-well and n-tap wherever it lies inside
+  n-well;
+- has every point of its tap within 1 um of a tap contact, measured as a
+  distance, so a corner 0.75 um off a contact in both x and y fails.
+
+With the shield flag set, every transistor must lie wholly over deep n-well.
+A pfet pair with its body on its source (``pair_ps``) has a deep n-well of its
+own tied to S under its n-well, and that well counts as its shield.
+
+Primitives inside a cell
+------------------------
+
+The OTA and the modulator hold primitives as subcells, with their pins only
+inside them. Every instance whose cell labels one of the ring nets is checked
+on its own, against its own transistors and its own labels, and its reasons
+start with its instance path (``XB: VSS ring open on the left side``). The
+rings an instance may use are the ones it draws itself, while the deep n-well
+may come from anywhere in the layout, since a primitive drawn with
+``-shield 0`` relies on the cell above it. The top cell needs every ring net
+labelled when it draws transistors of its own, and otherwise only the ring nets
+it labels.
+
+An instance drawn without its ring also loses that ring's label, so its other
+ring nets may still pass. To catch it, every transistor of a cell must also lie
+inside a whole ring of its body's kind (p-tap for a transistor outside n-well,
+n-tap for one inside it) that is tied to one of the cell's ring labels. That
+rule is reported only when the ring nets themselves pass, to keep the reasons
+short.
+
+Limits
+------
+
+- The reach test halves pieces of tap down to the 5 nm grid. A piece still
+  undecided there is counted as beyond reach, so a tap within a few nanometres
+  of 1 um can fail.
+- Arrays of instances and non-Manhattan shapes on the layers the check reads
+  are refused, not judged.
+- A ring is judged as the ring of the instance that drew any part of it, so tap
+  that the cell above paints against an instance's ring becomes part of it.

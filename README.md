@@ -23,8 +23,8 @@ make        # builds every layout under build/ from source and runs the sign-off
 make test   # runs the project's tests; the last line is "N passed, N failed"
 ```
 
-`make check-rings` runs our ring and shield check on every signed-off cell, and
-`make signoff` runs the sign-off alone.
+`make check-rings` runs our ring and shield check on every signed-off cell
+(`doc/ring_check.rst`), and `make signoff` runs the sign-off alone.
 
 ## Sign-off
 
