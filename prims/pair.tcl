@@ -75,6 +75,18 @@ proc prims::pair {cell args} {
     set right [expr {$rowwidth + 0.7 + $strap + ([llength $spinenets] - 1) * $spinepitch}]
     set buses {}
 
+    # The dummy ties cover 0.3 um of each column end. From W 0.6 um to
+    # 0.74 um they leave a met1 slot under the 0.14 um spacing, and up to
+    # W 1.3 um at short L the slot between two columns is a hole under the
+    # 0.14 um2 of met1.7 (which neither deck flags), so such dummies get one
+    # solid tie.
+    set separation [expr {($dy2 - 0.3) - ($dy1 + 0.3)}]
+    set columns [dict get $unit columns]
+    set opening [tcl::mathfunc::min {*}[lmap a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
+        expr {[lindex $b 0] - [lindex $a 2]}
+    }]]
+    set solid [expr {$separation < 0.145 || $separation * $opening < 0.145}]
+
     set row 0
     foreach pattern $patterns {
         set y0 [expr {$row * $block - $by1 + 0.5 + $stack}]
@@ -139,8 +151,12 @@ proc prims::pair {cell args} {
                 lassign [lindex [dict get $unit columns] end] -> -> cx2
                 set padtop [lindex [lindex [dict get $unit top] 0] 3]
                 set padbottom [lindex [lindex [dict get $unit bottom] 0] 1]
-                prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $dy2 - 0.3}] [expr {$x0 + $cx2}] [expr {$y0 + $padtop}]
-                prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $padbottom}] [expr {$x0 + $cx2}] [expr {$y0 + $dy1 + 0.3}]
+                if {$solid} {
+                    prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $padbottom}] [expr {$x0 + $cx2}] [expr {$y0 + $padtop}]
+                } else {
+                    prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $dy2 - 0.3}] [expr {$x0 + $cx2}] [expr {$y0 + $padtop}]
+                    prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $padbottom}] [expr {$x0 + $cx2}] [expr {$y0 + $dy1 + 0.3}]
+                }
                 continue
             }
 
