@@ -223,6 +223,24 @@ proc prims::pair {cell args} {
                     [expr {$right + $clear + 0.5}] [expr {$yhigh + $clear + 0.5}]]
     lassign $outer rx1 ry1 rx2 ry2
 
+    # A ring on the source net (a body on S) only shares a name with the
+    # source buses, so every S bus runs on over the ring's left and right
+    # sides and drops to its met1 there, outside every spine.
+    if {$ring && [dict get $names ring] eq [dict get $names s]} {
+        foreach {net rect} $buses {
+            if {$net ne "s"} continue
+            lassign $rect x1 y1 x2 y2
+            set yc [expr {($y1 + $y2) / 2.0}]
+            prims::paint metal3 $rx1 $y1 $x1 $y2
+            prims::paint metal3 $x2 $y1 $rx2 $y2
+            foreach xc [list [expr {$rx1 + 0.25}] [expr {$rx2 - 0.25}]] {
+                prims::paint metal2 [expr {$xc - 0.14}] [expr {$yc - 0.185}] [expr {$xc + 0.14}] [expr {$yc + 0.185}]
+                prims::paint via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
+                prims::paint via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
+            }
+        }
+    }
+
     # dummies tied to the ring on met1, at each end of each row
     dict for {row info} $rowinfo {
         lassign $info y0 dy1 dy2 padtops padbottoms
