@@ -61,5 +61,19 @@ test prims-21 {enclosure refuses a garbled region} -body { result enclosure_garb
 test prims-22 {enclosure refuses a missing cell} -body { result enclosure_no_cell } \
     -match glob -result "error: prims::enclosure: contents: cell no_such_cell does not exist"
 test prims-23 {a good enclosure is drawn} -body { result enclosure_good } -result ok
+test prims-24 {a ring on S is joined to both S buses on both sides} -body { result pair_ring_source } \
+    -result "2 buses, 4 stacks"
+test prims-25 {a cross-quad ring on S is joined to all four S buses} -body { result pair_ring_source_cq } \
+    -result "4 buses, 8 stacks"
+test prims-26 {a pfet pair with its ring on S keeps one deep n-well} -body { result pair_ring_source_well } \
+    -result 1
+test prims-27 {the default ring is not joined to S} -body { result pair_ring_default } \
+    -result "0 buses, 0 stacks"
+test prims-28 {a W 0.65/0.18 ABBA pair with dummies is DRC clean} -body { result pair_narrow_abba } \
+    -result "0 errors"
+test prims-29 {a W 0.65/0.18 cross-quad pair with dummies is DRC clean} -body { result pair_narrow_cq } \
+    -result "0 errors"
+test prims-30 {the same cross-quad pair without a shield is DRC clean} -body { result pair_narrow_bare } \
+    -result "0 errors"
 
 cleanupTests

@@ -36,4 +36,51 @@ foreach {name call} $cases {
         puts "CASE $name | ok"
     }
 }
+
+# S buses that span the ring from side to side, and via stacks on its sides
+proc ring_join {cell} {
+    set metal [prims::shapes $cell metal1 $cell]
+    set rx1 [tcl::mathfunc::min {*}[lmap r $metal {lindex $r 0}]]
+    set rx2 [tcl::mathfunc::max {*}[lmap r $metal {lindex $r 2}]]
+    set buses 0
+    foreach rect [prims::shapes $cell metal3 $cell] {
+        lassign $rect x1 -> x2
+        if {abs($x1 - $rx1) < 1e-6 && abs($x2 - $rx2) < 1e-6} { incr buses }
+    }
+    set stacks 0
+    foreach rect [prims::shapes $cell via1 $cell] {
+        lassign $rect x1 -> x2
+        if {($x1 >= $rx1 && $x2 <= $rx1 + 0.5) || ($x1 >= $rx2 - 0.5 && $x2 <= $rx2)} { incr stacks }
+    }
+    return "$buses buses, $stacks stacks"
+}
+
+# Magic's full DRC count on a drawn cell
+proc drc_count {cell} {
+    load $cell
+    select top cell
+    expand
+    drc style drc(full)
+    drc check
+    drc catchup
+    return "[drc list count total] errors"
+}
+
+set measures {
+    pair_ring_source     {prims::pair t_pair_rs -type p -w 2 -l 1 -units 2 -fingers 2 -nets {ring S}; ring_join t_pair_rs}
+    pair_ring_source_cq  {prims::pair t_pair_rq -type p -w 2 -l 1 -units 4 -order crossquad -nets {ring S}; ring_join t_pair_rq}
+    pair_ring_source_well {llength [prims::shapes t_pair_rs dnwell t_pair_rs]}
+    pair_ring_default    {prims::pair t_pair_rd -type p -w 2 -l 1 -units 2; ring_join t_pair_rd}
+    pair_narrow_abba     {prims::pair t_pair_na -type n -w 0.65 -l 0.18 -units 2 -order abba -dummies 1; drc_count t_pair_na}
+    pair_narrow_cq       {prims::pair t_pair_nq -type n -w 0.65 -l 0.18 -units 6 -order crossquad -dummies 1; drc_count t_pair_nq}
+    pair_narrow_bare     {prims::pair t_pair_nb -type n -w 0.65 -l 0.18 -units 6 -order crossquad -dummies 1 -shield 0; drc_count t_pair_nb}
+}
+
+foreach {name call} $measures {
+    if {[catch $call message]} {
+        puts "CASE $name | error: [lindex [split $message \n] 0]"
+    } else {
+        puts "CASE $name | $message"
+    }
+}
 quit -noprompt
