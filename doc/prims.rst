@@ -96,6 +96,47 @@ VDD (pfet) for the ring, and VDD for the shield. Each is labelled once as a
 port: the drains, gates and source on their met3 buses, the ring and the
 n-well ring of the shield on their met1.
 
+Body on the source
+~~~~~~~~~~~~~~~~~~
+
+The OTA's input pair has its body on its own common source. It is drawn with
+``-nets {ring S}``, for example::
+
+    prims::pair pair_in -type p -w 4 -l 1 -units 8 -fingers 8 -order crossquad \
+        -dummies 1 -nets {ring S}
+
+When the ring net is the source net, every S bus runs on past the spines over
+the left and right sides of the ring, and a via stack (via2, met2, via1) drops
+it to the ring's met1 there. The extension lies between the ends of the buses
+and the ring, where no spine runs. The ring and the S buses are then one net
+inside the cell, and S is labelled on both, which extraction merges into one
+port. With any other ring net nothing is joined.
+
+In sky130 an n-well inside a deep n-well is the deep n-well itself, so a pfet
+pair with its body on S cannot sit in a deep n-well shared at VDD. The pfet
+pair carries a deep n-well of its own under its n-well, and the shield of a
+pfet pair always takes the ring's net, so with ``-nets {ring S}`` the n-tap
+ring, the n-well and the deep n-well are all S. That deep n-well is the pair's
+shield. When the pair is placed, its deep n-well must be at least 6.3 um from
+every other deep n-well (dnwell.3 in Magic, dnwell.2 in the KLayout deck). Its
+junction to the substrate loads S, which is the tail node of the OTA.
+
+Narrow units
+~~~~~~~~~~~~
+
+A dummy is normally tied by two pieces of met1, each covering 0.3 um of the
+ends of its source and drain columns and reaching out over its gate pads. The
+slot left between the two pieces is W - 0.6 um tall, which for W between
+0.6 um and 0.74 um is under the 0.14 um met1 spacing (met1.2). The columns also
+close the slot into a hole, and at L 0.15 um (0.21 um between the columns) that
+hole is under the 0.14 um2 of met1.7 up to about W 1.3 um. Neither deck
+reports such a hole (a W 1/0.18 pair drawn before the mend, with a 0.096 um2
+hole at each end, passed both). For all these sizes the dummy is now tied with
+one solid piece of met1 from its bottom gate pad to its top one. Wider units
+keep the two pieces, and ``strmxor`` finds no difference between the older
+signed-off cells drawn before and after the mend. ``pair_n_small`` holds the
+narrow case in the sign-off.
+
 prims::enclosure
 ----------------
 
@@ -163,10 +204,24 @@ extraction, and the ring and shield check through the fault
      - pfet_01v8_lvt, 8 units of two 2/0.35 fingers per device, cross-quad,
        two dummies at each end of each row
      - DA DB GA GB S VDD
+   * - ``pair_n_small``
+     - nfet_01v8_lvt, 2 units of 0.65/0.18 per device, ABBA, one dummy at each
+       end
+     - DA DB GA GB S VSS VDD
+   * - ``pair_ps``
+     - pfet_01v8_lvt with its body on S in its own deep n-well, 8 units of
+       eight 4/1 fingers per device (256 um per side), cross-quad, one dummy at
+       each end of each row
+     - DA DB GA GB S
    * - ``enclosure_np``
      - one nfet_01v8_lvt 2/0.5 in a p-tap ring (VPW) and one pfet_01v8_lvt
        2/0.5 in an n-well, inside ``prims::enclosure``
      - ND NG NS VPW PD PG PS VDD VSS
+
+The OTA can take ``pair_ps`` as its input pair. Its GDS bounding box in
+KLayout is 124.44 um by 25 um, and ``signoff run signoff/prims.toml --only
+drc,lvs,pex`` reported its area_um2 as 3111 and its wiring_fF as 718.6. The
+``pair_match`` testbench does not measure ``pair_n_small`` or ``pair_ps``.
 
 Pair matching
 -------------
@@ -247,6 +302,14 @@ holds the two within 20 %.
 .. figure:: images/pair_p8.png
 
    pair_p8
+
+.. figure:: images/pair_n_small.png
+
+   pair_n_small
+
+.. figure:: images/pair_ps.png
+
+   pair_ps
 
 .. figure:: images/enclosure_np.png
 
