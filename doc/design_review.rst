@@ -217,3 +217,66 @@ plan's figures, and both hold on the plan.
      - The loop study in step 4 (``unbuilt:study:loop_model``,
        ``unbuilt:study:noise``). The transistor-level noise study in step 10
        confirms the sizes (``unbuilt:study:noise``).
+
+Review of the changed plan
+--------------------------
+
+After the second review and two planning runs (an OTA sizing and a modulator
+transient), the changed plan went to one fresh reviewer, who worked from the
+plan and the kit's files by reading and calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - The input pair cannot have its body on its source inside the shared
+       deep n-well. In sky130 an n-well inside a deep n-well is the deep
+       n-well itself, so a well tied to the common source (about 0.95 V)
+       would join the well ring at VDD and short the tail.
+     - high
+     - A pair with its body on S carries a deep n-well of its own,
+       ``prims::pair -nets {ring S}``, at least 6.3 um from the shared well.
+       That well and its ring are the pair's shield, and its capacitance
+       loads the tail node in the extracted benches.
+     - LVS of the signed-off cell ``pair_ps`` in
+       ``signoff run signoff/prims.toml``. ``make check-rings`` on
+       ``pair_ps`` with S as its ring net and its own deep n-well as the
+       shield. Extracted PSRR and output common mode with the OTA layout in
+       step 6 (``sdm2:spec:psrr*``, ``sdm2:spec:output_cm*``).
+   * - 16
+     - UGF at fast_hot had 1.5 % of margin in a schematic planning run with
+       ideal CMFB and bias. About 88 fF of folding-node junction and 15 fF to
+       25 fF of wiring per output would take it to about 19.8 MHz after
+       extraction, and tail current to buy it back takes the total to 145 uA
+       to 149 uA.
+     - high
+     - The OTA is sized for at least 22 MHz at fast_hot on a schematic with
+       diffusion areas and the real CMFB and bias, with the margin taken from
+       a recycling folded cascode rather than from tail current.
+     - ``ota_ac`` on the schematic against a 22 MHz stretch row and after
+       extraction against the ``ugf`` row, step 5 and step 6
+       (``unbuilt:sdm2:ota``, ``sdm2:spec:ugf*``).
+   * - 17
+     - A native-pair CMFB is non-linear in weak inversion and short of drain
+       headroom at 0.2 V of overdrive, and a 0.42/0.8 um native unit has
+       about 10 mV of sigma Vth, so the greatest of 40 samples reaches about
+       25 mV against the 20 mV ``mismatch_cm`` limit. With 10 uA of authority
+       about 3.5 uA per side of common-mode current stays unanswered during a
+       full slew.
+     - medium
+     - The sensing topology stays with the designers, with its known costs
+       (a native pair of 4 or more units per device, or RC averaging through
+       10 MOhm or more per side into one error amplifier). Authority rises to
+       17 uA per side, taken from sink fingers. The sense gain must stay
+       within 3 dB over +-0.22 V per side at slow_cold and fast_hot before
+       layout.
+     - ``ota_dc`` ``cm_shift`` at slow_cold and fast_hot, ``mismatch_cm``
+       over 40 samples, the modulator's worst end-of-phase common mode
+       (``unbuilt:sdm2:ota``, ``sdm2:spec:mismatch_cm*``,
+       ``sdm2:spec:int1_cm*``).

@@ -629,7 +629,7 @@ set mainCells {
     ring_garbled:VSS:1 ring_truncated:VSS:1 ring_renamed:VSS:1 bad-entry ring_good:VSS,VDD
     ring_good:VSS,VDD:2 ring_ntap:VSS,VDD:1 ring_ptap:VSS,VDD:1 ring_swapped:VSS,VDD:1
     ring_vss_moved:VSS,VDD:1 ring_vss_noptap:VSS,VDD:1 ring_hier:VSS,VDD:1 ring_hier_noring:VSS,VDD:1
-    ring_hier_noshield:VSS,VDD:1
+    ring_hier_noshield:VSS,VDD:1 ring_ps:S:1 ring_ps_noshield:S:1
 }
 set driver [file join $root checks run_rings.tcl]
 lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS $mainCells]] mainStatus mainOutput
@@ -650,7 +650,7 @@ proc main_result {cell} {
 
 test rings-magic-1 {the generator draws every case} -body {
     list $generatorStatus [lsort [glob -nocomplain -tails -directory $caseDir ring_*.gds]]
-} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_ligap.gds ring_m1gap.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_truncated.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds}}
+} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_ligap.gds ring_m1gap.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ps.gds ring_ps_noshield.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_truncated.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds}}
 
 test rings-magic-2 {the good layout passes for VSS and VDD} -body {
     main_result ring_good
@@ -760,6 +760,14 @@ test rings-magic-27 {one instance drawn without its ring fails by its name} -bod
 test rings-magic-28 {instances drawn without deep n-well fail with the shield on and pass with it off} -body {
     list [main_result ring_hier_noshield] [dict get $open ring_hier_noshield]
 } -match glob -result {{fail: XA: transistor 1 at * not over deep n-well; *XC: transistor 10 at * not over deep n-well} pass}
+
+test rings-magic-29 {a pfet pair with its body on S passes with its own deep n-well as the shield} -body {
+    main_result ring_ps
+} -result pass
+
+test rings-magic-30 {the same pair drawn without its deep n-well fails with the shield on} -body {
+    main_result ring_ps_noshield
+} -match glob -result {fail: transistor 1 at * not over deep n-well;*}
 
 test rings-magic-18 {the driver stops with status 2 when RINGS_CELLS is not set} -body {
     lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir]] status output

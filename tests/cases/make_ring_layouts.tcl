@@ -32,6 +32,8 @@ proc make_ring_layouts {directory} {
         ring_hier {ring_layouts::pair_n hier_pair_n; load ring_hier; ring_layouts::hierarchy hier_pair_n}
         ring_hier_noring {ring_layouts::pair_n hier_pair_n_noring -ring 0; load ring_hier_noring; ring_layouts::hierarchy hier_pair_n hier_pair_n_noring}
         ring_hier_noshield {ring_layouts::pair_n hier_pair_n_noshield -shield 0; load ring_hier_noshield; ring_layouts::hierarchy hier_pair_n_noshield}
+        ring_ps {ring_layouts::pair_ps ring_ps}
+        ring_ps_noshield {ring_layouts::pair_ps ring_ps_noshield -shield 0}
     }
     foreach {name body} $cases {
         file delete [file join $directory $name.gds]

@@ -177,6 +177,11 @@ proc ring_layouts::pair_n {cell args} {
     prims::pair $cell -type n -w 2 -l 0.5 -units 4 -fingers 1 -order abba -dummies 1 {*}$args
 }
 
+# A small pfet pair with its body on S, whose own deep n-well is its shield
+proc ring_layouts::pair_ps {cell args} {
+    prims::pair $cell -type p -w 1 -l 0.5 -units 2 -fingers 1 -order abba -dummies 1 -nets {ring S} {*}$args
+}
+
 # pair_n with its VSS pin moved onto the VDD ring, or with no p-tap ring at
 # all and the VSS pin on the VDD ring
 proc ring_layouts::pair_n_vss_on_vdd {cell variant} {
