@@ -48,7 +48,8 @@ check asks for a ring that
 - is p-tap wherever it lies outside n-well and n-tap wherever it lies inside
   n-well;
 - has every point of its tap within 1 um of a tap contact, measured as a
-  distance, so a corner 0.75 um off a contact in both x and y fails.
+  distance, so a corner 0.745 um off a contact in both x and y (1.05 um away)
+  fails.
 
 With the shield flag set, every transistor must lie wholly over deep n-well.
 A pfet pair with its body on its source (``pair_ps``) has a deep n-well of its
