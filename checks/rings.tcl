@@ -1133,7 +1133,6 @@ proc rings::ring_failures {facts reached count} {
 # Returns the list of reasons the layout fails, empty when it passes
 proc rings::check_layout {layout tech nets shield} {
     variable contactReachUm
-    variable conductorPlanes
     variable ignoredSections
 
     set layers [dict get $layout layers]

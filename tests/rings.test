@@ -210,6 +210,24 @@ test rings-reach-9 {tap exactly 1 um from a contact is covered, one grid step mo
     list [rings::beyond {{0 0 234 34}} {{0 0 34 34}} 200] [llength [rings::beyond {{0 0 235 34}} {{0 0 34 34}} 200]]
 } -result {{} 2}
 
+proc reach_ring {gap} {
+    set outer {-400 -200 600 400}
+    set contacts [frame_rects {-383 -183 583 383} 34]
+    set left [expr {100 - $gap / 2}]
+    set right [expr {100 + $gap / 2}]
+    lset contacts 0 [list -383 -183 $left -149]
+    lappend contacts [list $right -183 583 -149]
+    ring_layers $outer $contacts
+}
+
+test rings-reach-3 {a 0.95 um stretch each way from a contact passes} -body {
+    check_text [mag_text [concat $fet $deep [reach_ring 380]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
+} -result {}
+
+test rings-reach-4 {a 1.05 um stretch each way from a contact fails} -body {
+    check_text [mag_text [concat $fet $deep [reach_ring 420]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
+} -result {{VSS ring not contacted: tap at 0.469,-0.958 is more than 1 um from a tap contact}}
+
 # Union of rectangles
 
 proc union_area {rects} {
@@ -475,24 +493,6 @@ test rings-net-6 {a ring with one side of n-tap is closed but fails on its polar
     dict set layers nsubdiff [list $left]
     check_text [mag_text [concat $fet $deep $layers] $vssLabel] VSS
 } -result {{VSS ring tap at -0.83,0.5 is n-tap outside n-well}}
-
-proc reach_ring {gap} {
-    set outer {-400 -200 600 400}
-    set contacts [frame_rects {-383 -183 583 383} 34]
-    set left [expr {100 - $gap / 2}]
-    set right [expr {100 + $gap / 2}]
-    lset contacts 0 [list -383 -183 $left -149]
-    lappend contacts [list $right -183 583 -149]
-    ring_layers $outer $contacts
-}
-
-test rings-reach-3 {a 0.95 um stretch each way from a contact passes} -body {
-    check_text [mag_text [concat $fet $deep [reach_ring 380]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
-} -result {}
-
-test rings-reach-4 {a 1.05 um stretch each way from a contact fails} -body {
-    check_text [mag_text [concat $fet $deep [reach_ring 420]] {{metal1 -400 0 -400 0 0 VSS}}] VSS
-} -result {{VSS ring not contacted: tap at 0.469,-0.958 is more than 1 um from a tap contact}}
 
 # GDS record framing
 

@@ -1,15 +1,16 @@
 # Generates test layouts for the ring check (sourced by make_ring_layouts.tcl under Magic)
 
-lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] prims]
-package require prims
-
 namespace eval ring_layouts {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     # Device at the origin, p-tap ring, n-tap ring in the n-well ring, deep n-well (um)
     variable pRing {-1.0 -1.0 2.08 2.88}
     variable nRing {-2.3 -2.3 3.38 4.18}
     variable dnwell {-2.4 -2.4 3.48 4.28}
     variable width 0.34
 }
+
+lappend auto_path [file join $ring_layouts::root prims]
+package require prims
 
 proc ring_layouts::paint_box {layers x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -172,9 +173,11 @@ proc ring_layouts::device_rings {} {
     label_at VSS 2.5 0
 }
 
-# The signed-off nfet pair, drawn by the primitive
+# The signed-off nfet pair, drawn by the primitive from its sizes file;
+# later options override the file's
 proc ring_layouts::pair_n {cell args} {
-    prims::pair $cell -type n -w 2 -l 0.5 -units 4 -fingers 1 -order abba -dummies 1 {*}$args
+    source [file join $::ring_layouts::root cells pair_n.tcl]
+    prims::pair $cell {*}$parameters {*}$args
 }
 
 # A small pfet pair with its body on S, whose own deep n-well is its shield
