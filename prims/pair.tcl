@@ -74,18 +74,7 @@ proc prims::pair {cell args} {
     set left [expr {-0.7 - $strap - ([llength $spinenets] - 1) * $spinepitch}]
     set right [expr {$rowwidth + 0.7 + $strap + ([llength $spinenets] - 1) * $spinepitch}]
     set buses {}
-
-    # The dummy ties cover 0.3 um of each column end. From W 0.6 um to
-    # 0.74 um they leave a met1 slot under the 0.14 um spacing, and up to
-    # W 1.3 um at short L the slot between two columns is a hole under the
-    # 0.14 um2 of met1.7 (which neither deck flags), so such dummies get one
-    # solid tie.
-    set separation [expr {($dy2 - 0.3) - ($dy1 + 0.3)}]
-    set columns [dict get $unit columns]
-    set opening [tcl::mathfunc::min {*}[lmap a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
-        expr {[lindex $b 0] - [lindex $a 2]}
-    }]]
-    set solid [expr {$separation < 0.145 || $separation * $opening < 0.145}]
+    set rows {}
 
     set row 0
     foreach pattern $patterns {
@@ -95,100 +84,25 @@ proc prims::pair {cell args} {
         set kinds [concat [lrepeat $dummies D] $pattern [lrepeat $dummies D]]
 
         # buses, S D G outward from the row
+        set rowbuses {}
         foreach net {s da ga} i {0 1 2} {
             set ya [expr {$top + $i * ($bus + $space)}]
-            lappend buses $net [list $left $ya $right [expr {$ya + $bus}]]
+            lappend rowbuses $net [list $left $ya $right [expr {$ya + $bus}]]
         }
         foreach net {s db gb} i {0 1 2} {
             set yb [expr {$bottom - $i * ($bus + $space)}]
-            lappend buses $net [list $left [expr {$yb - $bus}] $right $yb]
+            lappend rowbuses $net [list $left [expr {$yb - $bus}] $right $yb]
         }
-        set centre [dict create]
-        foreach {net rect} [lrange $buses end-11 end] {
-            lassign $rect -> ya -> yb
-            dict set centre $net [expr {($ya + $yb) / 2.0}]
+        set centres [dict create]
+        foreach {net rect} $rowbuses {
+            dict lappend centres $net [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
         }
-        dict set centre sb [expr {$bottom - $bus / 2.0}]
-        dict set centre st [expr {$top + $bus / 2.0}]
+        lappend buses {*}$rowbuses
 
-        set slot 0
-        foreach kind $kinds {
-            set x0 [expr {$slot * $pitch - $bx1}]
-            prims::place $unit [format "%s%d_%d" $kind $row $slot] $x0 $y0
-            incr slot
-            set index 0
-            foreach column [dict get $unit columns] {
-                lassign $column cx1 -> cx2
-                set xc [expr {$x0 + ($cx1 + $cx2) / 2.0}]
-                set source [expr {$index % 2 == 0}]
-                incr index
-                if {$kind eq "D"} continue
-                prims::paint metal1 [expr {$xc - 0.14}] [expr {$y0 - 0.16}] [expr {$xc + 0.14}] [expr {$y0 + 0.16}]
-                prims::paint via1 [expr {$xc - 0.13}] [expr {$y0 - 0.13}] [expr {$xc + 0.13}] [expr {$y0 + 0.13}]
-                if {$source} {
-                    set from [expr {[dict get $centre sb] - 0.185}]
-                    set to [expr {[dict get $centre st] + 0.185}]
-                    foreach yc [list [dict get $centre sb] [dict get $centre st]] {
-                        prims::paint via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-                    }
-                } elseif {$kind eq "A"} {
-                    set from [expr {$y0 - 0.16}]
-                    set yc [dict get $centre da]
-                    set to [expr {$yc + 0.185}]
-                    prims::paint via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-                } else {
-                    set to [expr {$y0 + 0.16}]
-                    set yc [dict get $centre db]
-                    set from [expr {$yc - 0.185}]
-                    prims::paint via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-                }
-                prims::paint metal2 [expr {$xc - $strap / 2.0}] $from [expr {$xc + $strap / 2.0}] $to
-            }
-
-            if {$kind eq "D"} {
-                # dummy: drain, gate and source shorted on met1 to the ring
-                lassign [lindex [dict get $unit columns] 0] cx1
-                lassign [lindex [dict get $unit columns] end] -> -> cx2
-                set padtop [lindex [lindex [dict get $unit top] 0] 3]
-                set padbottom [lindex [lindex [dict get $unit bottom] 0] 1]
-                if {$solid} {
-                    prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $padbottom}] [expr {$x0 + $cx2}] [expr {$y0 + $padtop}]
-                } else {
-                    prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $dy2 - 0.3}] [expr {$x0 + $cx2}] [expr {$y0 + $padtop}]
-                    prims::paint metal1 [expr {$x0 + $cx1}] [expr {$y0 + $padbottom}] [expr {$x0 + $cx2}] [expr {$y0 + $dy1 + 0.3}]
-                }
-                continue
-            }
-
-            # unused gate pads grown past the met1 minimum area
-            set unused [expr {$kind eq "A" ? "bottom" : "top"}]
-            foreach pad [dict get $unit $unused] {
-                lassign $pad px1 py1 px2 py2
-                if {$kind eq "A"} {
-                    prims::paint metal1 [expr {$x0 + $px1}] [expr {$y0 + $py1 - 0.15}] [expr {$x0 + $px2}] [expr {$y0 + $py2}]
-                } else {
-                    prims::paint metal1 [expr {$x0 + $px1}] [expr {$y0 + $py1}] [expr {$x0 + $px2}] [expr {$y0 + $py2 + 0.15}]
-                }
-            }
-
-            # gates: a met1 line from each pad to the gate bus
-            set side [expr {$kind eq "A" ? "top" : "bottom"}]
-            set yc [dict get $centre [expr {$kind eq "A" ? "ga" : "gb"}]]
-            foreach pad [dict get $unit $side] {
-                lassign $pad px1 py1 px2 py2
-                set xc [expr {$x0 + ($px1 + $px2) / 2.0}]
-                set ypad [expr {$y0 + ($py1 + $py2) / 2.0}]
-                if {$kind eq "A"} {
-                    prims::paint metal1 [expr {$xc - 0.14}] $ypad [expr {$xc + 0.14}] [expr {$yc + 0.16}]
-                } else {
-                    prims::paint metal1 [expr {$xc - 0.14}] [expr {$yc - 0.16}] [expr {$xc + 0.14}] $ypad
-                }
-                prims::paint metal2 [expr {$xc - 0.14}] [expr {$yc - 0.185}] [expr {$xc + 0.14}] [expr {$yc + 0.185}]
-                prims::paint via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-                prims::paint via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-            }
-        }
-        dict set rowinfo $row [list $y0 $dy1 $dy2 [dict get $unit top] [dict get $unit bottom]]
+        set terminals {A {s s d da g ga} B {s s d db g gb} D {}}
+        set placed [lmap kind $kinds {list $kind [dict get $terminals $kind]}]
+        prims::row $unit $row $placed 0 $y0 $pitch $centres
+        lappend rows $y0
         incr row
     }
 
@@ -197,23 +111,7 @@ proc prims::pair {cell args} {
     }
 
     # spines join the bus segments of each net at both ends
-    set k 0
-    foreach net $spinenets {
-        set ys {}
-        foreach {name rect} $buses {
-            if {$name eq $net} { lappend ys [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}] }
-        }
-        set ys [lsort -real $ys]
-        foreach xc [list [expr {-0.6 - $strap / 2.0 - $k * $spinepitch}] \
-                         [expr {$rowwidth + 0.6 + $strap / 2.0 + $k * $spinepitch}]] {
-            prims::paint metal2 [expr {$xc - $strap / 2.0}] [expr {[lindex $ys 0] - 0.185}] \
-                [expr {$xc + $strap / 2.0}] [expr {[lindex $ys end] + 0.185}]
-            foreach yc $ys {
-                prims::paint via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-            }
-        }
-        incr k
-    }
+    prims::spines $buses $spinenets 0 $rowwidth
 
     # ring around everything drawn so far
     set ylow [tcl::mathfunc::min {*}[lmap {n r} $buses {lindex $r 1}]]
@@ -223,35 +121,14 @@ proc prims::pair {cell args} {
                     [expr {$right + $clear + 0.5}] [expr {$yhigh + $clear + 0.5}]]
     lassign $outer rx1 ry1 rx2 ry2
 
-    # A ring on the source net (a body on S) only shares a name with the
-    # source buses, so every S bus runs on over the ring's left and right
-    # sides and drops to its met1 there, outside every spine.
+    # a ring on the source net (a body on S) is joined to every S bus
     if {$ring && [dict get $names ring] eq [dict get $names s]} {
-        foreach {net rect} $buses {
-            if {$net ne "s"} continue
-            lassign $rect x1 y1 x2 y2
-            set yc [expr {($y1 + $y2) / 2.0}]
-            prims::paint metal3 $rx1 $y1 $x1 $y2
-            prims::paint metal3 $x2 $y1 $rx2 $y2
-            foreach xc [list [expr {$rx1 + 0.25}] [expr {$rx2 - 0.25}]] {
-                prims::paint metal2 [expr {$xc - 0.14}] [expr {$yc - 0.185}] [expr {$xc + 0.14}] [expr {$yc + 0.185}]
-                prims::paint via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-                prims::paint via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-            }
-        }
+        prims::ring_join $buses s $rx1 $rx2
     }
 
     # dummies tied to the ring on met1, at each end of each row
-    dict for {row info} $rowinfo {
-        lassign $info y0 dy1 dy2 padtops padbottoms
-        set padtop [lindex [lindex $padtops 0] 3]
-        set padbottom [lindex [lindex $padbottoms 0] 1]
-        if {$dummies == 0} continue
-        set inner [expr {$dummies * $pitch - $gap}]
-        foreach {xa xb} [list [expr {$rx1 + 0.25}] $inner [expr {$rowwidth - $inner}] [expr {$rx2 - 0.25}]] {
-            prims::paint metal1 $xa [expr {$y0 + $padtop - 0.28}] $xb [expr {$y0 + $padtop}]
-            prims::paint metal1 $xa [expr {$y0 + $padbottom}] $xb [expr {$y0 + $padbottom + 0.28}]
-        }
+    foreach y0 $rows {
+        prims::dummy_ties $unit $y0 0 $rowwidth $pitch $dummies $rx1 $rx2
     }
 
     if {$ring} {

@@ -76,4 +76,49 @@ test prims-29 {a W 0.65/0.18 cross-quad pair with dummies is DRC clean} -body { 
 test prims-30 {the same cross-quad pair without a shield is DRC clean} -body { result pair_narrow_bare } \
     -result "0 errors"
 
+test prims-31 {a good mirror is drawn} -body { result mirror_good } -result ok
+test prims-32 {mirror: pfet L 0.3 um is refused} -body { result mirror_pfet_l_short } \
+    -match glob -result "error: prims::mirror: l: 0.3 um is under the 0.35 um minimum"
+test prims-33 {mirror: pfet cascode L 0.3 um is refused} -body { result mirror_pfet_lc_short } \
+    -match glob -result "error: prims::mirror: lc: 0.3 um is under the 0.35 um minimum"
+test prims-34 {mirror: pfet L at 0.35 um is accepted} -body { result mirror_pfet_l_limit } -result ok
+test prims-35 {mirror: a ratio with a zero is refused} -body { result mirror_units_zero } \
+    -match glob -result "error: prims::mirror: units: 0 must be even and non-zero*"
+test prims-36 {mirror: an odd unit count is refused} -body { result mirror_units_odd } \
+    -match glob -result "error: prims::mirror: units: 3 must be even and non-zero*"
+test prims-37 {mirror: one count is refused} -body { result mirror_units_one } \
+    -match glob -result "error: prims::mirror: units: '2' must be two counts, input and output"
+test prims-38 {mirror: counts that are not numbers are refused} -body { result mirror_units_text } \
+    -match glob -result "error: prims::mirror: units: 'two' must be an integer*"
+test prims-39 {mirror: unknown order is refused} -body { result mirror_order_unknown } \
+    -match glob -result "error: prims::mirror: order: 'abab' must be abba or centre"
+test prims-40 {mirror: a process other than sky130A is refused} -body { result mirror_kit_nokit } \
+    -match glob -result "error: prims::mirror: kit: process nokit is not supported, only sky130A"
+test prims-41 {mirror: unknown net key is refused} -body { result mirror_net_unknown } \
+    -match glob -result "error: prims::mirror: nets: unknown net key 'drain'"
+test prims-42 {a good switch is drawn} -body { result switch_good } -result ok
+test prims-43 {switch: pfet L 0.3 um is refused} -body { result switch_pfet_l_short } \
+    -match glob -result "error: prims::switch: lp: 0.3 um is under the 0.35 um minimum"
+test prims-44 {switch: nfet W just under 0.42 um is refused} -body { result switch_nfet_w_narrow } \
+    -match glob -result "error: prims::switch: wn: 0.415 um is under the 0.42 um minimum"
+test prims-45 {switch: zero pfet units are refused} -body { result switch_units_zero } \
+    -match glob -result "error: prims::switch: unitsp: '0' must be an integer of at least 1"
+test prims-46 {switch: a unit count that is not a number is refused} -body { result switch_units_text } \
+    -match glob -result "error: prims::switch: unitsn: 'many' must be an integer of at least 1"
+test prims-47 {switch: a process other than sky130A is refused} -body { result switch_kit_nokit } \
+    -match glob -result "error: prims::switch: kit: process nokit is not supported, only sky130A"
+test prims-48 {switch: shield flag must be 0 or 1} -body { result switch_shield_flag } \
+    -match glob -result "error: prims::switch: shield: '2' must be 0 or 1"
+
+# Patterns as "order centroid-of-A centroid-of-B"
+test prims-49 {mirror 1:2 in abba shares its centroid} -body { result mirror_pattern_1_2 } -result "BABBAB 2.5 2.5"
+test prims-50 {mirror 1:4 in abba shares its centroid} -body { result mirror_pattern_1_4 } -result "BBABBBBABB 4.5 4.5"
+test prims-51 {mirror 2:1 in abba shares its centroid} -body { result mirror_pattern_2_1 } -result "ABAABA 2.5 2.5"
+test prims-52 {mirror 1:1 in abba shares its centroid} -body { result mirror_pattern_1_1 } -result "BAAB 1.5 1.5"
+test prims-53 {mirror 1:2 in centre order shares its centroid} -body { result mirror_pattern_centre } -result "BBAABB 2.5 2.5"
+test prims-54 {a small 1:2 nfet mirror is DRC clean} -body { result mirror_drc } -result "0 errors"
+test prims-55 {a small 1:1 pfet mirror in centre order is DRC clean} -body { result mirror_p_drc } -result "0 errors"
+test prims-56 {a small switch with its shield is DRC clean} -body { result switch_drc } -result "0 errors"
+test prims-57 {the same switch without a shield is DRC clean} -body { result switch_bare_drc } -result "0 errors"
+
 cleanupTests

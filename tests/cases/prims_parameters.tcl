@@ -27,6 +27,24 @@ set cases {
     enclosure_garbled    {prims::enclosure t_enc_gr -region {0 0 five 5}}
     enclosure_no_cell    {prims::enclosure t_enc_nc -contents no_such_cell}
     enclosure_good       {prims::enclosure t_enc_ok -region {0 0 5 5}}
+    mirror_good          {prims::mirror t_mir_ok -type n -w 1 -l 1 -wc 1 -lc 0.5 -units {2 2}}
+    mirror_pfet_l_short  {prims::mirror t_mir_pl -type p -l 0.3}
+    mirror_pfet_lc_short {prims::mirror t_mir_pc -type p -lc 0.3}
+    mirror_pfet_l_limit  {prims::mirror t_mir_pk -type p -w 1 -l 0.35 -wc 1 -lc 0.35 -units {2 2}}
+    mirror_units_zero    {prims::mirror t_mir_uz -units {2 0}}
+    mirror_units_odd     {prims::mirror t_mir_uo -units {3 6}}
+    mirror_units_one     {prims::mirror t_mir_u1 -units 2}
+    mirror_units_text    {prims::mirror t_mir_ut -units {two four}}
+    mirror_order_unknown {prims::mirror t_mir_ou -order abab}
+    mirror_kit_nokit     {prims::mirror t_mir_kn -kit nokit}
+    mirror_net_unknown   {prims::mirror t_mir_nu -nets {drain X}}
+    switch_good          {prims::switch t_sw_ok}
+    switch_pfet_l_short  {prims::switch t_sw_pl -lp 0.3}
+    switch_nfet_w_narrow {prims::switch t_sw_nw -wn 0.415}
+    switch_units_zero    {prims::switch t_sw_uz -unitsp 0}
+    switch_units_text    {prims::switch t_sw_ut -unitsn many}
+    switch_kit_nokit     {prims::switch t_sw_kn -kit nokit}
+    switch_shield_flag   {prims::switch t_sw_sf -shield 2}
 }
 
 foreach {name call} $cases {
@@ -66,7 +84,31 @@ proc drc_count {cell} {
     return "[drc list count total] errors"
 }
 
+# Centroids of the input and output units of a mirror row, in slots
+proc centroids {order units} {
+    set pattern [prims::mirror_pattern $order {*}$units]
+    set sums {A 0 B 0}
+    set counts {A 0 B 0}
+    set slot 0
+    foreach kind $pattern {
+        dict incr sums $kind $slot
+        dict incr counts $kind
+        incr slot
+    }
+    list [join $pattern ""] [expr {double([dict get $sums A]) / [dict get $counts A]}] \
+        [expr {double([dict get $sums B]) / [dict get $counts B]}]
+}
+
 set measures {
+    mirror_pattern_1_2   {centroids abba {2 4}}
+    mirror_pattern_1_4   {centroids abba {2 8}}
+    mirror_pattern_2_1   {centroids abba {4 2}}
+    mirror_pattern_1_1   {centroids abba {2 2}}
+    mirror_pattern_centre {centroids centre {2 4}}
+    mirror_drc           {prims::mirror t_mir_drc -type n -w 1 -l 1 -wc 1 -lc 0.5 -units {2 4}; drc_count t_mir_drc}
+    mirror_p_drc         {prims::mirror t_mir_pdrc -type p -w 1 -l 1 -wc 1 -lc 0.5 -units {2 2} -order centre; drc_count t_mir_pdrc}
+    switch_drc           {prims::switch t_sw_drc -wn 1 -unitsn 2 -wp 2 -unitsp 3; drc_count t_sw_drc}
+    switch_bare_drc      {prims::switch t_sw_bare -wn 1 -unitsn 2 -wp 2 -unitsp 3 -shield 0; drc_count t_sw_bare}
     pair_ring_source     {prims::pair t_pair_rs -type p -w 2 -l 1 -units 2 -fingers 2 -nets {ring S}; ring_join t_pair_rs}
     pair_ring_source_cq  {prims::pair t_pair_rq -type p -w 2 -l 1 -units 4 -order crossquad -nets {ring S}; ring_join t_pair_rq}
     pair_ring_source_well {llength [prims::shapes t_pair_rs dnwell t_pair_rs]}
