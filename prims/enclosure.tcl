@@ -3,11 +3,14 @@
 # Deep n-well under a hole of isolated p-well (x1 y1 x2 y2), closed by an
 # n-well ring with an n-tap ring in it.  The n-well hole must lie 1.03 um
 # inside the deep n-well and the n-well must reach 0.4 um past its edge, so
-# the ring is 1.55 um of n-well with the tap in the middle.
-proc prims::dnw_ring {x1 y1 x2 y2 net} {
+# the ring is 1.55 um of n-well with the tap in the middle.  With deep 0
+# only the n-well ring is drawn, as a guard ring.
+proc prims::dnw_ring {x1 y1 x2 y2 net {deep 1}} {
     set dnw 1.1
     set outer 1.55
-    prims::paint dnwell [expr {$x1 - $dnw}] [expr {$y1 - $dnw}] [expr {$x2 + $dnw}] [expr {$y2 + $dnw}]
+    if {$deep} {
+        prims::paint dnwell [expr {$x1 - $dnw}] [expr {$y1 - $dnw}] [expr {$x2 + $dnw}] [expr {$y2 + $dnw}]
+    }
     foreach side [prims::ring_sides [expr {$x1 - $outer}] [expr {$y1 - $outer}] \
                       [expr {$x2 + $outer}] [expr {$y2 + $outer}] $outer] {
         prims::paint nwell {*}$side

@@ -36,9 +36,9 @@ proc prims::switch {cell args} {
 
 # The nfets and the pfets sit side by side in one row, the pfets in an
 # n-well island with its own n-tap ring. B runs below the row, A and the
-# two gate buses above it. A p-tap ring closes around both, and the
-# shield's n-well ring around that, so each ring net has one ring around
-# every transistor.
+# two gate buses above it. A p-tap ring closes around both, and an n-well
+# ring with its n-tap around that, over the deep n-well of the shield, so
+# each ring net has one ring around every transistor.
 proc prims::switch_draw {cell p names} {
     dict with p {}
     dict for {key name} $names { set net($key) $name }
@@ -95,8 +95,12 @@ proc prims::switch_enclose {p names island top} {
     if {$ring} {
         prims::tapring p {*}$outer [dict get $names vss]
     }
-    if {$shield} {
+    # Without the shield the n-well ring stays as a guard ring, so that VDD
+    # still has a ring around every transistor when the cell above brings
+    # the deep n-well.
+    if {$ring || $shield} {
         lassign $outer ox1 oy1 ox2 oy2
-        prims::dnw_ring [expr {$ox1 - 0.6}] [expr {$oy1 - 0.6}] [expr {$ox2 + 0.6}] [expr {$oy2 + 0.6}] [dict get $names vdd]
+        prims::dnw_ring [expr {$ox1 - 0.6}] [expr {$oy1 - 0.6}] [expr {$ox2 + 0.6}] [expr {$oy2 + 0.6}] \
+            [dict get $names vdd] $shield
     }
 }

@@ -34,6 +34,12 @@ proc make_ring_layouts {directory} {
         ring_hier_noshield {ring_layouts::pair_n hier_pair_n_noshield -shield 0; load ring_hier_noshield; ring_layouts::hierarchy hier_pair_n_noshield}
         ring_ps {ring_layouts::pair_ps ring_ps}
         ring_ps_noshield {ring_layouts::pair_ps ring_ps_noshield -shield 0}
+        ring_mirror {ring_layouts::from_sizes mirror_n ring_mirror}
+        ring_mirror_noring {ring_layouts::from_sizes mirror_n ring_mirror_noring -ring 0}
+        ring_mirror_p_noring {ring_layouts::from_sizes mirror_p ring_mirror_p_noring -ring 0}
+        ring_switch {ring_layouts::from_sizes switch_rail ring_switch}
+        ring_switch_noring {ring_layouts::from_sizes switch_rail ring_switch_noring -ring 0}
+        ring_switch_noshield {ring_layouts::from_sizes switch_rail ring_switch_noshield -shield 0}
     }
     foreach {name body} $cases {
         file delete [file join $directory $name.gds]

@@ -180,6 +180,13 @@ proc ring_layouts::pair_n {cell args} {
     prims::pair $cell {*}$parameters {*}$args
 }
 
+# A signed-off cell drawn by its primitive from its sizes file; later
+# options override the file's
+proc ring_layouts::from_sizes {sizes cell args} {
+    source [file join $::ring_layouts::root cells $sizes.tcl]
+    $procedure $cell {*}$parameters {*}$args
+}
+
 # A small pfet pair with its body on S, whose own deep n-well is its shield
 proc ring_layouts::pair_ps {cell args} {
     prims::pair $cell -type p -w 1 -l 0.5 -units 2 -fingers 1 -order abba -dummies 1 -nets {ring S} {*}$args
