@@ -43,6 +43,9 @@ above the row and B drains down to one below it. The gates leave on met1 from
 the top pad (A) or the bottom pad (B) and reach their met3 buses through a
 stacked via. Both rows of source buses are joined by met2 spines at both ends
 of the pair, and so are all the buses in cross-quad.
+The mirror and the switch place and wire their rows with the same code
+(``prims::row``), and ``strmxor`` found the pair cells unchanged when the
+pair moved onto it.
 
 The tap ring encloses every unit, dummies included, together with the buses.
 For an nfet pair it is a p-tap ring in p-well, and the shield is a deep n-well
@@ -137,6 +140,90 @@ keep the two pieces, and ``strmxor`` finds no difference between the older
 signed-off cells drawn before and after the mend. ``pair_n_small`` holds the
 narrow case in the sign-off.
 
+prims::mirror
+-------------
+
+A wide-swing cascode current mirror of nfet_01v8_lvt or pfet_01v8_lvt. The
+mirror units (input A, output B) sit in a lower row and the cascode units in a
+row above, each cascode over its own mirror unit. The two are joined by a short
+met2 bar between the rows, so every unit is a small cascoded branch of its own
+and the schematic has an inner node per unit (xa1, xb1 and so on). The mirror
+gates go to IN and the cascode gates to VC, which the bias block provides at
+about one overdrive above a cascode's gate-source voltage. The output then
+stays in saturation down to about two overdrives, which the plain cascode
+(both gates from stacked diodes) cannot reach at 0.6 V and slow_cold.
+
+The ratio is set by unit counts, ``-units {2 4}`` for 1:2. Both counts must be
+even, because the row is the mirror image of its left half about the centre,
+and then both devices share a centroid. With ``-order abba`` the fewer units are
+spread evenly over the half row (1:2 gives BABBAB, 1:4 gives BBABBBBABB), with
+``-order centre`` the input units stay together in the middle (BBAABB). Dummies
+close both rows at each end and are tied to the ring like the pair's.
+
+The S and IN (gate) buses run below the mirror row, and IN, OUT and VC above
+the cascode row. Met2 spines at both ends join the two IN buses. The source
+buses are joined to the ring, since S is the ring net (VSS for the nfet, VDD
+for the pfet) unless ``-nets`` names them apart. The ring and the shield are
+those of the pair, a p-tap ring in a deep n-well for the nfet and an n-tap
+ring over a deep n-well for the pfet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-type``
+     - ``n``
+     - ``n`` or ``p``
+   * - ``-w``, ``-l``
+     - 2, 2
+     - mirror unit in um. L at least 0.15 (nfet) or 0.35 (pfet)
+   * - ``-wc``, ``-lc``
+     - 2, 1
+     - cascode unit in um, same limits
+   * - ``-units``
+     - ``{2 4}``
+     - input and output unit counts, each even and non-zero
+   * - ``-fingers``
+     - 1
+     - fingers per unit, for both rows
+   * - ``-order``
+     - ``abba``
+     - ``abba`` or ``centre``
+   * - ``-dummies``, ``-ring``, ``-shield``, ``-kit``
+     - 1, 1, 1, loaded
+     - as for the pair
+   * - ``-nets``
+     - see below
+     - dict of net names for the keys ``in out vc g s ring shield``
+
+The default nets are IN, OUT and VC, the mirror gates on IN (key ``g``), and
+S, the ring and the shield as for the pair. Naming ``g`` apart leaves the
+mirror gates on a pin of their own, for a mirror whose input diode is
+elsewhere.
+
+prims::switch
+-------------
+
+A CMOS switch, an nfet_01v8_lvt on CLK and a pfet_01v8_lvt on CLKB between A
+and B. The two devices are sized apart (``-wn``, ``-ln`` and ``-unitsn`` for the
+nfet, ``-wp``, ``-lp`` and ``-unitsp`` for the pfet), and each is a number of
+equal units in one row, the nfets first and the pfets beside them. B runs below
+the row, A above it, and above A the CLK bus over the nfets and the CLKB bus
+over the pfets. The pfets sit in an n-well island with its own n-tap ring
+(VDD). A p-tap ring (VSS) closes around both, and an n-well ring with its
+n-tap (VDD) around that, over the deep n-well when ``-shield 1``. Without the
+shield the n-well ring stays as a guard ring, so that VSS and VDD each keep a
+ring around every transistor when the cell above brings the deep n-well.
+
+The units are drawn with one finger, because at L 0.15 um the kit's generator
+staggers the gate contacts of several fingers. The defaults are the rail
+switch, 4/0.15 and 8/0.35. ``-ring 0`` leaves out the p-tap ring and the
+island's ring, and the n-well ring too when there is no shield. The nets are
+keyed ``a b clk clkb vss vdd``.
+
 prims::enclosure
 ----------------
 
@@ -213,6 +300,20 @@ extraction, and the ring and shield check through the fault
        eight 4/1 fingers per device (256 um per side), cross-quad, one dummy at
        each end of each row
      - DA DB GA GB S
+   * - ``mirror_n``
+     - nfet_01v8_lvt cascode mirror, 1:2, mirror units 2/2 under cascodes of
+       2/1, BABBAB, one dummy at each end of each row
+     - IN OUT VC VSS VDD
+   * - ``mirror_p``
+     - pfet_01v8_lvt cascode mirror, 1:2, mirror units 4/2 under cascodes of
+       4/1, BABBAB, one dummy at each end of each row
+     - IN OUT VC VDD
+   * - ``switch_rail``
+     - rail-class switch, one nfet 4/0.15 and one pfet 8/0.35
+     - A B CLK CLKB VDD VSS
+   * - ``switch_midrail``
+     - mid-rail switch, 12 nfet units of 4/0.15 and 12 pfet units of 8/0.35
+     - A B CLK CLKB VDD VSS
    * - ``enclosure_np``
      - one nfet_01v8_lvt 2/0.5 in a p-tap ring (VPW) and one pfet_01v8_lvt
        2/0.5 in an n-well, inside ``prims::enclosure``
@@ -310,6 +411,22 @@ holds the two within 20 %.
 .. figure:: images/pair_ps.png
 
    pair_ps
+
+.. figure:: images/mirror_n.png
+
+   mirror_n
+
+.. figure:: images/mirror_p.png
+
+   mirror_p
+
+.. figure:: images/switch_rail.png
+
+   switch_rail
+
+.. figure:: images/switch_midrail.png
+
+   switch_midrail
 
 .. figure:: images/enclosure_np.png
 
