@@ -317,3 +317,176 @@ holds the two within 20 %.
 
 The pictures are made by ``make images`` (``klayout -zz`` with ``doc/render.py``)
 from the GDS that ``make layouts`` builds.
+
+Mirror and switch benches
+-------------------------
+
+The cascode mirrors (``mirror_n``, ``mirror_p``) and the two switch classes
+(``switch_rail``, ``switch_midrail``) are not drawn yet, so their benches run on
+the schematics in ``cells/``. Every figure in this section comes from one run
+at tt, slow_cold and fast_hot, with the 40 mismatch samples of the stretch rows
+at tt::
+
+    signoff sim signoff/prims.toml switch_ron mirror_match --schematic -j 3
+
+Until the layouts exist, ``signoff/prims.toml`` lists the four cells with an
+empty layout, so ``signoff run`` notes them instead of failing DRC, LVS and
+extraction, and holds the rows to the schematics (``ROW/schematic``).
+
+Switches
+~~~~~~~~
+
+``benches/switch_ron.sp`` holds each switch on (CLK at vdd, CLKB at 0 V) with
+both terminals on the swept node voltage. A sits 1 mV above the node and a zero
+source on B reads the current, so Ron = 1 mV / I. The node is swept in 1 mV
+steps over 0.38 V to 0.82 V for ``switch_midrail`` and over 0.2 V to 0.4 V for
+``switch_rail``, and the largest Ron and the node voltage where it sits are
+printed. The high side of ``switch_rail`` (the pfet DAC switch to VREFP) is swept
+from vdd - 0.4 V to vdd - 0.2 V and gates nothing.
+
+A transient then puts each switch at its worst node voltage with 0.4 pF (Cs1 or
+Cs2) on B and a 10 mV step with 10 ps edges on A, and reads the time to 63 % of
+the step. A second pair of switches is opened at 10 ns with 0.5 ns edges on
+both clocks at once, A on an ideal source and B on 0.4 pF. The mid-rail switch
+holds 0.6 V and the rail switch VCMI (0.3 V), and the charge injected is 0.4 pF
+times the change on B 45 ns later (negative means charge taken from B). The
+clock charge is what the drivers take from VDD in one period, that is the
+charge into CLKB on its rising edge at 10 ns and into CLK on its rising edge at
+60 ns, each integrated over 30 ns. Times fs = 2.048 MHz it is the current that
+counts in the clock-driver budget.
+
+=======================  ========  =========  ========
+Figure                   tt        slow_cold  fast_hot
+=======================  ========  =========  ========
+midrail_ron_kohm         0.504     33.66      0.158
+midrail_ron_at_v (V)     0.572     0.542      0.693
+rail_ron_kohm            1.245     8.867      0.636
+rail_ron_at_v (V)        0.4       0.4        0.4
+rail_high_ron_kohm       2.144     9.204      1.438
+rail_high_ron_at_v (V)   0.8       0.74       0.86
+midrail_tau_ns           0.255     14.42      0.094
+rail_tau_ns              0.529     4.164      0.266
+rail_high_tau_ns         0.868     3.388      0.591
+midrail_injection_fc     -7.18     -10.82     4.20
+rail_injection_fc        -1.71     -1.40      -1.82
+midrail_clock_ua         0.275     0.244      0.356
+rail_clock_ua            0.0226    0.0216     0.0244
+=======================  ========  =========  ========
+
+``switch_rail`` meets its row with room at every corner, and its worst point is
+always the top of the range (0.4 V), where the nfet has the least drive. On the
+high side the worst point is vdd - 0.4 V. Both are below 10 kOhm at slow_cold.
+
+``switch_midrail`` misses the 30 kOhm row at slow_cold: 33.66 kOhm at 0.542 V,
+where both devices sit close to threshold. A scratch sweep of the same schematic
+(plain ngspice, kit models, 1.14 V) at ss, sf and fs, at -40 C and 85 C, found
+no worse case than ss at -40 C (33.68 kOhm). The next worst was sf at -40 C with
+14.6 kOhm. The units are identical and in parallel, so Ron scales as 12 / N:
+13.5 units would just meet 30 kOhm, 14 give 28.9 kOhm and 16 give 25.3 kOhm. We
+suggest 16, because the settling time constant at slow_cold (14.4 ns) is 7 %
+above Ron times 0.4 pF. The switch's own capacitance on B adds about 28 fF, and
+T/40 is 12.2 ns. At 16 units that is about 11 ns. The clock current grows in
+proportion, to at most 0.48 uA at fast_hot, which is small against the 10 uA of
+the clock drivers. The cells were not resized here.
+
+The mid-rail switch injects -7 fC to -11 fC into 0.4 pF (18 mV to 27 mV) at tt
+and slow_cold, and +4.2 fC at fast_hot. Bottom-plate sampling, with the rail
+switch opened first, keeps most of it out of the signal.
+
+Mirrors
+~~~~~~~
+
+``benches/mirror_match.sp`` feeds 5 uA into IN of ``mirror_n`` from VDD and
+draws 5 uA out of IN of ``mirror_p``, from ideal sources. The cascode gate
+follows the input through a VCVS, at v(IN) + 0.3 V for the nfet mirror and
+v(IN) - 0.3 V for the pfet mirror, so it tracks the corner and the temperature.
+A source holds OUT at vdd / 2 and reads the output current. The figures are
+Iout / Iin (``n_ratio``, ``p_ratio``), the row figure
+``100 abs(Iout / (2 Iin) - 1)``, the output resistance from 1 V AC on the output
+source at 10 Hz, and the drain-source voltage of every mirror unit (xa on the
+IN side, xb on OUT) and of one cascode on each side. Offsets of 0.2 V to 0.35 V
+were tried in a scratch run of the same decks. A larger offset lowers the error
+a little at tt and slow_cold (the pfet mirror reads 0.147 % at 0.35 V against
+0.179 % at 0.3 V at slow_cold), but it takes the margin of the input cascode,
+which is thinnest in the pfet mirror at fast_hot. There the pfet error stays
+between 0.38 % and 0.42 % whatever the offset, so we kept 0.3 V.
+
+=======================  ========  =========  ========
+Figure                   tt        slow_cold  fast_hot
+=======================  ========  =========  ========
+n_ratio                  2.0000    1.9996     2.0005
+n_ratio_error_pct        0.0017    0.0187     0.0234
+n_rout_mohm              41.08     39.35      40.48
+p_ratio                  1.9980    1.9964     2.0078
+p_ratio_error_pct        0.1002    0.1788     0.3913
+p_rout_mohm              6.238     8.892      4.677
+n_vin (V)                0.593     0.647      0.545
+n_vds_xa1 (V)            0.278     0.273      0.282
+n_vds_xb1 (V)            0.278     0.272      0.283
+n_vds_cascode_in (V)     0.315     0.374      0.263
+n_vds_cascode_out (V)    0.322     0.298      0.347
+p_vsg_in (V)             0.684     0.854      0.527
+p_vsd_xa1 (V)            0.321     0.302      0.327
+p_vsd_xb1 (V)            0.319     0.297      0.335
+p_vsd_cascode_in (V)     0.363     0.551      0.201
+p_vsd_cascode_out (V)    0.281     0.273      0.295
+=======================  ========  =========  ========
+
+The units on each side of a mirror print the same voltage (xa2 equals xa1, and
+xb2 to xb4 equal xb1). The saturation voltages that BSIM reports at the same
+points (a scratch operating point of the decks that signoff wrote, with vdsat
+printed) are 0.105 V to 0.147 V for the nfet mirror units, 0.085 V to 0.125 V
+for the nfet cascodes, 0.168 V to 0.255 V for the pfet mirror units and
+0.114 V to 0.190 V for the pfet cascodes. The thinnest margin is the pfet
+input cascode at fast_hot, 0.201 V against 0.190 V.
+
+Mismatch
+~~~~~~~~
+
+The stretch rows ``mirror_n_ratio_spread`` and ``mirror_p_ratio_spread`` take
+the sigma of Iout / Iin over 40 fixed-seed mismatch samples at tt (seeds 1 to
+40). Their bound, 0.0067, is 3 sigma inside 1 % of 2. Both miss it by far, and
+the locked ratio rows hold the nominal mirror only.
+
+=========  ======  ======  ======  ======  ==================
+Ratio      Mean    Sigma   Least   Most    Largest error (%)
+=========  ======  ======  ======  ======  ==================
+n_ratio    2.0036  0.0624  1.8663  2.1331  6.68
+p_ratio    1.9913  0.0342  1.9077  2.0846  4.62
+=========  ======  ======  ======  ======  ==================
+
+The sigma, the extremes and the largest error are signoff's. The means were
+taken from the 40 run logs. For the nfet mirror the kit's mismatch term
+(5.456 mV um for nfet_01v8_lvt) gives 2.7 mV per 2/2 unit and 2.4 mV between
+the two input units and the four output units, and times gm/Id of 12.3 at
+2.5 uA per unit that is 2.9 %, against the 3.1 % seen. Holding 3 sigma inside
+1 % would take about 90 times the gate area.
+
+Cross-checks
+~~~~~~~~~~~~
+
+``tests/switch_mirror.test`` runs the benches' own circuit lines with ngspice
+at tt, on the extracted netlist when ``build/extracted/CELL.spice`` exists and
+on the schematic otherwise (the schematic so far).
+
+Ron of ``switch_rail`` at 0.3 V is compared with two estimates from lone
+nfet_01v8_lvt devices of the cell's size at the same gate, source and body
+voltages. The pfet is under its threshold at 0.3 V. Near Vds = 0 the square law
+gives gm = beta Vds and a channel conductance of beta (Vgs - Vth), so the first
+estimate is Ron = 1 / (beta (Vgs - Vth)) with beta = gm / Vds at 1 mV. In
+saturation gm = beta (Vgs - Vth) is that same conductance, so the second is
+1 / gm with the drain at VDD. The bench's method gives 646.4 Ohm, and the
+estimates are 532.4 Ohm (-17.6 %, beta = 7.55 mA/V^2, Vgs - Vth = 0.249 V) and
+574.9 Ohm (-11.1 %), both inside the test's 25 %.
+
+The ratio of each mirror is compared with the ratio of device width on OUT to
+device width on IN, read from the netlist (8 um to 4 um for the nfet mirror,
+16 um to 8 um for the pfet mirror, so 2): 2.0000 and 1.9980, inside 2 %.
+
+The measurement code is the decks' own control blocks, and the same file runs
+them on ideal stand-ins: a behavioural switch with resistance bumps of known
+height and place (one just past the row's limit, and two unequal ones in both
+orders), known gate capacitors for the clock current, a known coupling
+capacitor for the injection, ideal mirrors with ratios 0.01 % past the limit on
+both sides, and a switch that never conducts or a mirror without its inner
+nets, which must void the run.
