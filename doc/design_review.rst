@@ -30,9 +30,12 @@ for it.
        into Cs1, 60 kOhm into Cs2), as a large transmission gate or a
        bootstrapped nfet. No capacitor may carry common-mode charge into a
        summing node.
-     - ``switch_ron`` at every corner over 0.38 V to 0.82 V in step 2
-       (``prims:spec:switch_midrail_ron*``, ``prims:spec:switch_rail_ron*``).
-       Modulator SNDR at slow_cold in steps 8 and 9 (``sdm2:spec:sndr*``).
+     - ``switch_ron`` on the extracted ``switch_midrail`` and ``switch_rail``
+       at every corner, in ``signoff run signoff/prims.toml``: the mid-rail
+       transmission gate (10 x 8/0.15 and 12 x 8/0.35) reaches 23.3 kOhm at
+       0.556 V at slow_cold, and the rail switch 8.87 kOhm. The choice over a
+       bootstrapped nfet is in the prims document. Modulator SNDR at
+       slow_cold in steps 8 and 9 (``sdm2:spec:sndr*``).
    * - 2
      - The folded cascode slews unevenly when the summing node steps by
        0.11 V to 0.45 V, far past the pair's 26 mV linear range. About 8.5 uA

@@ -147,7 +147,9 @@ A wide-swing cascode current mirror of nfet_01v8_lvt or pfet_01v8_lvt. The
 mirror units (input A, output B) sit in a lower row and the cascode units in a
 row above, each cascode over its own mirror unit. The two are joined by a short
 met2 bar between the rows, so every unit is a small cascoded branch of its own
-and the schematic has an inner node per unit (xa1, xb1 and so on). The mirror
+and the schematic has an inner node per unit (xa1, xb1 and so on). Each bar
+carries that name as a label that is not a port, so the extracted netlist
+keeps it and a testbench can probe it. The mirror
 gates go to IN and the cascode gates to VC, which the bias block provides at
 about one overdrive above a cascode's gate-source voltage. The output then
 stays in saturation down to about two overdrives, which the plain cascode
@@ -438,17 +440,9 @@ from the GDS that ``make layouts`` builds.
 Mirror and switch benches
 -------------------------
 
-The cascode mirrors (``mirror_n``, ``mirror_p``) and the two switch classes
-(``switch_rail``, ``switch_midrail``) are not drawn yet, so their benches run on
-the schematics in ``cells/``. Every figure in this section comes from one run
-at tt, slow_cold and fast_hot, with the 40 mismatch samples of the stretch rows
-at tt::
-
-    signoff sim signoff/prims.toml switch_ron mirror_match --schematic -j 3
-
-Until the layouts exist, ``signoff/prims.toml`` lists the four cells with an
-empty layout, so ``signoff run`` notes them instead of failing DRC, LVS and
-extraction, and holds the rows to the schematics (``ROW/schematic``).
+Every figure in this section is from ``signoff run signoff/prims.toml``, on
+the extracted cells at tt, slow_cold and fast_hot, with the 40 mismatch
+samples of the stretch rows at tt, unless it names another run.
 
 Switches
 ~~~~~~~~
@@ -463,52 +457,76 @@ from vdd - 0.4 V to vdd - 0.2 V and gates nothing.
 
 A transient then puts each switch at its worst node voltage with 0.4 pF (Cs1 or
 Cs2) on B and a 10 mV step with 10 ps edges on A, and reads the time to 63 % of
-the step. A second pair of switches is opened at 10 ns with 0.5 ns edges on
-both clocks at once, A on an ideal source and B on 0.4 pF. The mid-rail switch
-holds 0.6 V and the rail switch VCMI (0.3 V), and the charge injected is 0.4 pF
-times the change on B 45 ns later (negative means charge taken from B). The
-clock charge is what the drivers take from VDD in one period, that is the
-charge into CLKB on its rising edge at 10 ns and into CLK on its rising edge at
-60 ns, each integrated over 30 ns. Times fs = 2.048 MHz it is the current that
-counts in the clock-driver budget.
+the step. That time constant holds the switch's own capacitance on B as well.
+A second pair of switches is opened at 10 ns with 0.5 ns edges on both clocks
+at once, A on an ideal source and B on 0.4 pF. The mid-rail switch holds 0.6 V
+and the rail switch VCMI (0.3 V), and the charge injected is 0.4 pF times the
+change on B 45 ns later (negative means charge taken from B). The clock charge
+is what the drivers take from VDD in one period, that is the charge into CLKB
+on its rising edge at 10 ns and into CLK on its rising edge at 60 ns, each
+integrated over 30 ns. Times fs = 2.048 MHz it is the current that counts in
+the clock-driver budget.
 
 =======================  ========  =========  ========
 Figure                   tt        slow_cold  fast_hot
 =======================  ========  =========  ========
-midrail_ron_kohm         0.504     33.66      0.158
-midrail_ron_at_v (V)     0.572     0.542      0.693
+midrail_ron_kohm         0.411     23.30      0.145
+midrail_ron_at_v (V)     0.599     0.556      0.727
 rail_ron_kohm            1.245     8.867      0.636
 rail_ron_at_v (V)        0.4       0.4        0.4
 rail_high_ron_kohm       2.144     9.204      1.438
 rail_high_ron_at_v (V)   0.8       0.74       0.86
-midrail_tau_ns           0.255     14.42      0.094
-rail_tau_ns              0.529     4.164      0.266
-rail_high_tau_ns         0.868     3.388      0.591
-midrail_injection_fc     -7.18     -10.82     4.20
-rail_injection_fc        -1.71     -1.40      -1.82
-midrail_clock_ua         0.275     0.244      0.356
-rail_clock_ua            0.0226    0.0216     0.0244
+midrail_tau_ns           0.249     11.98      0.098
+rail_tau_ns              0.537     4.230      0.270
+rail_high_tau_ns         0.881     3.440      0.599
+midrail_injection_fc     -13.28    -14.18     -5.70
+rail_injection_fc        -1.49     -1.18      -1.59
+midrail_clock_ua         0.402     0.359      0.497
+rail_clock_ua            0.0300    0.0287     0.0323
 =======================  ========  =========  ========
 
-``switch_rail`` meets its row with room at every corner, and its worst point is
-always the top of the range (0.4 V), where the nfet has the least drive. On the
-high side the worst point is vdd - 0.4 V. Both are below 10 kOhm at slow_cold.
+``switch_rail`` meets its row with room at every corner. Its worst point is
+always the top of the range (0.4 V), where the nfet has the least drive, and on
+the high side it is vdd - 0.4 V. Both stay under 10 kOhm at slow_cold.
 
-``switch_midrail`` misses the 30 kOhm row at slow_cold: 33.66 kOhm at 0.542 V,
-where both devices sit close to threshold. A scratch sweep of the same schematic
-(plain ngspice, kit models, 1.14 V) at ss, sf and fs, at -40 C and 85 C, found
-no worse case than ss at -40 C (33.68 kOhm). The next worst was sf at -40 C with
-14.6 kOhm. The units are identical and in parallel, so Ron scales as 12 / N:
-13.5 units would just meet 30 kOhm, 14 give 28.9 kOhm and 16 give 25.3 kOhm. We
-suggest 16, because the settling time constant at slow_cold (14.4 ns) is 7 %
-above Ron times 0.4 pF. The switch's own capacitance on B adds about 28 fF, and
-T/40 is 12.2 ns. At 16 units that is about 11 ns. The clock current grows in
-proportion, to at most 0.48 uA at fast_hot, which is small against the 10 uA of
-the clock drivers. The cells were not resized here.
+Choosing the mid-rail switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mid-rail switch injects -7 fC to -11 fC into 0.4 pF (18 mV to 27 mV) at tt
-and slow_cold, and +4.2 fC at fast_hot. Bottom-plate sampling, with the rail
-switch opened first, keeps most of it out of the signal.
+At slow_cold both devices of a transmission gate sit near threshold in the
+middle of the range, so Ron peaks there (0.556 V above). The first size we
+tried, 12 nfet units of 4/0.15 and 12 pfet units of 8/0.35, missed the row with
+33.67 kOhm. ``benches/switch_sizing.sp`` holds it and two other candidates,
+built of kit devices, beside the drawn cell:
+
+==========================================  =========  =================
+Candidate                                   Gate um2   Ron at slow_cold
+==========================================  =========  =================
+12 x 4/0.15 and 12 x 8/0.35 (``c12``)       40.8       33.67 kOhm
+16 x 4/0.15 and 16 x 8/0.35 (``c16``)       54.4       25.25 kOhm
+12 x 6/0.15 and 12 x 8/0.35 (``w6``)        44.4       24.74 kOhm
+10 x 8/0.15 and 12 x 8/0.35 (drawn)         45.6       23.30 kOhm
+==========================================  =========  =================
+
+Wider nfet units buy more conductance for their gate area than more units of
+4 um, so ``switch_midrail`` takes ten of 8/0.15. The same deck prints the
+drawn cell's Ron as ``mid_ron_kohm`` (23.297 kOhm), which agrees with
+``switch_ron``.
+
+We chose this transmission gate over a bootstrapped nfet. Its row holds with
+22 % of margin, and the time constant into 0.4 pF with its own capacitance,
+11.98 ns, stays under T/40 (12.2 ns). Its gates take at most 0.50 uA of clock
+current (fast_hot), so the six to eight mid-rail switches of the modulator
+(the input switch on Cs1 and the v1 switch on Cs2 on each side, and the plate
+shorts or returns at 0.6 V) take 3 uA to 4 uA of the 10 uA that the plan gives
+the clock generator and the switch drivers. A bootstrapped switch would need a
+boost capacitor and an n-well that follows the boosted gate, and nodes up to
+about VDD above the signal (2.1 V at fast_hot) on 1.8 V devices, which we keep
+as the fallback if the modulator's clock current outgrows its budget.
+
+The mid-rail switch injects -6 fC to -14 fC into 0.4 pF (14 mV to 35 mV) when
+it opens at 0.6 V. In the integrators it opens after the rail switch on the
+other plate (bottom-plate sampling), so this charge goes back into the source
+and not into the sample.
 
 Mirrors
 ~~~~~~~
@@ -568,23 +586,25 @@ the locked ratio rows hold the nominal mirror only.
 =========  ======  ======  ======  ======  ==================
 Ratio      Mean    Sigma   Least   Most    Largest error (%)
 =========  ======  ======  ======  ======  ==================
-n_ratio    2.0036  0.0624  1.8663  2.1331  6.68
-p_ratio    1.9913  0.0342  1.9077  2.0846  4.62
+n_ratio    2.0058  0.0587  1.8918  2.1397  6.98
+p_ratio    2.0069  0.0442  1.9091  2.1147  5.74
 =========  ======  ======  ======  ======  ==================
 
-The sigma, the extremes and the largest error are signoff's. The means were
-taken from the 40 run logs. For the nfet mirror the kit's mismatch term
+The sigma is signoff's, and the mean, the extremes and the largest error were
+taken from its 40 run logs. For the nfet mirror the kit's mismatch term
 (5.456 mV um for nfet_01v8_lvt) gives 2.7 mV per 2/2 unit and 2.4 mV between
 the two input units and the four output units, and times gm/Id of 12.3 at
-2.5 uA per unit that is 2.9 %, against the 3.1 % seen. Holding 3 sigma inside
-1 % would take about 90 times the gate area.
+2.5 uA per unit that is 2.9 % of the ratio, as seen. Holding 3 sigma inside
+1 % would take about 90 times the gate area, so a mirror that must match that
+well is drawn with larger units.
 
 Cross-checks
 ~~~~~~~~~~~~
 
 ``tests/switch_mirror.test`` runs the benches' own circuit lines with ngspice
-at tt, on the extracted netlist when ``build/extracted/CELL.spice`` exists and
-on the schematic otherwise (the schematic so far).
+at tt, on the extracted netlist when ``build/extracted/CELL.spice`` exists (as
+in CI, where ``make test`` extracts first) and on the schematic otherwise. The
+figures below are from a run on the schematics.
 
 Ron of ``switch_rail`` at 0.3 V is compared with two estimates from lone
 nfet_01v8_lvt devices of the cell's size at the same gate, source and body

@@ -141,11 +141,17 @@ proc prims::mirror_draw {cell p names} {
     }
     set lowerstraps [prims::row $lower 0 $lowerslots 0 $lowery $pitch $lowerbuses $locals]
     set upperstraps [prims::row $upper 1 $upperslots 0 $uppery $pitch $upperbuses $locals]
-    foreach below $lowerstraps above $upperstraps {
+
+    # bars named xa1, xb1 and so on from the left, as in the schematics
+    set count {A 0 B 0}
+    foreach kind $kinds below $lowerstraps above $upperstraps {
         set xs [concat $below $above]
         if {[llength $xs] == 0} continue
-        prims::paint metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.14}] [expr {$bar - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.14}] [expr {$bar + 0.2}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.14}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.14}]
+        prims::paint metal2 $x1 [expr {$bar - 0.2}] $x2 [expr {$bar + 0.2}]
+        dict incr count $kind
+        prims::name x[string tolower $kind][dict get $count $kind] metal2 $x1 [expr {$bar - 0.2}] $x2 [expr {$bar + 0.2}]
     }
 
     foreach {name rect} $buses {

@@ -84,6 +84,12 @@ proc prims::pin {net layer x1 y1 x2 y2} {
     port make
 }
 
+# Inner net name, a label that is not a port
+proc prims::name {net layer x1 y1 x2 y2} {
+    prims::area $x1 $y1 $x2 $y2
+    magic::label $net c $layer
+}
+
 # Rectangles of one layer in a cell, merged into touching groups and
 # returned as bounding boxes in um.  Magic is asked by flattening a copy
 # and reading the saved text, because it has no command that lists paint.
