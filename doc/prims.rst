@@ -496,7 +496,9 @@ At slow_cold both devices of a transmission gate sit near threshold in the
 middle of the range, so Ron peaks there (0.556 V above). The first size we
 tried, 12 nfet units of 4/0.15 and 12 pfet units of 8/0.35, missed the row with
 33.67 kOhm. ``benches/switch_sizing.sp`` holds it and two other candidates,
-built of kit devices, beside the drawn cell:
+built of kit devices, beside the drawn cell. No row reads it, so ``signoff
+run`` skips it, and the figures below are from ``signoff sim
+signoff/prims.toml switch_sizing`` on the extracted cell:
 
 ==========================================  =========  =================
 Candidate                                   Gate um2   Ron at slow_cold

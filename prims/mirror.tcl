@@ -169,7 +169,7 @@ proc prims::mirror_enclose {p names buses left right rows pitch last} {
     set ylow [tcl::mathfunc::min {*}[lmap {n r} $buses {lindex $r 1}]]
     set yhigh [tcl::mathfunc::max {*}[lmap {n r} $buses {lindex $r 3}]]
     set outer [list [expr {$left - 1.1}] [expr {$ylow - 1.1}] [expr {$right + 1.1}] [expr {$yhigh + 1.1}]]
-    lassign $outer rx1 ry1 rx2 ry2
+    lassign $outer rx1 -> rx2
 
     if {$ring && [dict get $names ring] eq [dict get $names s]} {
         prims::ring_join $buses [dict get $names s] $rx1 $rx2
@@ -178,26 +178,6 @@ proc prims::mirror_enclose {p names buses left right rows pitch last} {
         lassign [dict get $unit box] bx1 -> bx2
         prims::dummy_ties $unit $y0 0 [expr {$last + $bx2 - $bx1}] $pitch $dummies $rx1 $rx2
     }
-    if {$ring} {
-        prims::tapring [expr {$type eq "n" ? "p" : "n"}] {*}$outer [dict get $names ring]
-    }
-    set well [list [expr {$rx1 - 0.6}] [expr {$ry1 - 0.6}] [expr {$rx2 + 0.6}] [expr {$ry2 + 0.6}]]
-    if {$type eq "p"} {
-        prims::paint nwell {*}$well
-        if {$shield} {
-            lassign $well wx1 wy1 wx2 wy2
-            prims::paint dnwell [expr {$wx1 + 0.4}] [expr {$wy1 + 0.4}] [expr {$wx2 - 0.4}] [expr {$wy2 - 0.4}]
-        }
-    } elseif {$shield} {
-        prims::dnw_ring {*}$well [dict get $names shield]
-    }
-
-    set done {}
-    foreach {name rect} $buses {
-        if {$name in $done} continue
-        lappend done $name
-        lassign $rect x1 y1 x2 y2
-        set xm [expr {($x1 + $x2) / 2.0}]
-        prims::pin $name metal3 [expr {$xm - 0.5}] $y1 [expr {$xm + 0.5}] $y2
-    }
+    prims::ring_and_well $type $outer $ring $shield [dict get $names ring] [dict get $names shield]
+    prims::bus_pins $buses
 }

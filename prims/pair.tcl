@@ -119,7 +119,7 @@ proc prims::pair {cell args} {
     set clear 0.6
     set outer [list [expr {$left - $clear - 0.5}] [expr {$ylow - $clear - 0.5}] \
                     [expr {$right + $clear + 0.5}] [expr {$yhigh + $clear + 0.5}]]
-    lassign $outer rx1 ry1 rx2 ry2
+    lassign $outer rx1 -> rx2
 
     # a ring on the source net (a body on S) is joined to every S bus
     if {$ring && [dict get $names ring] eq [dict get $names s]} {
@@ -131,28 +131,8 @@ proc prims::pair {cell args} {
         prims::dummy_ties $unit $y0 0 $rowwidth $pitch $dummies $rx1 $rx2
     }
 
-    if {$ring} {
-        prims::tapring [expr {$type eq "n" ? "p" : "n"}] {*}$outer [dict get $names ring]
-    }
-    set well [list [expr {$rx1 - 0.6}] [expr {$ry1 - 0.6}] [expr {$rx2 + 0.6}] [expr {$ry2 + 0.6}]]
-    if {$type eq "p"} {
-        prims::paint nwell {*}$well
-        if {$shield} {
-            lassign $well wx1 wy1 wx2 wy2
-            prims::paint dnwell [expr {$wx1 + 0.4}] [expr {$wy1 + 0.4}] [expr {$wx2 - 0.4}] [expr {$wy2 - 0.4}]
-        }
-    } elseif {$shield} {
-        prims::dnw_ring {*}$well [dict get $names shield]
-    }
+    prims::ring_and_well $type $outer $ring $shield [dict get $names ring] [dict get $names shield]
 
-    # pins on the buses
-    set done {}
-    foreach {net rect} $buses {
-        if {$net in $done} continue
-        lappend done $net
-        lassign $rect x1 y1 x2 y2
-        set xm [expr {($x1 + $x2) / 2.0}]
-        prims::pin [dict get $names $net] metal3 [expr {$xm - 0.5}] $y1 [expr {$xm + 0.5}] $y2
-    }
+    prims::bus_pins $buses $names
     return $cell
 }

@@ -172,3 +172,36 @@ proc prims::dummy_ties {unit y0 x0 x1 pitch dummies rx1 rx2} {
         prims::paint metal1 $xa $padbottom $xb [expr {$padbottom + 0.28}]
     }
 }
+
+# Tap ring of the body's kind at outer, and the shield: a deep n-well in
+# its n-well ring for nfets, a deep n-well under the n-well for pfets
+proc prims::ring_and_well {type outer ring shield ringnet shieldnet} {
+    lassign $outer rx1 ry1 rx2 ry2
+    if {$ring} {
+        prims::tapring [expr {$type eq "n" ? "p" : "n"}] {*}$outer $ringnet
+    }
+    set well [list [expr {$rx1 - 0.6}] [expr {$ry1 - 0.6}] [expr {$rx2 + 0.6}] [expr {$ry2 + 0.6}]]
+    if {$type eq "p"} {
+        prims::paint nwell {*}$well
+        if {$shield} {
+            lassign $well wx1 wy1 wx2 wy2
+            prims::paint dnwell [expr {$wx1 + 0.4}] [expr {$wy1 + 0.4}] [expr {$wx2 - 0.4}] [expr {$wy2 - 0.4}]
+        }
+    } elseif {$shield} {
+        prims::dnw_ring {*}$well $shieldnet
+    }
+}
+
+# One pin per net, in the middle of its first bus; names maps bus keys to
+# net names where they differ
+proc prims::bus_pins {buses {names {}}} {
+    set done {}
+    foreach {net rect} $buses {
+        if {$net in $done} continue
+        lappend done $net
+        lassign $rect x1 y1 x2 y2
+        set xm [expr {($x1 + $x2) / 2.0}]
+        set name [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
+        prims::pin $name metal3 [expr {$xm - 0.5}] $y1 [expr {$xm + 0.5}] $y2
+    }
+}
