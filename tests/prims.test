@@ -121,4 +121,9 @@ test prims-55 {a small 1:1 pfet mirror in centre order is DRC clean} -body { res
 test prims-56 {a small switch with its shield is DRC clean} -body { result switch_drc } -result "0 errors"
 test prims-57 {the same switch without a shield is DRC clean} -body { result switch_bare_drc } -result "0 errors"
 
+test prims-58 {a small 1:4 nfet mirror is DRC clean} -body { result mirror_quad_drc } -result "0 errors"
+test prims-59 {a pfet mirror of two-finger units with two dummies is DRC clean} -body { result mirror_fingers_drc } -result "0 errors"
+test prims-60 {mirror gates on a pin of their own: DRC clean, no spine} -body { result mirror_gate_apart } -result "{0 errors} 18"
+test prims-61 {mirror gates on IN: two spines add four via2} -body { result mirror_gate_joined } -result 22
+
 cleanupTests
