@@ -59,10 +59,9 @@ proc prims::switch_draw {cell p names} {
     set ppitch [expr {$px2 - $px1 + $gap}]
     set nwidth [expr {$unitsn * $npitch - $gap}]
     set pwidth [expr {$unitsp * $ppitch - $gap}]
-    set island [list [expr {$nwidth + 1.5}] -1.7 0 [expr {$top + 3.1}]]
     set pstart [expr {$nwidth + 3.7}]
     set pend [expr {$pstart + $pwidth}]
-    lset island 2 [expr {$pend + 2.2}]
+    set island [list [expr {$nwidth + 1.5}] -1.7 [expr {$pend + 2.2}] [expr {$top + 3.1}]]
 
     set nslots [lrepeat $unitsn [list N [list s $net(a) d $net(b) g $net(clk)]]]
     set pslots [lrepeat $unitsp [list P [list s $net(a) d $net(b) g $net(clkb)]]]
@@ -76,15 +75,13 @@ proc prims::switch_draw {cell p names} {
         $net(clkb) [list [expr {$pstart - 0.5}] [expr {$top + 0.9}] [expr {$pend + 0.5}] [expr {$top + 1.4}]]]
     foreach {name rect} $buses {
         prims::paint metal3 {*}$rect
-        lassign $rect x1 y1 x2 y2
-        set xm [expr {$name eq $net(clkb) ? ($x1 + $x2) / 2.0 : ($x1 + min($x2, $nwidth + 0.5)) / 2.0}]
-        prims::pin $name metal3 [expr {$xm - 0.5}] $y1 [expr {$xm + 0.5}] $y2
     }
-    prims::switch_enclose $p $names $island $top
+    prims::bus_pins $buses
+    prims::switch_enclose $p $names $island
 }
 
 # Island well and ring, p-tap ring and shield
-proc prims::switch_enclose {p names island top} {
+proc prims::switch_enclose {p names island} {
     dict with p {}
     lassign $island wx1 wy1 wx2 wy2
     prims::paint nwell {*}$island
