@@ -95,8 +95,8 @@ proc prims::mirror_draw {cell p names} {
     set pitch [expr {[tcl::mathfunc::max {*}$widths] + $gap}]
     set last [expr {([llength $kinds] - 1) * $pitch}]
     set rowwidth [expr {$last + [tcl::mathfunc::max {*}$widths]}]
-    set left -0.98
-    set right [expr {$rowwidth + 0.98}]
+    set left [expr {-[prims::spine_margin 1]}]
+    set right [expr {$rowwidth + [prims::spine_margin 1]}]
 
     # heights from the G bus up
     lassign [dict get $lower box] -> ly1 -> ly2

@@ -60,7 +60,6 @@ proc prims::pair {cell args} {
 
     # layout rules of thumb (um)
     set gap 0.42
-    set strap 0.28
     set bus 0.5
     set space 0.4
     set pitch [expr {$bx2 - $bx1 + $gap}]
@@ -70,9 +69,8 @@ proc prims::pair {cell args} {
     set slots [expr {[llength [lindex $patterns 0]] + 2 * $dummies}]
     set rowwidth [expr {$slots * $pitch - $gap}]
     set spinenets [expr {[llength $patterns] > 1 ? {s da db ga gb} : {s}}]
-    set spinepitch 0.7
-    set left [expr {-0.7 - $strap - ([llength $spinenets] - 1) * $spinepitch}]
-    set right [expr {$rowwidth + 0.7 + $strap + ([llength $spinenets] - 1) * $spinepitch}]
+    set left [expr {-[prims::spine_margin [llength $spinenets]]}]
+    set right [expr {$rowwidth + [prims::spine_margin [llength $spinenets]]}]
     set buses {}
     set rows {}
 

@@ -92,6 +92,9 @@ proc prims::row_columns {unit ux y0 terminals buses local} {
 # Pads on a side with no bus of the gate net are grown past the met1
 # minimum area.
 proc prims::row_gates {unit ux y0 net buses} {
+    if {![dict exists $buses $net]} {
+        error "prims::row: gate net $net has no bus beside row at y $y0"
+    }
     set ys [dict get $buses $net]
     foreach side {top bottom} {
         if {$side eq "top"} {
@@ -121,6 +124,11 @@ proc prims::row_gates {unit ux y0 net buses} {
             foreach yc $reach { prims::bus_stack $xc $yc }
         }
     }
+}
+
+# How far the buses reach past the rows to carry count spines
+proc prims::spine_margin {count} {
+    expr {0.98 + ($count - 1) * 0.7}
 }
 
 # Met2 spines join the buses of each listed net at both ends of the rows.

@@ -126,4 +126,7 @@ test prims-59 {a pfet mirror of two-finger units with two dummies is DRC clean} 
 test prims-60 {mirror gates on a pin of their own: DRC clean, no spine} -body { result mirror_gate_apart } -result "{0 errors} 18"
 test prims-61 {mirror gates on IN: two spines add four via2} -body { result mirror_gate_joined } -result 22
 
+test prims-62 {a row whose gate net has no bus is refused} -body { result row_gate_missing } \
+    -result "error: prims::row: gate net G has no bus beside row at y 0"
+
 cleanupTests

@@ -111,6 +111,7 @@ set measures {
     mirror_fingers_drc   {prims::mirror t_mir_fing -type p -w 1 -l 1 -wc 1 -lc 1 -fingers 2 -units {2 4} -dummies 2; drc_count t_mir_fing}
     mirror_gate_apart    {prims::mirror t_mir_gate -type n -w 1 -l 1 -wc 1 -lc 0.5 -units {2 2} -nets {g G}; list [drc_count t_mir_gate] [llength [prims::shapes t_mir_gate via2 t_mir_gate]]}
     mirror_gate_joined   {prims::mirror t_mir_join -type n -w 1 -l 1 -wc 1 -lc 0.5 -units {2 2}; llength [prims::shapes t_mir_join via2 t_mir_join]}
+    row_gate_missing     {load t_row; set unit [prims::unit t_row n 1 0.5 1]; prims::row $unit 0 {{A {s S d D g G}}} 0 0 2 {S 3 D 3}}
     switch_drc           {prims::switch t_sw_drc -wn 1 -unitsn 2 -wp 2 -unitsp 3; drc_count t_sw_drc}
     switch_bare_drc      {prims::switch t_sw_bare -wn 1 -unitsn 2 -wp 2 -unitsp 3 -shield 0; drc_count t_sw_bare}
     pair_ring_source     {prims::pair t_pair_rs -type p -w 2 -l 1 -units 2 -fingers 2 -nets {ring S}; ring_join t_pair_rs}
