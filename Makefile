@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF = signoff
 
-PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail
+PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail mim_int1 mim_int2
 CELLS = $(PRIM_CELLS) enclosure_np
 GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)

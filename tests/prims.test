@@ -129,4 +129,48 @@ test prims-61 {mirror gates on IN: two spines add four via2} -body { result mirr
 test prims-62 {a row whose gate net has no bus is refused} -body { result row_gate_missing } \
     -result "error: prims::row: gate net G has no bus beside row at y 0"
 
+test prims-63 {a small MIM array is drawn} -body { result mim_good } -result ok
+test prims-64 {mim: a unit under 2 um is refused} -body { result mim_unit_small } \
+    -result "error: prims::mimarray: unit: 1.995 um is under the 2 um minimum"
+test prims-65 {mim: a unit over 30 um is refused} -body { result mim_unit_large } \
+    -result "error: prims::mimarray: unit: 30.5 um is over the 30 um that the MIM model is given for"
+test prims-66 {mim: a unit off the grid is refused} -body { result mim_unit_off_grid } \
+    -result "error: prims::mimarray: unit: 5.002 um is off the 0.005 um grid"
+test prims-67 {mim: a group with zero units is refused} -body { result mim_group_zero } \
+    -result "error: prims::mimarray: groups: a: '0' must be an integer of at least 1"
+test prims-68 {mim: a unit count that is not a number is refused} -body { result mim_group_text } \
+    -result "error: prims::mimarray: groups: a: 'two' must be an integer of at least 1"
+test prims-69 {mim: a group name with no count is refused} -body { result mim_group_alone } \
+    -result "error: prims::mimarray: groups: give name and unit count pairs"
+test prims-70 {mim: no groups are refused} -body { result mim_groups_none } \
+    -result "error: prims::mimarray: groups: give name and unit count pairs"
+test prims-71 {mim: a group named twice is refused} -body { result mim_group_twice } \
+    -result "error: prims::mimarray: groups: 'a' must be a new lower-case name"
+test prims-72 {mim: an upper-case group name is refused} -body { result mim_group_upper } \
+    -result "error: prims::mimarray: groups: 'Cs' must be a new lower-case name"
+test prims-73 {mim: a group that is not whole columns is refused} -body { result mim_rows_split } \
+    -result "error: prims::mimarray: groups: a has 3 units, not whole columns of 2"
+test prims-74 {mim: an array too small for the groups is refused} -body { result mim_columns_small } \
+    -result "error: prims::mimarray: columns: 3 columns of 2 are too small for the groups, which take 4"
+test prims-75 {mim: an array just large enough is drawn} -body { result mim_columns_at_need } -result ok
+test prims-76 {mim: an odd number of spare columns is refused} -body { result mim_columns_odd } \
+    -result "error: prims::mimarray: columns: 5 leaves an odd number of spare columns, which cannot sit symmetrically"
+test prims-77 {mim: a process other than sky130A is refused} -body { result mim_kit_nokit } \
+    -result "error: prims::mimarray: kit: process nokit is not supported, only sky130A"
+test prims-78 {mim: unknown net key is refused} -body { result mim_net_unknown } \
+    -result "error: prims::mimarray: nets: unknown net key 'b.top'"
+test prims-79 {mim: shield flag must be 0 or 1} -body { result mim_shield_flag } \
+    -result "error: prims::mimarray: shield: 'on' must be 0 or 1"
+
+# MIM patterns as letters (A is the first group) and centroid offsets in columns
+test prims-80 {mim_int1 groups share the middle, the DAC halves about it} -body { result mim_pattern_int1 } \
+    -result "DDADDDDADDBCDDADDDDADD cs1 0.00 cdac1a -0.50 cdac1b 0.50 ci1 0.00"
+test prims-81 {mim_int2 groups share the middle, the DAC halves about it} -body { result mim_pattern_int2 } \
+    -result "DADDADDADDADBCDADDADDADDAD cs2 0.00 cdac2a -0.50 cdac2b 0.50 ci2 0.00"
+test prims-82 {spare columns go to both ends} -body { result mim_pattern_spare } -result "-BABBAB- x 0.00 y 0.00"
+test prims-83 {a two-row MIM array of 2 um units is DRC clean} -body { result mim_drc } -result "0 errors"
+test prims-84 {a MIM array with spare columns is DRC clean} -body { result mim_spare_drc } -result "0 errors"
+test prims-85 {a MIM array without its shield is DRC clean} -body { result mim_bare_drc } -result "0 errors"
+test prims-86 {a two-row MIM array of 12 um units is DRC clean} -body { result mim_large_drc } -result "0 errors"
+
 cleanupTests

@@ -45,6 +45,23 @@ set cases {
     switch_units_text    {prims::switch t_sw_ut -unitsn many}
     switch_kit_nokit     {prims::switch t_sw_kn -kit nokit}
     switch_shield_flag   {prims::switch t_sw_sf -shield 2}
+    mim_good             {prims::mimarray t_mim_ok -unit 2 -groups {a 2 b 2}}
+    mim_unit_small       {prims::mimarray t_mim_us -unit 1.995 -groups {a 2 b 2}}
+    mim_unit_large       {prims::mimarray t_mim_ul -unit 30.5 -groups {a 2 b 2}}
+    mim_unit_off_grid    {prims::mimarray t_mim_ug -unit 5.002 -groups {a 2 b 2}}
+    mim_group_zero       {prims::mimarray t_mim_gz -groups {a 0 b 2}}
+    mim_group_text       {prims::mimarray t_mim_gt -groups {a two}}
+    mim_group_alone      {prims::mimarray t_mim_ga -groups {a}}
+    mim_group_twice      {prims::mimarray t_mim_g2 -groups {a 2 a 2}}
+    mim_group_upper      {prims::mimarray t_mim_gu -groups {Cs 2}}
+    mim_groups_none      {prims::mimarray t_mim_gn}
+    mim_rows_split       {prims::mimarray t_mim_rs -groups {a 3 b 2} -rows 2}
+    mim_columns_small    {prims::mimarray t_mim_cs -groups {a 4 b 4} -rows 2 -columns 3}
+    mim_columns_at_need  {prims::mimarray t_mim_cn -unit 2 -groups {a 4 b 4} -rows 2 -columns 4}
+    mim_columns_odd      {prims::mimarray t_mim_co -groups {a 4 b 4} -rows 2 -columns 5}
+    mim_kit_nokit        {prims::mimarray t_mim_kn -groups {a 2} -kit nokit}
+    mim_net_unknown      {prims::mimarray t_mim_nu -groups {a 2} -nets {b.top X}}
+    mim_shield_flag      {prims::mimarray t_mim_sf -groups {a 2} -shield on}
 }
 
 foreach {name call} $cases {
@@ -99,7 +116,42 @@ proc centroids {order units} {
         [expr {double([dict get $sums B]) / [dict get $counts B]}]
 }
 
+# Columns of a MIM pattern as letters, A for the first group and - for a
+# spare dummy, and each
+# group's centroid offset from the middle, in columns
+proc mim_centroids {groups rows {columns 0}} {
+    set pattern [prims::mimarray_pattern $groups $rows $columns]
+    set middle [expr {([llength $pattern] - 1) / 2.0}]
+    set letters ""
+    set offsets {}
+    foreach {name count} $groups {
+        set sum 0.0
+        set number 0
+        set column 0
+        foreach group $pattern {
+            if {$group eq $name} {
+                set sum [expr {$sum + $column}]
+                incr number
+            }
+            incr column
+        }
+        lappend offsets $name [format %.2f [expr {$sum / $number - $middle}]]
+    }
+    set names [dict keys $groups]
+    foreach group $pattern {
+        append letters [expr {$group eq "" ? "-" : [string index ABCDEFGH [lsearch -exact $names $group]]}]
+    }
+    list $letters {*}$offsets
+}
+
 set measures {
+    mim_pattern_int1     {mim_centroids {cs1 8 cdac1a 2 cdac1b 2 ci1 32} 2}
+    mim_pattern_int2     {mim_centroids {cs2 8 cdac2a 1 cdac2b 1 ci2 16} 1}
+    mim_pattern_spare    {mim_centroids {x 2 y 4} 1 8}
+    mim_drc              {prims::mimarray t_mim_drc -unit 2 -groups {a 4 b 2 c 2} -rows 2; drc_count t_mim_drc}
+    mim_spare_drc        {prims::mimarray t_mim_sdrc -unit 3 -groups {a 1 b 2} -columns 5; drc_count t_mim_sdrc}
+    mim_bare_drc         {prims::mimarray t_mim_bdrc -unit 2 -groups {a 2 b 2} -shield 0; drc_count t_mim_bdrc}
+    mim_large_drc        {prims::mimarray t_mim_ldrc -unit 12 -groups {a 2 b 2} -rows 2; drc_count t_mim_ldrc}
     mirror_pattern_1_2   {centroids abba {2 4}}
     mirror_pattern_1_4   {centroids abba {2 8}}
     mirror_pattern_2_1   {centroids abba {4 2}}
