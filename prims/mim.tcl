@@ -3,7 +3,7 @@
 namespace eval prims {
     # MIM array geometry (um)
     variable mim [dict create \
-        rowGap 0.84 columnGap 1.6 plate 0.2 contactInset 0.2 end 0.7 \
+        rowGap 0.84 columnGap 1.6 plate 0.2 end 0.7 \
         route 0.6 riser 1.0 bus 0.8 busPitch 1.4 regionGap 1.5 \
         pinLength 1.0 ringGap 1.2]
 }
@@ -104,9 +104,18 @@ proc prims::mimarray {cell args} {
     return $cell
 }
 
+# Inset of the top plate contact from the unit's edge. The contact keeps
+# well inside the plate, because Magic extracts fringe from every met4 edge
+# onto the bottom plate's rim. In a small test array of 5 um units, each
+# unit gained 2.6 fF of top-to-bottom wiring (5 %) at the generator's
+# 0.2 um and 1.5 fF at 1.5 um.
+proc prims::mim_inset {unit} {
+    expr {min(1.5, ($unit - 1.0) / 2.0)}
+}
+
 # One unit: plate, contact and top metal, lower left corner at x y
 proc prims::mim_unit {x y unit} {
-    set inset [dict get $prims::mim contactInset]
+    set inset [prims::mim_inset $unit]
     prims::paint mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
     prims::paint mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $unit - $inset}] [expr {$y + $unit - $inset}]
     set inset [expr {$inset - 0.005}]
@@ -117,17 +126,18 @@ proc prims::mim_unit {x y unit} {
 # in the plate's end, below the unit (side -1) or above it (side 1)
 proc prims::mim_short {x y unit side} {
     set edge [expr {$side < 0 ? $y : $y + $unit}]
+    set middle [expr {$x + $unit / 2.0}]
     set near [expr {$edge + $side * 0.16}]
     set far [expr {$edge + $side * 0.48}]
-    prims::paint via3 [expr {$x + 0.5}] [expr {min($near, $far)}] [expr {$x + 0.82}] [expr {max($near, $far)}]
-    set tab [expr {$edge - $side * 0.3}]
+    prims::paint via3 [expr {$middle - 0.16}] [expr {min($near, $far)}] [expr {$middle + 0.16}] [expr {max($near, $far)}]
+    set tab [expr {$edge - $side * ([prims::mim_inset $unit] + 0.1)}]
     set reach [expr {$edge + $side * 0.53}]
-    prims::paint metal4 [expr {$x + 0.4}] [expr {min($tab, $reach)}] [expr {$x + 0.92}] [expr {max($tab, $reach)}]
+    prims::paint metal4 [expr {$middle - 0.26}] [expr {min($tab, $reach)}] [expr {$middle + 0.26}] [expr {max($tab, $reach)}]
 }
 
 # Met4 bar joining the top plates of two units of one column
 proc prims::mim_bridge {x ylow unit} {
-    set inset [dict get $prims::mim contactInset]
+    set inset [prims::mim_inset $unit]
     set middle [expr {$x + $unit / 2.0}]
     prims::paint metal4 [expr {$middle - 0.5}] [expr {$ylow + $unit - $inset}] \
         [expr {$middle + 0.5}] [expr {$ylow + $unit + [dict get $prims::mim rowGap] + $inset}]
@@ -175,11 +185,12 @@ proc prims::mim_bus_y {side index top} {
 proc prims::mim_top_route {x unit rows index top} {
     dict with prims::mim {}
     set pitch [expr {$unit + $rowGap}]
-    set high [expr {$rows * $pitch + $unit - $contactInset}]
+    set inset [prims::mim_inset $unit]
+    set high [expr {$rows * $pitch + $unit - $inset}]
     set x1 [expr {$x + $unit + 0.5}]
     set x2 [expr {$x1 + $route}]
     set xc [expr {($x1 + $x2) / 2.0}]
-    prims::paint metal4 [expr {$x + $unit - 0.3}] [expr {$high - 1.0}] $x2 $high
+    prims::paint metal4 [expr {$x + $unit - $inset - 0.1}] [expr {$high - 1.0}] $x2 $high
     set region [expr {$top + $end + $regionGap}]
     set bus [prims::mim_bus_y top $index $top]
     if {$index == 0} {
