@@ -5,6 +5,8 @@ namespace eval rings {
     variable techCache [dict create]
     variable conductorPlanes {locali metal1 metal2 metal3 metal4 metal5}
     variable tapBase [dict create ptap {psubdiff mvpsubdiff} ntap {nsubdiff mvnsubdiff}]
+    # Plate of the cap_mim_m3_1 capacitor
+    variable capBase mimcap
     variable ignoredSections {checkpaint error_p error_s error_ps}
 }
 
@@ -37,6 +39,7 @@ proc rings::tech_lines {path} {
 proc rings::load_tech {path} {
     variable techCache
     variable tapBase
+    variable capBase
     variable conductorPlanes
 
     if {[dict exists $techCache $path]} {
@@ -161,6 +164,22 @@ proc rings::load_tech {path} {
             }
         }
     }
+    # The capacitor is its plate and the contacts on it. The plate is on none
+    # of the planes above, so the check never joins it to the metal3 under
+    # it, and its contact joins metal4 alone: the top and bottom plates stay
+    # apart. In this kit's Magic tech the plate has a plane of its own (cap1),
+    # not metal3, and its contact's residues are the plate and metal4.
+    if {![dict exists $alias $capBase]} {
+        error "tech file has no type $capBase"
+    }
+    set capPlate [dict get $alias $capBase]
+    set capacitors [list $capPlate]
+    dict for {contact residues} $contacts {
+        if {$capPlate in $residues} {
+            lappend capacitors $contact
+        }
+    }
+
     set tapContacts {}
     foreach plane [dict keys $tapBase] {
         foreach type [dict get $planeTypes $plane] {
@@ -177,7 +196,7 @@ proc rings::load_tech {path} {
 
     set tech [dict create name $name lambda $lambdaUm alias $alias known $known \
         contacts $contacts mosfets $mosfets planeTypes $planeTypes \
-        typePlanes $typePlanes tapContacts $tapContacts]
+        typePlanes $typePlanes tapContacts $tapContacts capacitors $capacitors]
     dict set techCache $path $tech
     return $tech
 }
@@ -1096,7 +1115,7 @@ proc rings::ring_reach {facts targets frame planeItems netVar} {
 }
 
 # Why a ring fails as the ring of a net around every target
-proc rings::ring_failures {facts reached count} {
+proc rings::ring_failures {facts reached count words} {
     set flags [dict get $reached tap]
     set inside [llength [lsearch -all -exact $flags 1]]
     set failures {}
@@ -1104,7 +1123,7 @@ proc rings::ring_failures {facts reached count} {
         if {[llength [dict get $reached sides]]} {
             lappend failures [list text "open on [sides_text [dict get $reached sides]]"]
         } else {
-            lappend failures {text "does not surround any transistor"}
+            lappend failures [list text "does not surround any [dict get $words any]"]
         }
     } elseif {$inside < $count} {
         lappend failures [list outside [lsearch -exact $flags 0] $inside]
@@ -1122,7 +1141,7 @@ proc rings::ring_failures {facts reached count} {
                 if {[llength [dict get $reached ${plane}Sides]]} {
                     lappend failures [list text "$plane loop open on [sides_text [dict get $reached ${plane}Sides]]"]
                 } else {
-                    lappend failures [list text "$plane loop does not surround every transistor"]
+                    lappend failures [list text "$plane loop does not surround every [dict get $words every]"]
                 }
             }
         }
@@ -1141,9 +1160,10 @@ proc rings::check_layout {layout tech nets shield} {
     set unit [dict get $layout unit]
     set typePlanes [dict get $tech typePlanes]
     set mosfets [dict get $tech mosfets]
+    set capTypes [dict get $tech capacitors]
 
     # Shapes the check cannot read
-    set used [concat $mosfets [dict keys $typePlanes] dnwell nwell]
+    set used [concat $mosfets $capTypes [dict keys $typePlanes] dnwell nwell]
     dict for {type shapes} [dict get $layout tris] {
         if {$type in $used} {
             error "non-Manhattan $type shape at [center [list [lindex $shapes 0]] $unit]"
@@ -1161,8 +1181,17 @@ proc rings::check_layout {layout tech nets shield} {
             lappend fetOwners {*}[dict get $owners $type]
         }
     }
-    if {![llength $fetRects]} {
-        return [list "no transistor found"]
+    # MIM capacitors: each touching group of plate and plate contact is one
+    set capRects {}
+    set capOwners {}
+    foreach type $capTypes {
+        if {[dict exists $layers $type]} {
+            lappend capRects {*}[dict get $layers $type]
+            lappend capOwners {*}[dict get $owners $type]
+        }
+    }
+    if {![llength $fetRects] && ![llength $capRects]} {
+        return [list "no transistor or capacitor found"]
     }
     set transistors {}
     foreach group [components $fetRects] {
@@ -1179,9 +1208,22 @@ proc rings::check_layout {layout tech nets shield} {
                 }
             }
         }
-        lappend transistors [list [bbox $rects] $rects $scope $body]
+        lappend transistors [list [bbox $rects] $rects $scope $body transistor]
     }
     set transistors [lsort -integer -index {0 0} [lsort -integer -index {0 1} $transistors]]
+
+    # A capacitor sits on the substrate whatever well lies under it, so it
+    # wants a p-tap ring as a transistor on a p body does
+    set capacitors {}
+    foreach group [components $capRects] {
+        set rects [lmap index $group {lindex $capRects $index}]
+        set scope [lsort -integer -unique [lmap index $group {lindex $capOwners $index}]]
+        if {[llength $scope] > 1} {
+            error "capacitor at [center $rects $unit] is drawn by two instances"
+        }
+        lappend capacitors [list [bbox $rects] $rects $scope p capacitor]
+    }
+    set capacitors [lsort -integer -index {0 0} [lsort -integer -index {0 1} $capacitors]]
 
     set everything {}
     dict for {type rects} $layers {
@@ -1252,12 +1294,13 @@ proc rings::check_layout {layout tech nets shield} {
         lappend ringInfo $facts
     }
 
-    # Each scope with the transistors it holds, its own and its instances'
+    # Each scope with the transistors and capacitors it holds, its own and
+    # its instances'; transistors come first, so they keep their numbers
     set reasons {}
     set scopeIndex 0
     foreach scope $scopes {
-        set scopeReasons [check_scope $scopeIndex $scopes $transistors $ringInfo $nets $shield \
-            $planeItems net $frame $dnwell $tech $unit]
+        set scopeReasons [check_scope $scopeIndex $scopes [concat $transistors $capacitors] $ringInfo \
+            $nets $shield $planeItems net $frame $dnwell $tech $unit]
         set path [dict get $scope path]
         foreach reason $scopeReasons {
             lappend reasons [expr {$path eq "" ? $reason : "$path: $reason"}]
@@ -1286,24 +1329,31 @@ proc rings::in_scope {scopes inner outer} {
     return 0
 }
 
-proc rings::check_scope {index scopes transistors ringInfo nets shield planeItems netVar frame dnwell tech unit} {
+proc rings::check_scope {index scopes devices ringInfo nets shield planeItems netVar frame dnwell tech unit} {
     upvar 1 $netVar net
     variable conductorPlanes
 
     set typePlanes [dict get $tech typePlanes]
     set targets {}
     set own {}
-    foreach transistor $transistors {
-        lassign $transistor box rects scope body
+    set kinds {}
+    set names {}
+    set numbers [dict create transistor 0 capacitor 0]
+    foreach device $devices {
+        lassign $device box rects scope body kind
         if {[in_scope $scopes $scope $index]} {
             lappend targets $rects
             lappend own [expr {$scope == $index ? $body : ""}]
+            lappend kinds $kind
+            dict incr numbers $kind
+            lappend names "$kind [dict get $numbers $kind]"
         }
     }
     set count [llength $targets]
     if {!$count} {
         return {}
     }
+    set words [target_words $kinds]
     set labels [dict get [lindex $scopes $index] labels]
     if {$index == 0 && [llength [lsearch -all -not -exact $own ""]]} {
         set scopeNets $nets
@@ -1356,7 +1406,7 @@ proc rings::check_scope {index scopes transistors ringInfo nets shield planeItem
         }
     }
 
-    # Rings drawn by this scope, judged against its transistors
+    # Rings drawn by this scope, judged against its transistors and capacitors
     set ownRings {}
     set reached [dict create]
     set ringIndex 0
@@ -1418,7 +1468,7 @@ proc rings::check_scope {index scopes transistors ringInfo nets shield planeItem
             set bestInside -1
             set bestFailures {}
             foreach ring $tied {
-                lassign [ring_failures [lindex $ringInfo $ring] [dict get $reached $ring] $count] inside failures
+                lassign [ring_failures [lindex $ringInfo $ring] [dict get $reached $ring] $count $words] inside failures
                 if {![llength $failures]} {
                     set best ""
                     break
@@ -1432,7 +1482,7 @@ proc rings::check_scope {index scopes transistors ringInfo nets shield planeItem
             }
             if {$best ne ""} {
                 foreach failure $bestFailures {
-                    lappend reasons "$name ring [failure_text $failure $targets $count $unit]"
+                    lappend reasons "$name ring [failure_text $failure $targets $names $words $count $unit]"
                 }
             }
             continue
@@ -1453,7 +1503,7 @@ proc rings::check_scope {index scopes transistors ringInfo nets shield planeItem
         set closedFailures {}
         foreach ring $ownRings {
             set facts [lindex $ringInfo $ring]
-            lassign [ring_failures $facts [dict get $reached $ring] $count] inside failures
+            lassign [ring_failures $facts [dict get $reached $ring] $count $words] inside failures
             if {[meets [dict get $facts roots] $otherRoots] || $inside < $count} {
                 continue
             }
@@ -1481,16 +1531,17 @@ proc rings::check_scope {index scopes transistors ringInfo nets shield planeItem
         }
     }
 
-    # Every transistor of the scope's own in a whole ring of its body's kind.
-    # Asked only when the ring nets pass, because it is there for a ring that
-    # went missing together with its label, which only an instance can do.
+    # Every transistor and capacitor of the scope's own in a whole ring of its
+    # body's kind. Asked only when the ring nets pass, because it is there for
+    # a ring that went missing together with its label, which only an
+    # instance can do.
     set labelled {}
     dict for {name roots} $labelRoots {
         lappend labelled {*}$roots
     }
-    set bare {}
+    set bare [dict create transistor {} capacitor {}]
     set number 0
-    foreach rects $targets body $own {
+    foreach rects $targets body $own kind $kinds targetName $names {
         incr number
         if {$body eq ""} {
             continue
@@ -1510,32 +1561,78 @@ proc rings::check_scope {index scopes transistors ringInfo nets shield planeItem
             }
         }
         if {!$held} {
-            lappend bare [list $number $rects $body]
+            dict lappend bare $kind [list $targetName $rects $body]
         }
     }
-    if {![llength $reasons] && [llength $bare]} {
-        lassign [lindex $bare 0] first rects body
-        set ownCount [llength [lsearch -all -not -exact $own ""]]
-        lappend reasons "[llength $bare] of $ownCount transistors lie in no whole $body-tap ring tied to a ring label (transistor $first at [center $rects $unit])"
+    if {![llength $reasons]} {
+        dict for {kind list} $bare {
+            if {![llength $list]} {
+                continue
+            }
+            set ownCount 0
+            foreach ownBody $own ownKind $kinds {
+                if {$ownBody ne "" && $ownKind eq $kind} {
+                    incr ownCount
+                }
+            }
+            lassign [lindex $list 0] first rects body
+            lappend reasons "[llength $list] of $ownCount ${kind}s lie in no whole $body-tap ring tied to a ring label ($first at [center $rects $unit])"
+        }
     }
 
-    # Deep n-well shield
+    # Bottom plate: a capacitor wholly over metal3
+    set metal3 {}
+    if {[dict exists $planeItems metal3]} {
+        set metal3 [lmap item [dict get $planeItems metal3] {lindex $item 1}]
+    }
+    foreach rects $targets body $own kind $kinds targetName $names {
+        if {$body ne "" && $kind eq "capacitor" && [llength [uncovered $rects $metal3]]} {
+            lappend reasons "$targetName at [center $rects $unit] not over metal3"
+        }
+    }
+
+    # Shield: deep n-well under a transistor, and under a capacitor metal2
+    # tied to a labelled ring net. Either may come from anywhere in the
+    # layout, since a primitive drawn with -shield 0 relies on the cell above.
     if {$shield} {
-        set number 0
-        foreach rects $targets body $own {
-            incr number
-            if {$body ne "" && [llength [uncovered $rects $dnwell]]} {
-                lappend reasons "transistor $number at [center $rects $unit] not over deep n-well"
+        set plates {}
+        if {[dict exists $planeItems metal2]} {
+            foreach item [dict get $planeItems metal2] {
+                lassign $item member rect
+                if {[uf_find net $member] in $labelled} {
+                    lappend plates $rect
+                }
+            }
+        }
+        foreach rects $targets body $own kind $kinds targetName $names {
+            if {$body eq ""} {
+                continue
+            }
+            if {$kind eq "transistor" && [llength [uncovered $rects $dnwell]]} {
+                lappend reasons "$targetName at [center $rects $unit] not over deep n-well"
+            }
+            if {$kind eq "capacitor" && [llength [uncovered $rects $plates]]} {
+                lappend reasons "$targetName at [center $rects $unit] not over a met2 plate tied to a ring net"
             }
         }
     }
     return $reasons
 }
 
-proc rings::failure_text {failure targets count unit} {
+# Words for the targets of a scope: what "any" and "every" take, and the plural
+proc rings::target_words {kinds} {
+    set present [lsort -unique $kinds]
+    if {[llength $present] == 1} {
+        return [dict create any $present every $present plural ${present}s]
+    }
+    dict create any "transistor or capacitor" every "transistor and capacitor" \
+        plural "transistors and capacitors"
+}
+
+proc rings::failure_text {failure targets names words count unit} {
     if {[lindex $failure 0] eq "outside"} {
         lassign $failure -> outside inside
-        return "surrounds only $inside of $count transistors (transistor [expr {$outside + 1}] at [center [lindex $targets $outside] $unit] is outside)"
+        return "surrounds only $inside of $count [dict get $words plural] ([lindex $names $outside] at [center [lindex $targets $outside] $unit] is outside)"
     }
     return [lindex $failure 1]
 }

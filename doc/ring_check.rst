@@ -2,7 +2,8 @@ Ring and shield check
 =====================
 
 Every primitive draws its own tap ring around the whole group of devices,
-dummies included, and most draw a deep n-well shield under them. DRC and LVS
+dummies included, and most draw a shield under them: deep n-well under
+transistors, a grounded met2 plate under MIM capacitors. DRC and LVS
 cannot tell when such a ring is missing, because a layout without it can still
 be clean. ``checks/rings.tcl`` looks for it. ``make check-rings`` runs it on
 every signed-off cell, and the ``removed_guard_ring`` fault in
@@ -43,17 +44,31 @@ check asks for a ring that
 
 - is tied to the net's label through tap contacts, locali or metal, and to no
   other ring net's label, so one ring may not carry two ring labels;
-- surrounds every transistor of the cell, which a flood fill from outside the
-  layout decides for the tap, for the locali over it and for the metal1 over it;
+- surrounds every transistor and MIM capacitor of the cell, which a flood fill
+  from outside the layout decides for the tap, for the locali over it and for
+  the metal1 over it;
 - is p-tap wherever it lies outside n-well and n-tap wherever it lies inside
   n-well;
 - has every point of its tap within 1 um of a tap contact, measured as a
   distance, so a corner 0.745 um off a contact in both x and y (1.05 um away)
   fails.
 
-With the shield flag set, every transistor must lie wholly over deep n-well.
+A MIM capacitor (cap_mim_m3_1) is one touching piece of Magic's ``mimcap``
+plate and the ``mimcc`` contacts on it, numbered by place apart from the
+transistors (``capacitor 2 at 1.75,0.5``). It must lie wholly over metal3, its
+bottom plate. A cell with no transistor and no capacitor fails.
+
+With the shield flag set, every transistor must lie wholly over deep n-well,
+and every MIM capacitor wholly over metal2 connected, through tap, locali,
+metal and their contacts, to the label of one of the ring nets. A met2 plate
+that is floating, on another net or under only part of the capacitor fails.
 A pfet pair with its body on its source (``pair_ps``) has a deep n-well of its
 own tied to S under its n-well, and that well counts as its shield.
+
+The plate and its contact are on no plane the check joins, so a capacitor
+never ties its top plate (metal4, through ``mimcc``) to its bottom plate
+(metal3). In the kit's Magic tech the plate is on a plane of its own,
+``cap1``, above metal3.
 
 Primitives inside a cell
 ------------------------
@@ -63,15 +78,16 @@ inside them. Every instance whose cell labels one of the ring nets is checked
 on its own, against its own transistors and its own labels, and its reasons
 start with its instance path (``XB: VSS ring open on the left side``). The
 rings an instance may use are the ones it draws itself, while the deep n-well
-may come from anywhere in the layout, since a primitive drawn with
-``-shield 0`` relies on the cell above it. The top cell needs every ring net
-labelled when it draws transistors of its own, and otherwise only the ring nets
-it labels.
+and the met2 plate may come from anywhere in the layout, since a primitive
+drawn with ``-shield 0`` relies on the cell above it. The top cell needs every
+ring net labelled when it draws transistors or capacitors of its own, and
+otherwise only the ring nets it labels.
 
 An instance drawn without its ring also loses that ring's label, so its other
 ring nets may still pass. To catch it, every transistor of a cell must also lie
 inside a whole ring of its body's kind (p-tap for a transistor outside n-well,
-n-tap for one inside it) that is tied to one of the cell's ring labels. That
+n-tap for one inside it) that is tied to one of the cell's ring labels, and
+every MIM capacitor inside a whole p-tap ring, wherever the wells lie. That
 rule is reported only when the ring nets themselves pass, to keep the reasons
 short.
 
@@ -85,3 +101,7 @@ Limits
   are refused, not judged.
 - A ring is judged as the ring of the instance that drew any part of it, so tap
   that the cell above paints against an instance's ring becomes part of it.
+- Only cap_mim_m3_1 (``mimcap``) is a capacitor here. A cell of cap_mim_m3_2
+  (``mimcap2``) alone has no target and fails.
+- The metal3 under a capacitor is asked to be there, not to be one net or to
+  surround the plate by the kit's margin; that stays with DRC and LVS.

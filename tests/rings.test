@@ -356,7 +356,7 @@ test rings-check-7 {a label on the tap is not on a conductor} -body {
 
 test rings-check-8 {a layout without transistors fails} -body {
     check_text [mag_text [concat $deep [ring_layers $ringA]] $vssLabel] VSS
-} -result {{no transistor found}}
+} -result {{no transistor or capacitor found}}
 
 test rings-check-9 {a non-Manhattan shape on a checked layer cannot be judged} -body {
     set text [string map {"<< end >>" "<< metal1 >>\ntri 0 0 10 10 se\n<< end >>"} \
@@ -493,6 +493,90 @@ test rings-net-6 {a ring with one side of n-tap is closed but fails on its polar
     dict set layers nsubdiff [list $left]
     check_text [mag_text [concat $fet $deep $layers] $vssLabel] VSS
 } -result {{VSS ring tap at -0.83,0.5 is n-tap outside n-well}}
+
+# MIM capacitors: a plate over metal3, and a met2 plate under it tied by
+# via1 to the ring's left side
+
+set mim {mimcap {{0 0 100 200}} metal3 {{-50 -50 150 250}}}
+set plate {metal2 {{-180 -50 150 250}} via1 {{-180 0 -150 30}}}
+
+proc mim_text {layers {labels {}}} {
+    mag_text [concat $layers [ring_layers $::ringA]] [concat $::vssLabel $labels]
+}
+
+test rings-tech-4 {the capacitor plate is on no plane the check joins, and its contact joins metal4 alone} -body {
+    set tech [rings::load_tech $techPath]
+    list [dict get $tech capacitors] [dict exists $tech typePlanes mimcap] \
+        [dict get $tech typePlanes mimcapcontact]
+} -result {{mimcap mimcapcontact} 0 metal4}
+
+test rings-mim-1 {a capacitor in a p-tap ring over a met2 plate tied to VSS passes} -body {
+    check_text [mim_text [concat $mim $plate]] VSS
+} -result {}
+
+test rings-mim-2 {no met2 plate fails with the shield on and passes with it off} -body {
+    set text [mim_text $mim]
+    list [check_text $text VSS 1] [check_text $text VSS 0]
+} -result {{{capacitor 1 at 0.25,0.5 not over a met2 plate tied to a ring net}} {}}
+
+test rings-mim-3 {a floating met2 plate fails} -body {
+    check_text [mim_text [concat $mim {metal2 {{-50 -50 150 250}}}]] VSS
+} -result {{capacitor 1 at 0.25,0.5 not over a met2 plate tied to a ring net}}
+
+test rings-mim-4 {a met2 plate on a net other than a ring net fails} -body {
+    set pad {metal2 {{-50 -50 150 250}} via1 {{0 -50 30 -20}} metal1 {{0 -80 30 -20}}}
+    check_text [mim_text [concat $mim $pad] {{metal1 15 -70 15 -70 0 CB}}] VSS
+} -result {{capacitor 1 at 0.25,0.5 not over a met2 plate tied to a ring net}}
+
+test rings-mim-5 {a met2 plate under part of the capacitor fails} -body {
+    check_text [mim_text [concat $mim {metal2 {{-180 -50 50 250}} via1 {{-180 0 -150 30}}}]] VSS
+} -result {{capacitor 1 at 0.25,0.5 not over a met2 plate tied to a ring net}}
+
+test rings-mim-6 {the plate tied to the bottom plate is not tied to VSS through a top plate on VSS} -body {
+    set top {mimcapcontact {{20 20 80 180}} metal4 {{-180 20 80 180}} via3 {{-180 20 -150 50}}
+        via2 {{-180 20 -150 50} {100 220 130 250}} via1 {{-180 20 -150 50}} metal2 {{-50 -50 150 250}}}
+    check_text [mim_text [concat $mim $top]] VSS
+} -result {{capacitor 1 at 0.25,0.5 not over a met2 plate tied to a ring net}}
+
+test rings-mim-7 {a capacitor outside the ring fails} -body {
+    set outside {mimcap {{600 0 700 200}} metal3 {{550 -50 750 250}}}
+    check_text [mim_text [concat $fet $outside]] VSS 0
+} -result {{VSS ring surrounds only 1 of 2 transistors and capacitors (capacitor 1 at 3.25,0.5 is outside)}}
+
+test rings-mim-8 {a capacitor inside an n-tap ring alone fails} -body {
+    check_text [mag_text [concat $mim {nwell {{-300 -300 400 500}}} [n_ring_layers $ringA]] \
+        {{metal1 -200 0 -200 0 0 VDD}}] VDD 0
+} -result {{1 of 1 capacitors lie in no whole p-tap ring tied to a ring label (capacitor 1 at 0.25,0.5)}}
+
+# Two capacitors, the plate under one of them; each listed in either order
+proc two_caps {plated} {
+    set plates {
+        1 {metal2 {{-180 -50 150 250}} via1 {{-180 0 -150 30}}}
+        2 {metal2 {{250 -50 580 250}} via1 {{550 0 580 30}}}
+    }
+    set results {}
+    foreach caps {{{0 0 100 200} {300 0 400 200}} {{300 0 400 200} {0 0 100 200}}} {
+        set layers [concat [list mimcap $caps] {metal3 {{-50 -50 450 250}}} [dict get $plates $plated]]
+        lappend results [check_text [mag_text [concat $layers [ring_layers {-200 -200 600 400}]] $::vssLabel] VSS]
+    }
+    return $results
+}
+
+test rings-mim-9 {of two capacitors the second without a plate is named, in either order} -body {
+    two_caps 1
+} -result [lrepeat 2 {{capacitor 2 at 1.75,0.5 not over a met2 plate tied to a ring net}}]
+
+test rings-mim-10 {of two capacitors the first without a plate is named, in either order} -body {
+    two_caps 2
+} -result [lrepeat 2 {{capacitor 1 at 0.25,0.5 not over a met2 plate tied to a ring net}}]
+
+test rings-mim-11 {a capacitor with no metal3 under it fails} -body {
+    check_text [mim_text [concat {mimcap {{0 0 100 200}}} $plate]] VSS
+} -result {{capacitor 1 at 0.25,0.5 not over metal3}}
+
+test rings-mim-12 {metal3 and a met2 plate with no capacitor on them are no target} -body {
+    check_text [mim_text [concat {metal3 {{-50 -50 150 250}}} $plate]] VSS
+} -result {{no transistor or capacitor found}}
 
 # GDS record framing
 
