@@ -40,6 +40,8 @@ proc make_ring_layouts {directory} {
         ring_switch {ring_layouts::from_sizes switch_rail ring_switch}
         ring_switch_noring {ring_layouts::from_sizes switch_rail ring_switch_noring -ring 0}
         ring_switch_noshield {ring_layouts::from_sizes switch_rail ring_switch_noshield -shield 0}
+        ring_mim {ring_layouts::mim 1}
+        ring_mim_noplate {ring_layouts::mim 0}
     }
     foreach {name body} $cases {
         file delete [file join $directory $name.gds]

@@ -173,6 +173,20 @@ proc ring_layouts::device_rings {} {
     label_at VSS 2.5 0
 }
 
+# A 5 um x 5 um cap_mim_m3_1 from the kit's generator, its metal3 at 0 to
+# 6.86 um x 0 to 5.4 um and its plate at 0.2 to 5.2 um, in a p-tap ring,
+# over a met2 plate tied by via1 to the ring's left side unless plate is 0
+proc ring_layouts::mim {plate} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1 w 5 l 5 nx 1 ny 1
+    tap_ring psubdiff psc {-1.5 -1.5 8.4 6.9}
+    if {$plate} {
+        paint_box metal2 -1.5 -0.2 7.2 5.6
+        paint_box via1 -1.46 2.5 -1.2 2.76
+    }
+    label_at VSS 3.0 -1.33
+}
+
 # The signed-off nfet pair, drawn by the primitive from its sizes file;
 # later options override the file's
 proc ring_layouts::pair_n {cell args} {
