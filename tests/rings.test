@@ -717,12 +717,13 @@ set mainCells {
     ring_mirror:VSS,VDD:1 ring_mirror_noring:VSS,VDD:1 ring_mirror_p_noring:VDD:1
     ring_switch:VSS,VDD:1 ring_switch_noring:VSS,VDD:1 ring_switch_noshield:VSS,VDD:1
     ring_mim:VSS:1 ring_mim_noplate:VSS:1
+    ring_mim_int1:VSS:1 ring_mim_int1_noshield:VSS:1 ring_mim_int1_noring:VSS:1
 }
 set driver [file join $root checks run_rings.tcl]
 lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS $mainCells]] mainStatus mainOutput
 set main [result_lines $mainOutput]
 lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS \
-    "ring_nodnw:VSS,VDD:0 ring_devguard:VSS:0 ring_diagonal_far:VSS:0 ring_diagonal_near:VSS:0 ring_hier_noshield:VSS,VDD:0 ring_switch_noshield:VSS,VDD:0 ring_mim_noplate:VSS:0"]] \
+    "ring_nodnw:VSS,VDD:0 ring_devguard:VSS:0 ring_diagonal_far:VSS:0 ring_diagonal_near:VSS:0 ring_hier_noshield:VSS,VDD:0 ring_switch_noshield:VSS,VDD:0 ring_mim_noplate:VSS:0 ring_mim_int1_noshield:VSS:0"]] \
     openStatus openOutput
 set open [result_lines $openOutput]
 lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS ring_good:VSS,VDD:1]] goodStatus goodOutput
@@ -737,7 +738,7 @@ proc main_result {cell} {
 
 test rings-magic-1 {the generator draws every case} -body {
     list $generatorStatus [lsort [glob -nocomplain -tails -directory $caseDir ring_*.gds]]
-} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_ligap.gds ring_m1gap.gds ring_mim.gds ring_mim_noplate.gds ring_mirror.gds ring_mirror_noring.gds ring_mirror_p_noring.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ps.gds ring_ps_noshield.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_switch.gds ring_switch_noring.gds ring_switch_noshield.gds ring_truncated.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds}}
+} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_ligap.gds ring_m1gap.gds ring_mim.gds ring_mim_int1.gds ring_mim_int1_noring.gds ring_mim_int1_noshield.gds ring_mim_noplate.gds ring_mirror.gds ring_mirror_noring.gds ring_mirror_p_noring.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ps.gds ring_ps_noshield.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_switch.gds ring_switch_noring.gds ring_switch_noshield.gds ring_truncated.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds}}
 
 test rings-magic-2 {the good layout passes for VSS and VDD} -body {
     main_result ring_good
@@ -887,6 +888,20 @@ test rings-magic-37 {a kit MIM capacitor in a p-tap ring over a met2 plate tied 
 test rings-magic-38 {the same capacitor without the plate fails with the shield on and passes with it off} -body {
     list [main_result ring_mim_noplate] [dict get $open ring_mim_noplate]
 } -result {{fail: capacitor 1 at 2.7,2.7 not over a met2 plate tied to a ring net} pass}
+
+test rings-magic-39 {mim_int1 as signed off passes} -body {
+    main_result ring_mim_int1
+} -result pass
+
+test rings-magic-40 {mim_int1 drawn without its met2 shield fails on its 22 active columns with the shield on and passes with it off} -body {
+    set result [main_result ring_mim_int1_noshield]
+    list [llength [regexp -all -inline {capacitor [0-9]+ at [-0-9.,]+ not over a met2 plate tied to a ring net} $result]] \
+        [string match {fail: capacitor 5 at *; capacitor 92 at *} $result] [dict get $open ring_mim_int1_noshield]
+} -result {88 1 pass}
+
+test rings-magic-41 {mim_int1 drawn without its ring fails} -body {
+    main_result ring_mim_int1_noring
+} -result {fail: no tap ring tied to label VSS}
 
 test rings-magic-18 {the driver stops with status 2 when RINGS_CELLS is not set} -body {
     lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir]] status output

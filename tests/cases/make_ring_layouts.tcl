@@ -42,6 +42,9 @@ proc make_ring_layouts {directory} {
         ring_switch_noshield {ring_layouts::from_sizes switch_rail ring_switch_noshield -shield 0}
         ring_mim {ring_layouts::mim 1}
         ring_mim_noplate {ring_layouts::mim 0}
+        ring_mim_int1 {ring_layouts::from_sizes mim_int1 ring_mim_int1}
+        ring_mim_int1_noshield {ring_layouts::from_sizes mim_int1 ring_mim_int1_noshield -shield 0}
+        ring_mim_int1_noring {ring_layouts::from_sizes mim_int1 ring_mim_int1_noring -ring 0}
     }
     foreach {name body} $cases {
         file delete [file join $directory $name.gds]
