@@ -201,8 +201,13 @@ plan's figures, and both hold on the plan.
        units, and half of them rest at VREFP and half at VREFN in phase 1.
        Integrator 2 becomes Cs2 8, Cdac2 2 and Ci2 16 units, and the v1
        switch into Cs2 is held to 30 kOhm at slow_cold.
-     - The integrators in step 8 (``unbuilt:sdm2:integrators``), with the MIM
-       array of integrator 2 drawn with these unit counts.
+     - ``mim_int1`` and ``mim_int2`` hold every DAC capacitor as two equal
+       halves with bottom plates of their own (CDAC1A and CDAC1B of 2 units,
+       CDAC2A and CDAC2B of 1), and integrator 2 as Cs2 8, Cdac2 2 and Ci2 16
+       units. LVS of both in ``signoff run signoff/prims.toml``, where
+       ``mim_ratio`` reads the halves within 0.004 % of each other. The
+       charge balance itself comes with the integrators in step 8
+       (``unbuilt:sdm2:integrators``).
    * - 2
      - The noise study settles the capacitor sizes after layout from a
        difference smaller than its own scatter. Noise is expected to take

@@ -264,6 +264,89 @@ minimums of 1.03 um and 0.4 um.
      - the loaded one
      - must be sky130A
 
+prims::mimarray
+---------------
+
+An array of cap_mim_m3_1 units for the integrators' capacitors. Every unit is
+the same square of capm (5 um by default) on met3, and a capacitor is a named
+group of units. A group fills whole columns of ``-rows`` units, so each column
+belongs to one group and its units share one met3 bottom plate. The columns are
+placed mirror-symmetrically about the middle, so every group with an even
+number of columns has its centroid exactly in the middle, in both directions.
+A group with an odd number of columns puts its last column in the middle. In
+``mim_int1`` that is the two DAC halves, one each side of the middle, so the
+halves sit half a column from it and the whole DAC is centred. The pairs of
+columns are spread over the half row by largest deficit, so the larger group
+runs through the smaller ones (``mim_int1`` reads DDADDDDADDBCDDADDDDADD with A
+for Cs1, B and C for the DAC halves and D for Ci1).
+
+A ring of dummy units closes the array. The left and right columns are dummy
+columns on VSS, and every active column carries one more unit at each end on
+its own plate, whose top plate is shorted to that plate through a via3 in the
+plate's end. Shorted units extract as capacitors with both terminals on one
+net, which LVS drops, so the schematic lists only the active units.
+
+The top plates of a column are joined on met4 and leave from its highest unit
+into the 1.6 um channel on its right, which they follow up past the dummy to
+their bus above the array. The bottom plate runs on down as a met3 riser to its
+bus below. Every group has one met4 bus for its top plates and one met3 bus for
+its bottom plates, in the order the groups are given, and its pins are at the
+left end of each bus (``CS1_T`` and ``CS1_B`` for group ``cs1``). A riser to a
+farther bus crosses the nearer ones on the layer below (met3 under the top
+buses, met2 under the bottom ones). Top plates go to the summing node in the
+integrators, because they carry less capacitance to the substrate.
+
+Two rules set the spacing. Any met3 that is not a unit's own plate must stay
+1.34 um from its capm (capm.11 in Magic, 1.2 um between bottom plates in the
+KLayout deck), so the columns are 1.6 um apart and no met3 runs between them.
+Units of one column share their plate and sit 0.84 um apart (capm.2a). The top
+plate contact keeps 1.5 um inside the unit's edge, because Magic extracts
+fringe from every met4 edge onto the bottom plate's rim. In a two-column test
+array of 5 um units that fringe added 2.6 fF per unit (5 % of the unit) with
+the kit generator's 0.2 um inset and 1.5 fF with ours.
+
+A grounded met2 plate lies under every unit, dummies included, and reaches out
+to the left and right sides of the p-tap ring, where via1 ties it to VSS. The
+dummy columns reach it through via2 at their ends. With ``-shield 0`` only the
+two side strips under the dummy columns are kept, so the dummies still reach
+VSS. The array is drawn with Magic's DRC off, because the kit's MIM generator
+has crashed with DRC on over large units, and is checked afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-unit``
+     - 5
+     - side of the square unit in um, 2 to 30
+   * - ``-groups``
+     -
+     - name and unit count pairs, ``{cs1 8 cdac1a 2 cdac1b 2 ci1 32}``; names
+       are lower case
+   * - ``-rows``
+     - 1
+     - units per column; every count must be a multiple of it
+   * - ``-columns``
+     - 0
+     - active columns; 0 takes as many as the groups need, a larger number
+       adds dummy columns at both ends (an even number of them)
+   * - ``-ring``
+     - 1
+     - draw the p-tap ring; without it VSS is labelled on the met2 strip
+   * - ``-shield``
+     - 1
+     - draw the met2 plate under the array
+   * - ``-nets``
+     - ``ring VSS``
+     - net names by key: ``ring``, and ``GROUP.top`` and ``GROUP.bottom``,
+       whose defaults are the upper-case group name with ``_T`` and ``_B``
+   * - ``-kit``
+     - the loaded one
+     - must be sky130A
+
 Signed-off cells
 ----------------
 
@@ -316,6 +399,14 @@ extraction, and the ring and shield check through the fault
    * - ``switch_midrail``
      - mid-rail switch, 10 nfet units of 8/0.15 and 12 pfet units of 8/0.35
      - A B CLK CLKB VDD VSS
+   * - ``mim_int1``
+     - one side of integrator 1: Cs1 8, Cdac1 2 + 2 and Ci1 32 units of
+       5 um, in 22 columns of two
+     - CS1_T CS1_B CDAC1A_T CDAC1A_B CDAC1B_T CDAC1B_B CI1_T CI1_B VSS
+   * - ``mim_int2``
+     - one side of integrator 2: Cs2 8, Cdac2 1 + 1 and Ci2 16 units of
+       5 um, in one row of 26
+     - CS2_T CS2_B CDAC2A_T CDAC2A_B CDAC2B_T CDAC2B_B CI2_T CI2_B VSS
    * - ``enclosure_np``
      - one nfet_01v8_lvt 2/0.5 in a p-tap ring (VPW) and one pfet_01v8_lvt
        2/0.5 in an n-well, inside ``prims::enclosure``
@@ -429,6 +520,14 @@ holds the two within 20 %.
 .. figure:: images/switch_midrail.png
 
    switch_midrail
+
+.. figure:: images/mim_int1.png
+
+   mim_int1
+
+.. figure:: images/mim_int2.png
+
+   mim_int2
 
 .. figure:: images/enclosure_np.png
 
@@ -600,6 +699,62 @@ the two input units and the four output units, and times gm/Id of 12.3 at
 1 % would take about 90 times the gate area, so a mirror that must match that
 well is drawn with larger units.
 
+MIM arrays
+~~~~~~~~~~
+
+``benches/mim_ratio.sp`` holds every pin of ``mim_int1`` and ``mim_int2`` on a
+DC source (top plates at 0.3 V, bottom plates at vdd / 2, VSS at 0 V). One group
+at a time gets 1 V AC at 1 MHz on its top plate, and the current in its own
+bottom plate's source gives C = |I| / (2 pi f), so capacitance from that top
+plate to the shield or to other groups does not enter. Each bottom plate is
+then driven alone and the current in VSS gives its capacitance to the shield.
+``benches/mim_ratio_post.tcl`` forms the ratios. The row figure is the larger
+of the Cs1/Ci1 and Cdac1/Cs1 errors against 8/32 and 4/8, with Cdac1 the two
+halves together, and the same figures for ``mim_int2`` are printed under
+``int2_`` names and gate nothing.
+
+=============================  ========  =========  ========
+Figure                         tt        slow_cold  fast_hot
+=============================  ========  =========  ========
+cs1_ff                         437.84    504.26     377.36
+cdac1a_ff                      109.38    125.98     94.258
+cdac1b_ff                      109.38    125.98     94.257
+ci1_ff                         1756.8    2022.5     1514.8
+cs1_ci1_error_pct              0.3085    0.2680     0.3578
+cdac1_cs1_error_pct            0.0749    0.0650     0.0869
+dac_half_error_pct             0.0016    0.0013     0.0018
+cs2_ff                         439.63    506.05     379.15
+cdac2a_ff                      54.873    63.175     47.312
+ci2_ff                         881.76    1014.6     760.79
+int2_ratio_error_pct (Cs2/Ci2) 0.2833    0.2462     0.3283
+cdac2_cs2_error_pct            0.1492    0.1296     0.1730
+int2_dac_half_error_pct        0.0031    0.0027     0.0036
+=============================  ========  =========  ========
+
+The figures are from ``signoff run signoff/prims.toml`` on the extracted cells.
+``mim_ratio`` is met at every corner with 0.3578 % at worst (fast_hot) against
+1 %. The kit model gives a unit of (5 um + 0.15 um)^2 times 2 fF/um2, 53.05 fF
+at tt, and the rest is extracted wiring between the top and bottom plates of a
+group: 13.5 fF in Cs1 (1.7 fF per unit) and 59.4 fF in Ci1 (1.9 fF per unit).
+That wiring does not follow the corner, so the error is largest where the
+units are smallest. Ci1 gains more per unit because its top plate route runs
+beside a Ci1 plate in most channels and beside another group's plate in the
+others, so the difference is the error. The two DAC halves agree within
+0.004 %.
+
+The bottom plates carry 62.8 fF (Cs1), 17.6 fF and 17.9 fF (the DAC halves)
+and 249.4 fF (Ci1) to the shield at every corner, 7.8 fF to 8.9 fF per unit
+including the riser and the shorted end units. Ci1's bottom plate is the OTA
+output, so that is 249 fF more load per side on integrator 1's OTA, and 198 fF
+from Ci2 on integrator 2's. The largest couplings between groups are 15 fF
+between neighbouring plates of the same kind (Ci1 top to Cdac1b top, Ci1
+bottom to Cs1 bottom). The top plates carry 7.3 fF (Cs1) and 24.5 fF (Ci1) to
+VSS in the extracted ``mim_int1`` netlist.
+
+The unit model also carries mismatch, 2.8 % over the square root of the area
+in um2, which is 0.54 % for one 5 um unit. No row holds it. By that term alone
+Cs1/Ci1 would spread by about 0.22 % and Cdac1/Cs1 by about 0.33 % in sigma.
+
 Cross-checks
 ~~~~~~~~~~~~
 
@@ -629,3 +784,14 @@ orders), known gate capacitors for the clock current, a known coupling
 capacitor for the injection, ideal mirrors with ratios 0.01 % past the limit on
 both sides, and a switch that never conducts or a mirror without its inner
 nets, which must void the run.
+
+``tests/mim_ratio.test`` runs ``benches/mim_ratio.sp`` at tt the same way and
+compares Cs1 with eight units of 25 um2 times 2 fF/um2 plus 20 um times
+0.19 fF/um, 430.4 fF, within 5 %. On the extracted ``mim_int1`` (``make
+test``) it read 437.84 fF, 1.73 % above. The kit library that the benches
+load models the unit as area only, with each side grown by 0.15 um (53.05 fF
+against 53.8 fF by the formula), and the extracted wiring adds 1.7 fF per unit.
+The same file runs the deck on ideal capacitors with known couplings to the
+shield and between groups, and holds the ratio code to unequal errors in both
+orders, errors just past and just under 1 %, and logs with a group missing, a
+garbled or zero value, or nothing in them, which must fail.

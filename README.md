@@ -5,8 +5,9 @@ differential switched-capacitor second-order 1-bit sigma-delta modulator at 1.2 
 fs 2.048 MHz and OSR 64, laid out whole and signed off after extraction.
 
 The library, `prims`, draws common-centroid pairs and wide-swing cascode mirrors
-of nfet_01v8_lvt and pfet_01v8_lvt, CMOS switches, and deep n-well enclosures
-with their guard rings. cap_mim_m3_1 unit arrays follow. In Magic with sky130A loaded:
+of nfet_01v8_lvt and pfet_01v8_lvt, CMOS switches, deep n-well enclosures
+with their guard rings, and cap_mim_m3_1 unit arrays with dummies and a met2
+shield. In Magic with sky130A loaded:
 
 ```tcl
 lappend auto_path prims
