@@ -1,5 +1,7 @@
 # Capacitance log reader and ratio figures of the mim_ratio bench
 
+source [file join [file dirname [info script]] post_lib.tcl]
+
 namespace eval mim_ratio {
     # Unit counts of each integrator's groups, as in cells/mim_int1.spice and
     # cells/mim_int2.spice. The DAC capacitor is the sum of its two halves.
@@ -13,13 +15,7 @@ namespace eval mim_ratio {
 }
 
 proc mim_ratio::read_log {path} {
-    if {![file isfile $path]} {
-        error "mim_ratio: no simulation log at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [parse_log $text $path]
+    return [parse_log [post::read_log mim_ratio $path] $path]
 }
 
 # Returns a dict with plate (group -> fF) and shield (group -> fF)

@@ -1,5 +1,7 @@
 # Capacitance log reader and mismatch figures of the pair_match bench
 
+source [file join [file dirname [info script]] post_lib.tcl]
+
 namespace eval pair_match {
     # Cell, then the prefix of its figures
     variable cells {pair_n n pair_p p pair_n8 n8 pair_p8 p8}
@@ -13,13 +15,7 @@ namespace eval pair_match {
 }
 
 proc pair_match::read_log {path} {
-    if {![file isfile $path]} {
-        error "pair_match: no simulation log at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [parse_log $text $path]
+    return [parse_log [post::read_log pair_match $path] $path]
 }
 
 # Returns a dict cell -> terminal -> capacitance (F)

@@ -1,22 +1,4 @@
 # Figures of the pair_match bench from the deck's log in $SIGNOFF_DIR
 
 source [file join [file dirname [info script]] pair_match_lib.tcl]
-
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "pair_match: SIGNOFF_DIR is not set"
-    exit 1
-}
-
-# Every figure is computed before the first is printed, so a bad log
-# leaves no partial set behind.
-if {[catch {
-    set caps [pair_match::read_log [file join $env(SIGNOFF_DIR) run.log]]
-    set figures [pair_match::figures $caps]
-} message]} {
-    puts stderr $message
-    exit 1
-}
-
-foreach {name value} $figures {
-    puts "$name = $value"
-}
+post::main pair_match pair_match::read_log pair_match::figures
