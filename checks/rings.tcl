@@ -1008,6 +1008,19 @@ proc rings::sides_text {sides} {
 
 # Layout check
 
+# Rectangles of the given types and the instance that drew each
+proc rings::typed_shapes {layers owners types} {
+    set rects {}
+    set drawnBy {}
+    foreach type $types {
+        if {[dict exists $layers $type]} {
+            lappend rects {*}[dict get $layers $type]
+            lappend drawnBy {*}[dict get $owners $type]
+        }
+    }
+    list $rects $drawnBy
+}
+
 proc rings::layer_rects {layers type} {
     if {[dict exists $layers $type]} {
         return [dict get $layers $type]
@@ -1172,24 +1185,10 @@ proc rings::check_layout {layout tech nets shield} {
     set nwell [union_rects [layer_rects $layers nwell]]
     set dnwell [layer_rects $layers dnwell]
 
-    # Transistors in order of place, each with its scope and body
-    set fetRects {}
-    set fetOwners {}
-    foreach type $mosfets {
-        if {[dict exists $layers $type]} {
-            lappend fetRects {*}[dict get $layers $type]
-            lappend fetOwners {*}[dict get $owners $type]
-        }
-    }
-    # MIM capacitors: each touching group of plate and plate contact is one
-    set capRects {}
-    set capOwners {}
-    foreach type $capTypes {
-        if {[dict exists $layers $type]} {
-            lappend capRects {*}[dict get $layers $type]
-            lappend capOwners {*}[dict get $owners $type]
-        }
-    }
+    # Transistors in order of place, each with its scope and body, and MIM
+    # capacitors, each a touching group of plate and plate contact
+    lassign [typed_shapes $layers $owners $mosfets] fetRects fetOwners
+    lassign [typed_shapes $layers $owners $capTypes] capRects capOwners
     if {![llength $fetRects] && ![llength $capRects]} {
         return [list "no transistor or capacitor found"]
     }
