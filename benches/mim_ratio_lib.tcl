@@ -10,8 +10,6 @@ namespace eval mim_ratio {
         2 {cs 8 cdac 2 ci 16}
     }
     variable groups {cs1 cdac1a cdac1b ci1 cs2 cdac2a cdac2b ci2}
-
-    variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 proc mim_ratio::read_log {path} {
@@ -91,11 +89,7 @@ proc mim_ratio::cell_groups {index} {
 }
 
 proc mim_ratio::number {word where} {
-    variable numberPattern
-    if {![regexp $numberPattern $word]} {
-        error "mim_ratio: $where: '$word' is not a number"
-    }
-    return [expr {double($word)}]
+    post::number mim_ratio $word $where
 }
 
 # Distance of a measured ratio from the unit counts' ratio (%)

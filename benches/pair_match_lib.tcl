@@ -10,8 +10,6 @@ namespace eval pair_match {
     # Largest AC swing on untied_substrate for 1 V of drive (V). A tied
     # substrate shows about 1e-11 V, a floating one 1e-4 V or more.
     variable substrateLimit 1e-6
-
-    variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 proc pair_match::read_log {path} {
@@ -88,11 +86,7 @@ proc pair_match::parse_log {text source} {
 }
 
 proc pair_match::number {word where} {
-    variable numberPattern
-    if {![regexp $numberPattern $word]} {
-        error "pair_match: $where: '$word' is not a number"
-    }
-    return [expr {double($word)}]
+    post::number pair_match $word $where
 }
 
 proc pair_match::mismatch_pct {a b} {

@@ -1,6 +1,16 @@
 # Shared parts of the benches' post scripts
 
-namespace eval post {}
+namespace eval post {
+    variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc post::number {bench word where} {
+    variable numberPattern
+    if {![regexp $numberPattern $word]} {
+        error "$bench: $where: '$word' is not a number"
+    }
+    return [expr {double($word)}]
+}
 
 proc post::read_log {bench path} {
     if {![file isfile $path]} {

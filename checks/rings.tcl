@@ -1008,6 +1008,21 @@ proc rings::sides_text {sides} {
 
 # Layout check
 
+# Touching groups of rects, each with its box and the one instance that
+# drew it, in order of place
+proc rings::device_groups {rects owners kind unit} {
+    set devices {}
+    foreach group [components $rects] {
+        set members [lmap index $group {lindex $rects $index}]
+        set scope [lsort -integer -unique [lmap index $group {lindex $owners $index}]]
+        if {[llength $scope] > 1} {
+            error "$kind at [center $members $unit] is drawn by two instances"
+        }
+        lappend devices [list [bbox $members] $members $scope]
+    }
+    lsort -integer -index {0 0} [lsort -integer -index {0 1} $devices]
+}
+
 # Rectangles of the given types and the instance that drew each
 proc rings::typed_shapes {layers owners types} {
     set rects {}
@@ -1193,12 +1208,8 @@ proc rings::check_layout {layout tech nets shield} {
         return [list "no transistor or capacitor found"]
     }
     set transistors {}
-    foreach group [components $fetRects] {
-        set rects [lmap index $group {lindex $fetRects $index}]
-        set scope [lsort -integer -unique [lmap index $group {lindex $fetOwners $index}]]
-        if {[llength $scope] > 1} {
-            error "transistor at [center $rects $unit] is drawn by two instances"
-        }
+    foreach device [device_groups $fetRects $fetOwners transistor $unit] {
+        lassign $device box rects scope
         set body p
         foreach rect $rects {
             foreach well $nwell {
@@ -1207,22 +1218,15 @@ proc rings::check_layout {layout tech nets shield} {
                 }
             }
         }
-        lappend transistors [list [bbox $rects] $rects $scope $body transistor]
+        lappend transistors [list $box $rects $scope $body transistor]
     }
-    set transistors [lsort -integer -index {0 0} [lsort -integer -index {0 1} $transistors]]
 
     # A capacitor sits on the substrate whatever well lies under it, so it
     # wants a p-tap ring as a transistor on a p body does
     set capacitors {}
-    foreach group [components $capRects] {
-        set rects [lmap index $group {lindex $capRects $index}]
-        set scope [lsort -integer -unique [lmap index $group {lindex $capOwners $index}]]
-        if {[llength $scope] > 1} {
-            error "capacitor at [center $rects $unit] is drawn by two instances"
-        }
-        lappend capacitors [list [bbox $rects] $rects $scope p capacitor]
+    foreach device [device_groups $capRects $capOwners capacitor $unit] {
+        lappend capacitors [list {*}$device p capacitor]
     }
-    set capacitors [lsort -integer -index {0 0} [lsort -integer -index {0 1} $capacitors]]
 
     set everything {}
     dict for {type rects} $layers {
