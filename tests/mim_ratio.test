@@ -265,7 +265,7 @@ test log-4.1 {the schematic's tt log gives every figure at zero} -body {
         [figure $figures int2_ratio_error_pct] [figure $figures dac_half_error_pct]
 } -result {12 0.0000 0.0000 0.0000}
 
-test log-4.2 {a skewed log gives the figures worked out by hand} -body {
+test log-4.2 {a skewed log gives the errors of the ratios below} -body {
     # 430 / 1700 against 1/4, 215 / 430 against 1/2, 108 / 107; then
     # 429 / 850 against 1/2, 107.5 / 429 against 1/4, 54 / 53.5
     set caps [mim_ratio::read_log [file join $cases mim_ratio_skewed.txt]]
@@ -451,7 +451,7 @@ test handcalc-8.1 {Cs1 at tt within 5 % of 8 x (25 x 2 + 20 x 0.19) fF} -body {
     puts [format "handcalc-8.1: Cs1 %.2f fF, hand value %.1f fF, %.2f %% apart" \
         $cs1 $hand [expr {100 * $distance}]]
     if {$distance > 0.05} {
-        error [format "Cs1 %.2f fF against %.1f fF by hand" $cs1 $hand]
+        error [format "Cs1 %.2f fF against %.1f fF from unit area and perimeter" $cs1 $hand]
     }
     expr {$distance <= 0.05}
 } -result 1
