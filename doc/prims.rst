@@ -287,8 +287,13 @@ plate's end. Shorted units extract as capacitors with both terminals on one
 net, which LVS drops, so the schematic lists only the active units.
 
 The top plates of a column are joined on met4 and leave from its highest unit
-into the 1.6 um channel on its right, which they follow up past the dummy to
-their bus above the array. The bottom plate runs on down as a met3 riser to its
+on a met4 route over the right side of the column, past the top dummy (whose
+contact keeps to the left), to their bus above the array. The route stays over
+its own column: in a first version it ran in the channel beside the column and
+coupled to the next column's bottom plate, so Ci1, whose neighbour is mostly
+Ci1, gained 0.17 fF more per unit than Cs1 and ``mim_ratio`` read 0.358 % at
+fast_hot (``signoff run signoff/prims.toml`` on that layout) against 0.083 %
+now. The bottom plate runs on down as a met3 riser to its
 bus below. Every group has one met4 bus for its top plates and one met3 bus for
 its bottom plates, in the order the groups are given, and its pins are at the
 left end of each bus (``CS1_T`` and ``CS1_B`` for group ``cs1``). A riser to a
@@ -716,40 +721,43 @@ halves together, and the same figures for ``mim_int2`` are printed under
 =============================  ========  =========  ========
 Figure                         tt        slow_cold  fast_hot
 =============================  ========  =========  ========
-cs1_ff                         437.84    504.26     377.36
-cdac1a_ff                      109.38    125.98     94.258
-cdac1b_ff                      109.38    125.98     94.257
-ci1_ff                         1756.8    2022.5     1514.8
-cs1_ci1_error_pct              0.3085    0.2680     0.3578
-cdac1_cs1_error_pct            0.0749    0.0650     0.0869
-dac_half_error_pct             0.0016    0.0013     0.0018
-cs2_ff                         439.63    506.05     379.15
-cdac2a_ff                      54.873    63.175     47.312
-ci2_ff                         881.76    1014.6     760.79
-int2_ratio_error_pct (Cs2/Ci2) 0.2833    0.2462     0.3283
-cdac2_cs2_error_pct            0.1492    0.1296     0.1730
-int2_dac_half_error_pct        0.0031    0.0027     0.0036
+cs1_ff                         440.50    506.92     380.01
+cdac1a_ff                      110.05    126.65     94.925
+cdac1b_ff                      110.05    126.65     94.924
+ci1_ff                         1763.1    2028.7     1521.1
+cs1_ci1_error_pct              0.0601    0.0523     0.0697
+cdac1_cs1_error_pct            0.0714    0.0621     0.0828
+dac_half_error_pct             0.0014    0.0012     0.0016
+cs2_ff                         444.94    511.36     384.46
+cdac2a_ff                      55.540    63.842     47.979
+ci2_ff                         889.79    1022.6     768.82
+cs2_ci2_error_pct              0.0107    0.0093     0.0124
+cdac2_cs2_error_pct            0.1414    0.1230     0.1637
+int2_dac_half_error_pct        0.0027    0.0024     0.0031
 =============================  ========  =========  ========
 
 The figures are from ``signoff run signoff/prims.toml`` on the extracted cells.
-``mim_ratio`` is met at every corner with 0.3578 % at worst (fast_hot) against
-1 %. The kit model gives a unit of (5 um + 0.15 um)^2 times 2 fF/um2, 53.05 fF
-at tt, and the rest is extracted wiring between the top and bottom plates of a
-group: 13.5 fF in Cs1 (1.7 fF per unit) and 59.4 fF in Ci1 (1.9 fF per unit).
-That wiring does not follow the corner, so the error is largest where the
-units are smallest. Ci1 gains more per unit because its top plate route runs
-beside a Ci1 plate in most channels and beside another group's plate in the
-others, so the difference is the error. The two DAC halves agree within
-0.004 %.
+``mim_ratio`` is met at every corner with 0.0828 % at worst (fast_hot) against
+1 %, and there the larger error is Cdac1/Cs1. The kit model gives a unit of
+(5 um + 0.15 um)^2 times 2 fF/um2, 53.05 fF at tt, and the rest is extracted
+wiring between the top and bottom plates of a group, 16.1 fF in Cs1 and
+65.6 fF in Ci1 (2.0 fF and 2.1 fF per unit). That wiring does not follow the
+corner, so the error is largest where the units are smallest. The route over
+the top dummy adds the same to every column whatever its rows, so in
+``mim_int2`` (one row) the one-column DAC halves carry relatively more of it
+than Cs2, and Cdac2/Cs2 reads 0.164 % at fast_hot. The two DAC halves agree
+within 0.004 %.
 
-The bottom plates carry 62.8 fF (Cs1), 17.6 fF and 17.9 fF (the DAC halves)
-and 249.4 fF (Ci1) to the shield at every corner, 7.8 fF to 8.9 fF per unit
+The bottom plates carry 63.0 fF (Cs1), 17.7 fF and 17.9 fF (the DAC halves)
+and 250.0 fF (Ci1) to the shield at every corner, 7.8 fF to 9.0 fF per unit
 including the riser and the shorted end units. Ci1's bottom plate is the OTA
-output, so that is 249 fF more load per side on integrator 1's OTA, and 198 fF
-from Ci2 on integrator 2's. The largest couplings between groups are 15 fF
-between neighbouring plates of the same kind (Ci1 top to Cdac1b top, Ci1
-bottom to Cs1 bottom). The top plates carry 7.3 fF (Cs1) and 24.5 fF (Ci1) to
-VSS in the extracted ``mim_int1`` netlist.
+output, so that is 250 fF more load per side on integrator 1's OTA, and 199 fF
+from Ci2 on integrator 2's. In the extracted ``mim_int1`` netlist (``signoff
+extract signoff/prims.toml mim_int1``) the largest couplings between groups are
+12 fF to 16 fF between neighbouring plates of the same kind (Ci1 top to Cdac1b
+top, Ci1 bottom to Cs1 bottom), the top plates carry 6.5 fF (Cs1) and 21.4 fF
+(Ci1) to VSS, and a bottom plate couples to another group's top plate by at
+most 2.6 fF (Ci1 bottom to Cs1 top).
 
 The unit model also carries mismatch, 2.8 % over the square root of the area
 in um2, which is 0.54 % for one 5 um unit. No row holds it. By that term alone
@@ -788,9 +796,9 @@ nets, which must void the run.
 ``tests/mim_ratio.test`` runs ``benches/mim_ratio.sp`` at tt the same way and
 compares Cs1 with eight units of 25 um2 times 2 fF/um2 plus 20 um times
 0.19 fF/um, 430.4 fF, within 5 %. On the extracted ``mim_int1`` (``make
-test``) it read 437.84 fF, 1.73 % above. The kit library that the benches
+test``) it read 440.50 fF, 2.35 % above. The kit library that the benches
 load models the unit as area only, with each side grown by 0.15 um (53.05 fF
-against 53.8 fF by the formula), and the extracted wiring adds 1.7 fF per unit.
+against 53.8 fF by the formula), and the extracted wiring adds 2.0 fF per unit.
 The same file runs the deck on ideal capacitors with known couplings to the
 shield and between groups, and holds the ratio code to unequal errors in both
 orders, errors just past and just under 1 %, and logs with a group missing, a

@@ -113,20 +113,25 @@ proc prims::mim_inset {unit} {
     expr {min(1.5, ($unit - 1.0) / 2.0)}
 }
 
-# One unit: plate, contact and top metal, lower left corner at x y
-proc prims::mim_unit {x y unit} {
+# One unit: plate, contact and top metal, lower left corner at x y. The
+# contact may keep other insets from the left and right edges.
+proc prims::mim_unit {x y unit {left ""} {right ""}} {
     set inset [prims::mim_inset $unit]
+    if {$left eq ""} { set left $inset }
+    if {$right eq ""} { set right $inset }
     prims::paint mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
-    prims::paint mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $unit - $inset}] [expr {$y + $unit - $inset}]
-    set inset [expr {$inset - 0.005}]
-    prims::paint metal4 [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $unit - $inset}] [expr {$y + $unit - $inset}]
+    set x1 [expr {$x + $left}]
+    set x2 [expr {$x + $unit - $right}]
+    prims::paint mimcc $x1 [expr {$y + $inset}] $x2 [expr {$y + $unit - $inset}]
+    prims::paint metal4 [expr {$x1 - 0.005}] [expr {$y + $inset - 0.005}] [expr {$x2 + 0.005}] [expr {$y + $unit - $inset + 0.005}]
 }
 
 # Top plate of the unit at x y shorted to the column plate through a via3
-# in the plate's end, below the unit (side -1) or above it (side 1)
-proc prims::mim_short {x y unit side} {
+# in the plate's end, below the unit (side -1) or above it (side 1), at
+# middle um from the unit's left edge
+proc prims::mim_short {x y unit side middle} {
     set edge [expr {$side < 0 ? $y : $y + $unit}]
-    set middle [expr {$x + $unit / 2.0}]
+    set middle [expr {$x + $middle}]
     set near [expr {$edge + $side * 0.16}]
     set far [expr {$edge + $side * 0.48}]
     prims::paint via3 [expr {$middle - 0.16}] [expr {min($near, $far)}] [expr {$middle + 0.16}] [expr {max($near, $far)}]
@@ -152,11 +157,22 @@ proc prims::mim_column {x unit rows dummy} {
     set pitch [expr {$unit + $rowGap}]
     set top [expr {($rows + 1) * $pitch + $unit}]
     prims::paint metal3 [expr {$x - $plate}] [expr {-$end}] [expr {$x + $unit + $plate}] [expr {$top + $end}]
-    for {set row 0} {$row <= $rows + 1} {incr row} {
+    for {set row 0} {$row <= $rows} {incr row} {
         prims::mim_unit $x [expr {$row * $pitch}] $unit
     }
-    prims::mim_short $x 0 $unit -1
-    prims::mim_short $x [expr {($rows + 1) * $pitch}] $unit 1
+    prims::mim_short $x 0 $unit -1 [expr {$unit / 2.0}]
+
+    # The top plate route of an active column passes over the right side of
+    # its top dummy, so that dummy's contact keeps to the left, 0.5 um from
+    # the route (met4.5b asks 0.4 um beside met4 over 3 um wide)
+    set highest [expr {($rows + 1) * $pitch}]
+    if {$dummy} {
+        prims::mim_unit $x $highest $unit
+        prims::mim_short $x $highest $unit 1 [expr {$unit / 2.0}]
+    } else {
+        prims::mim_unit $x $highest $unit 0.2 [expr {$route + 0.8}]
+        prims::mim_short $x $highest $unit 1 [expr {($unit - $route - 0.6) / 2.0}]
+    }
     set first [expr {$dummy ? 0 : 1}]
     set last [expr {$dummy ? $rows : $rows - 1}]
     for {set row $first} {$row <= $last} {incr row} {
@@ -178,19 +194,22 @@ proc prims::mim_bus_y {side index top} {
     expr {-$end - $regionGap - 1.3 - $index * $busPitch}
 }
 
-# Top plate of an active column: met4 from its highest unit into the
-# channel on its right, up to the bus region. The first bus is reached on
-# met4; a later one by met3 under the nearer buses, so that no met3 runs
-# within the 1.34 um that capm.11 keeps around every plate.
+# Top plate of an active column: met4 from its highest unit up over the
+# right side of the top dummy to the bus region. It stays over its own
+# column, because in the channel beside it the route coupled to the next
+# column's bottom plate, and Ci1 gained 0.17 fF per unit more than Cs1
+# where its neighbour was Ci1 too. The first bus is reached on met4; a
+# later one by met3 under the nearer buses, so that no met3 runs within
+# the 1.34 um that capm.11 keeps around every plate.
 proc prims::mim_top_route {x unit rows index top} {
     dict with prims::mim {}
     set pitch [expr {$unit + $rowGap}]
     set inset [prims::mim_inset $unit]
     set high [expr {$rows * $pitch + $unit - $inset}]
-    set x1 [expr {$x + $unit + 0.5}]
-    set x2 [expr {$x1 + $route}]
+    set x2 [expr {$x + $unit - 0.3}]
+    set x1 [expr {$x2 - $route}]
     set xc [expr {($x1 + $x2) / 2.0}]
-    prims::paint metal4 [expr {$x + $unit - $inset - 0.1}] [expr {$high - 1.0}] $x2 $high
+    prims::paint metal4 [expr {min($x1, $x + $unit - $inset - 0.1)}] [expr {$high - 1.0}] $x2 [expr {$high + 0.005}]
     set region [expr {$top + $end + $regionGap}]
     set bus [prims::mim_bus_y top $index $top]
     if {$index == 0} {
