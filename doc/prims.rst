@@ -759,9 +759,18 @@ top, Ci1 bottom to Cs1 bottom), the top plates carry 6.5 fF (Cs1) and 21.4 fF
 (Ci1) to VSS, and a bottom plate couples to another group's top plate by at
 most 2.6 fF (Ci1 bottom to Cs1 top).
 
-The unit model also carries mismatch, 2.8 % over the square root of the area
-in um2, which is 0.54 % for one 5 um unit. No row holds it. By that term alone
-Cs1/Ci1 would spread by about 0.22 % and Cdac1/Cs1 by about 0.33 % in sigma.
+The own row ``mim_ratio_mismatch`` holds the same figure in each of 40
+fixed-seed mismatch samples at tt (seeds 1 to 40). The worst sample reads
+0.1443 % (sample 7). The model that signoff loads (the kit's combined library)
+gives a unit a sigma of 0.47 % over the square root of its area in um2, which
+is 0.091 % for a 5.15 um square, so Cs1/Ci1 should spread by 0.036 % and
+Cdac1/Cs1 by 0.056 % in sigma, and the two halves by 0.091 %. Over the 40
+samples, taken from signoff's run logs, Cs1/Ci1 spread by 0.032 % and
+Cdac1/Cs1 by 0.041 %, and the half error averaged 0.079 % (0.8 sigma for a
+normal spread of 0.091 % would be 0.073 %) with 0.224 % at most. The older
+model under ``libs.ref`` gives a unit 2.8 % over the square root of the area,
+six times more, and would put the Cdac1/Cs1 sigma near 0.33 %, still inside
+1 % at 3 sigma.
 
 Cross-checks
 ~~~~~~~~~~~~
