@@ -93,15 +93,7 @@ proc prims::mimarray_pattern {groups rows {columns 0}} {
 }
 
 proc prims::mimarray {cell args} {
-    set p [prims::options prims::mimarray [prims::mimarray_defaults] $args]
-    set names [prims::mimarray_check $p]
-    set pattern [prims::mimarray_pattern [dict get $p groups] [dict get $p rows] [dict get $p columns]]
-    load $cell -silent
-    # The kit's MIM generator has crashed with DRC on over large units, so
-    # the array is drawn with DRC off and checked afterwards.
-    drc off
-    prims::mimarray_draw $p $names $pattern
-    return $cell
+    prims::generate mimarray $cell $args
 }
 
 # Inset of the top plate contact from the unit's edge. The contact keeps
@@ -244,9 +236,13 @@ proc prims::mim_bottom_route {x unit index} {
 # dummies too) and a dummy column. Each group has one bus for its top
 # plates and one for its bottom plates, in the order the groups are given,
 # with its pins at the left end.
-proc prims::mimarray_draw {p names pattern} {
+proc prims::mimarray_draw {cell p names} {
+    # The kit's MIM generator has crashed with DRC on over large units, so
+    # the array is drawn with DRC off and checked afterwards.
+    drc off
     dict with p {}
     dict with prims::mim {}
+    set pattern [prims::mimarray_pattern $groups $rows $columns]
     set pitch [expr {$unit + $columnGap}]
     set columnList [concat [list ""] $pattern [list ""]]
     set order [dict keys $groups]

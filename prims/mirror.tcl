@@ -68,11 +68,7 @@ proc prims::mirror_pattern {order input output} {
 }
 
 proc prims::mirror {cell args} {
-    set p [prims::options prims::mirror [prims::mirror_defaults] $args]
-    set names [prims::mirror_check $p]
-    load $cell -silent
-    prims::mirror_draw $cell $p $names
-    return $cell
+    prims::generate mirror $cell $args
 }
 
 # The mirror units sit in the lower row and the cascodes in the upper row,

@@ -27,11 +27,7 @@ proc prims::switch_check {p} {
 }
 
 proc prims::switch {cell args} {
-    set p [prims::options prims::switch [prims::switch_defaults] $args]
-    set names [prims::switch_check $p]
-    load $cell -silent
-    prims::switch_draw $cell $p $names
-    return $cell
+    prims::generate switch $cell $args
 }
 
 # The nfets and the pfets sit side by side in one row, the pfets in an

@@ -26,6 +26,16 @@ proc prims::options {procname defaults arguments} {
     return $result
 }
 
+# Draws cell with the primitive name from its _defaults, _check and _draw
+# procedures, as the kit's device generators are split
+proc prims::generate {name cell arguments} {
+    set p [prims::options prims::$name [prims::${name}_defaults] $arguments]
+    set names [prims::${name}_check $p]
+    load $cell -silent
+    prims::${name}_draw $cell $p $names
+    return $cell
+}
+
 proc prims::check_kit {procname kit} {
     set loaded [expr {[info commands tech] ne "" ? [tech name] : ""}]
     if {$kit eq ""} { set kit $loaded }
