@@ -306,9 +306,10 @@ Two rules set the spacing. Any met3 that is not a unit's own plate must stay
 KLayout deck), so the columns are 1.6 um apart and no met3 runs between them.
 Units of one column share their plate and sit 0.84 um apart (capm.2a). The top
 plate contact keeps 1.5 um inside the unit's edge, because Magic extracts
-fringe from every met4 edge onto the bottom plate's rim. In a two-column test
-array of 5 um units that fringe added 2.6 fF per unit (5 % of the unit) with
-the kit generator's 0.2 um inset and 1.5 fF with ours.
+fringe from every met4 edge onto the bottom plate's rim. A scratch Magic
+extraction (ext2spice, not committed) of a two-column test array of 5 um
+units found that fringe at 2.6 fF per unit (5 % of the unit) with the kit
+generator's 0.2 um inset and 1.5 fF with ours.
 
 A grounded met2 plate lies under every unit, dummies included, and reaches out
 to the left and right sides of the p-tap ring, where via1 ties it to VSS. The

@@ -98,9 +98,9 @@ proc prims::mimarray {cell args} {
 
 # Inset of the top plate contact from the unit's edge. The contact keeps
 # well inside the plate, because Magic extracts fringe from every met4 edge
-# onto the bottom plate's rim. In a small test array of 5 um units, each
-# unit gained 2.6 fF of top-to-bottom wiring (5 %) at the generator's
-# 0.2 um and 1.5 fF at 1.5 um.
+# onto the bottom plate's rim. In a scratch extraction of a small test
+# array of 5 um units, each unit gained 2.6 fF of top-to-bottom wiring
+# (5 %) at the generator's 0.2 um and 1.5 fF at 1.5 um.
 proc prims::mim_inset {unit} {
     expr {min(1.5, ($unit - 1.0) / 2.0)}
 }
