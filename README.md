@@ -27,6 +27,19 @@ make test   # runs the project's tests; the last line is "N passed, N failed"
 `make check-rings` runs our ring and shield check on every signed-off cell
 (`doc/ring_check.rst`), and `make signoff` runs the sign-off alone.
 
+## Loop study
+
+`model/` holds the behavioural model of the sdm2 loop (`loop.tcl`), the SNDR
+code that the modulator bench uses (`sndr.tcl`) and the sinc-cubed decimation
+check (`sinc_check.py`). `make study` runs every part of the study into
+`build/study/`, and `make study-osr` (or `-transfer`, `-spread`, `-swing`,
+`-compare`, `-sinc`, `-bench`) runs one. `doc/loop_study.rst` gives the results.
+
+```sh
+tclsh model/loop.tcl -amplitude_dbfs -4.4 -noise 1 -out bits.txt   # prints the swings
+tclsh model/sndr.tcl bits.txt                                      # sndr_db = ...
+```
+
 ## Sign-off
 
 The sign-off is `signoff`, a command installed on the machine and needed by the
@@ -50,4 +63,4 @@ These versions were found on the development machine.
 | signoff | 1.6c |
 
 The process kit is sky130A under `$PDK_ROOT` (`/opt/pdk` by default). numpy is used
-only by the decimation check of the loop study, which is not built yet.
+only by the decimation check of the loop study.
