@@ -9,8 +9,9 @@ PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_
 CELLS = $(PRIM_CELLS) enclosure_np
 GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)
+STUDIES = transfer osr spread swing compare sinc bench
 
-.PHONY: all layouts extract test check-rings signoff images clean
+.PHONY: all layouts extract test check-rings signoff images clean study $(STUDIES:%=study-%)
 
 all: layouts signoff
 
@@ -48,6 +49,13 @@ images: layouts
 	@for cell in $(CELLS); do \
 		klayout -zz -r doc/render.py -rd gds=build/gds/$$cell.gds -rd out=doc/images/$$cell.png || exit 1; \
 	done
+
+# Loop study, one report a part in build/study
+study: $(STUDIES:%=study-%)
+
+$(STUDIES:%=study-%): study-%:
+	@mkdir -p build/study
+	@tclsh model/study.tcl $* | tee build/study/$*.txt; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf build
