@@ -129,8 +129,9 @@ for it.
      - medium
      - Decimation by 8, which put none of 300 records outside 1.5 dB (extremes
        -1.40 dB and +0.66 dB).
-     - ``sinc_check`` over 300 or more model bitstreams in the loop study,
-       step 4 (``unbuilt:study:sinc_check``).
+     - ``make study-sinc``: ``sinc_check`` by 8 against ``sndr.tcl`` on 300
+       model records, 0 outside 1.5 dB (extremes -0.75 dB and +0.77 dB).
+       ``tests/sinc_check.test`` on five committed model records.
    * - 9
      - ``missized_cmfb`` at a quarter width moves the output common mode by
        n UT ln 2, only 20 mV at slow_cold, which is on the edge of the
@@ -168,8 +169,11 @@ for it.
      - None, because the specification sets the rule. The design aims at a
        70 dB mean at every corner on the schematic, and the loop study
        records the ideal figure for the fixed stimulus.
-     - Loop study in step 4 (``unbuilt:study:loop_model``). Modulator bench
-       on the schematic at every corner in step 8 (``sdm2:spec:sndr*``).
+     - ``make study-spread``: with the noise fill the ideal loop is under
+       65 dB in 35 of 200 records at the exact stimulus (5th percentile
+       64.06 dB, mean 67.75 dB), a larger risk than the review's figure.
+       Modulator bench on the schematic at every corner in step 8
+       (``sdm2:spec:sndr*``).
 
 Second review
 -------------
@@ -205,9 +209,12 @@ plan's figures, and both hold on the plan.
        halves with bottom plates of their own (CDAC1A and CDAC1B of 2 units,
        CDAC2A and CDAC2B of 1), and integrator 2 as Cs2 8, Cdac2 2 and Ci2 16
        units. LVS of both in ``signoff run signoff/prims.toml``, where
-       ``mim_ratio`` reads the halves within 0.004 % of each other. The
-       charge balance itself comes with the integrators in step 8
-       (``unbuilt:sdm2:integrators``).
+       ``mim_ratio`` reads the halves within 0.004 % of each other.
+       ``make study-swing`` runs the loop with the DAC charge as drawn and
+       with the one-unit Cdac2: 0.5 FS into integrator 2 and integrator 1 at
+       0.233 V to 0.967 V per side at -4.4 dBFS, against 0.380 V to 0.820 V
+       with two units. The charge balance in the circuit comes with the
+       integrators in step 8 (``unbuilt:sdm2:integrators``).
    * - 2
      - The noise study settles the capacitor sizes after layout from a
        difference smaller than its own scatter. Noise is expected to take
@@ -222,9 +229,12 @@ plan's figures, and both hold on the plan.
        200 fixed seeds with and without noise. White noise is counted over
        all 16 in-band bins, with the 5 signal bins filled in from the
        neighbouring noise density.
-     - The loop study in step 4 (``unbuilt:study:loop_model``,
-       ``unbuilt:study:noise``). The transistor-level noise study in step 10
-       confirms the sizes (``unbuilt:study:noise``).
+     - ``make study-spread``: over seeds 1 to 200 at -4.4 dBFS the mean is
+       67.75 dB without and 67.64 dB with noise, and over 200 records of
+       -4.5 to -4.3 dBFS 68.38 dB and 67.91 dB. The loss is under 1.5 dB, so
+       the sizes stay. ``tests/sndr.test`` reads white noise of known density
+       within 0.5 dB. The transistor-level noise study in step 10 confirms the
+       sizes (``unbuilt:study:noise``).
 
 Review of the changed plan
 --------------------------
