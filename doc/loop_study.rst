@@ -68,7 +68,7 @@ OTA 2, at v1                                    22.6
 ==============================================  ===========
 
 As a check of the injection, the linearised loop (quantizer gain 8) with noise
-gives 75.66 dB SNR at -4.4 dBFS over seeds 1 to 20, against 75.51 dB by hand
+gives 75.66 dB SNR at -4.4 dBFS over seeds 1 to 20, against 75.51 dB expected
 from the integrator 1 total (``make study-spread``).
 
 SNDR measurement

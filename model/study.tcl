@@ -253,7 +253,7 @@ proc study::sizes {label overrides} {
 }
 
 # The linearised loop passes the input noise through its STF and shapes
-# the rest away, so its in-band SNR must match the noise sizes by hand
+# the rest away, so its in-band SNR must match the one expected from the noise sizes
 proc study::noise_check {} {
     variable stimulus
     set overrides [list amplitude_dbfs $stimulus noise 1 perturb 0 linear {8.0 {}}]
@@ -264,7 +264,7 @@ proc study::noise_check {} {
     for {set seed 1} {$seed <= 20} {incr seed} {
         lappend values [sndr_of [dict merge $overrides [list seed $seed]]]
     }
-    puts [format "linear loop with noise, seeds 1 to 20: SNR %.2f dB, by hand from the sizes %.2f dB" \
+    puts [format "linear loop with noise, seeds 1 to 20: SNR %.2f dB, expected from the sizes %.2f dB" \
         [mean $values] $hand]
 }
 
