@@ -1,6 +1,14 @@
 * ota: fully differential recycling folded cascode with a continuous-time CMFB and its own bias
 * Ports: INP INN (input common mode VCMI 0.3 V), OUTP OUTN (output common mode VCM),
 * VCM, IBIAS (2.5 uA into an nfet diode), VDD, VSS. OUTP rises with INP.
+* Each input device is split in two halves of 16 units: the A half feeds the far folding node,
+* the B half a cascoded nfet diode (XDx, XKDx) that the sinks mirror 1:4 into the near folding
+* node. The CMFB averages the outputs through xhigh_po resistors with MIM capacitors across them
+* into an nfet error pair with partly cross-coupled loads; its E2 side sets the current that XCx
+* steals from the recycling diodes and its E1 side the current that XIx adds to them.
+* Biases that feed pfet gates come from VDD. doc/ota.rst gives the sizes, the operating point
+* and the results. Multiples are repeated instances; diffusion areas are 0.29 um by W.
+.subckt ota INP INN OUTP OUTN VCM IBIAS VDD VSS
 * pair
 XPA1 FN INP ST VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPA2 FN INP ST VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
