@@ -27,7 +27,7 @@ Cacp acp inp 1
 Vacn acn 0 dc 0 ac -0.5
 Cacn acn inn 1
 
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.st)=0.85 v(xdut.vs)=0.6
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-ota_loop: differential loop gain and phase margin in unity feedback, and the common-mode loop
+ota_loop: differential loop gain and phase margin in unity feedback
 
 * Unity feedback through 0.3 V level-shift sources: INN follows OUTP and INP follows OUTN,
 * 0.3 V lower, so the inputs sit at VCMI and the outputs at VCM. 2 pF from each output to ground.
@@ -11,7 +11,7 @@ ota_loop: differential loop gain and phase margin in unity feedback, and the com
 .param vcmi = 0.3
 Vdd vdd 0 dc {vdd}
 Vss vss 0 dc 0
-Vcm vcm 0 dc 0.6 ac 0
+Vcm vcm 0 dc 0.6
 Ibias vdd ibias dc 2.5u
 Xdut inp inn outp outn vcm ibias vdd vss ota
 Vjp outp lp dc 0 ac 0
@@ -25,7 +25,7 @@ Vlsn fbn inn dc {vcmi}
 Efbp fbp 0 ln 0 1
 Vlsp fbp inp dc {vcmi}
 
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.st)=0.85 v(xdut.vs)=0.6
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
 
 .control
 set num_threads=1
@@ -67,31 +67,5 @@ echo "loop_gain_db = $&loop_gain_db"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "loop_ugf_mhz = $&loop_ugf_mhz"
 
-* common-mode loop: the CMFB senses the OTA's own output nodes, so no break outside the
-* cell opens it. With 1 V AC on VCM, the error pair sees VS - VCM (VS the averaged output,
-* probed inside the cell), so vocm = A (vcm - vs) and vs = B vocm give
-* T_cm = A B = H / (1 - H) with H = vs / vcm.
-alter ijp acmag = 0
-alter ijn acmag = 0
-alter vcm acmag = 1
-ac dec 40 1 1e9
-let hcm = v(xdut.vs)
-let tcm = hcm / (1 - hcm)
-let tcm_db = db(tcm)
-let tcm_ph = 180 / pi * cph(tcm)
-meas ac cm_loop_gain_db find tcm_db at=10
-meas ac cm_ugf_hz when tcm_db=0
-meas ac cm_phase_at_crossing_deg find tcm_ph when tcm_db=0
-let cm_phase_margin_deg = 180 + cm_phase_at_crossing_deg
-while cm_phase_margin_deg > 180
-  let cm_phase_margin_deg = cm_phase_margin_deg - 360
-end
-while cm_phase_margin_deg <= -180
-  let cm_phase_margin_deg = cm_phase_margin_deg + 360
-end
-let cm_ugf_mhz = cm_ugf_hz / 1e6
-echo "cm_loop_gain_db = $&cm_loop_gain_db"
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
-echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
 .endc
 .end

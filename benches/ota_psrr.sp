@@ -17,7 +17,7 @@ Vlsn fbn inn dc {vcmi}
 Efbp fbp 0 outn 0 1
 Vlsp fbp inp dc {vcmi}
 
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.st)=0.85 v(xdut.vs)=0.6
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ Vinj inj 0 dc 0
 Bxp 0 outp i = v(inj) * 1e-6
 Bxn 0 outn i = v(inj) * 1e-6
 
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.st)=0.85 v(xdut.vs)=0.6
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
 
 .control
 set num_threads=1
