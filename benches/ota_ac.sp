@@ -1,8 +1,8 @@
 ota_ac: open-loop differential gain and unity-gain frequency into 2 pF per output
 
 * Inputs at VCMI (0.3 V) and outputs at VCM: DC feedback from each output, 0.3 V
-* lower, through a 1 MH inductor (open at AC); the AC drive, 1 V differential, comes
-* from ideal sources through 1 F capacitors (shorts at AC). Testbench elements only.
+* lower, through a 100 MH inductor (open at AC); the AC drive, 1 V differential, comes
+* from ideal sources through 100 uF capacitors (shorts at AC). Testbench elements only.
 
 .param vcmi = 0.3
 Vdd vdd 0 dc {vdd}
@@ -15,14 +15,14 @@ Cloadn outn 0 2p
 
 Efbn fbn 0 outp 0 1
 Vlsn fbn fbn_s dc {vcmi}
-Lfbn fbn_s inn 1e6
+Lfbn fbn_s inn 1e8
 Efbp fbp 0 outn 0 1
 Vlsp fbp fbp_s dc {vcmi}
-Lfbp fbp_s inp 1e6
+Lfbp fbp_s inp 1e8
 Vacp acp 0 dc 0 ac 0.5
-Cacp acp inp 1
+Cacp acp inp 100u
 Vacn acn 0 dc 0 ac -0.5
-Cacn acn inn 1
+Cacn acn inn 100u
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
 

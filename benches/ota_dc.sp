@@ -1,6 +1,6 @@
 ota_dc: output common mode, supply current and the CMFB's linearity and sense gain
 
-* Unity feedback through 0.3 V level shifts and 1 MH inductors (shorts at DC, open at AC),
+* Unity feedback through 0.3 V level shifts and 100 MH inductors (shorts at DC, open at AC),
 * as in ota_swing, which shares this arrangement. Vxn and
 * Vxp add +vx to INN and -vx to INP: at DC the loop then holds OUTP - OUTN = -2 vx.
 * The OTA's bias current (2.5 uA into IBIAS) is drawn from VDD, so supply_ua includes it.
@@ -17,15 +17,15 @@ Cloadn outn 0 2p
 Efbn fbn 0 outp 0 1
 Vlsn fbn fbn_s dc {vcmi}
 Vxn inn_x fbn_s dc 0
-Lfbn inn_x inn 1e6
+Lfbn inn_x inn 1e8
 Efbp fbp 0 outn 0 1
 Vlsp fbp fbp_s dc {vcmi}
 Vxp fbp_s inp_x dc 0
-Lfbp inp_x inp 1e6
+Lfbp inp_x inp 1e8
 Vacp acp 0 dc 0 ac 0.5
-Cacp acp inp 1
+Cacp acp inp 100u
 Vacn acn 0 dc 0 ac -0.5
-Cacn acn inn 1
+Cacn acn inn 100u
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
 

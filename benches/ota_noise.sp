@@ -1,6 +1,6 @@
 ota_noise: differential input-referred noise, 20 Hz to 16 kHz, and the white density at 1 MHz
 
-* The arrangement of ota_ac (DC feedback through 1 MH inductors, AC drive through 1 F
+* The arrangement of ota_ac (DC feedback through 100 MH inductors, AC drive through 100 uF
 * capacitors), with one differential source: Evp and Evn put +vin/2 and -vin/2 on the inputs.
 * Testbench elements are noiseless except Ibias, which is an ideal source (no noise in ngspice).
 
@@ -15,15 +15,15 @@ Cloadn outn 0 2p
 
 Efbn fbn 0 outp 0 1
 Vlsn fbn fbn_s dc {vcmi}
-Lfbn fbn_s inn 1e6
+Lfbn fbn_s inn 1e8
 Efbp fbp 0 outn 0 1
 Vlsp fbp fbp_s dc {vcmi}
-Lfbp fbp_s inp 1e6
+Lfbp fbp_s inp 1e8
 Vin vin 0 dc 0 ac 1
 Evp acp 0 vin 0 0.5
-Cacp acp inp 1
+Cacp acp inp 100u
 Evn acn 0 vin 0 -0.5
-Cacn acn inn 1
+Cacn acn inn 100u
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
 

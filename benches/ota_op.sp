@@ -36,14 +36,14 @@ let margin_mv = (abs(@m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(
 echo "xpa1_id_ua = $&id_ua"
 echo "xpa1_gm_over_id = $&gm_id"
 echo "xpa1_vds_margin_mv = $&margin_mv"
-* xpb1: pair B half (INP, to DP), 16 units
+* xpb1: pair B half (INP, to DPX), 16 units
 let id_ua = abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "xpb1_id_ua = $&id_ua"
 echo "xpb1_gm_over_id = $&gm_id"
 echo "xpb1_vds_margin_mv = $&margin_mv"
-* xt1: tail, 8 units
+* xt1: tail, 14 units
 let id_ua = abs(@m.xdut.xamp.xt1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xt1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xt1.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xdut.xamp.xt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
@@ -64,6 +64,13 @@ let margin_mv = (abs(@m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(
 echo "xkdp_id_ua = $&id_ua"
 echo "xkdp_gm_over_id = $&gm_id"
 echo "xkdp_vds_margin_mv = $&margin_mv"
+* xqp: diode top current, 1 unit
+let id_ua = abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "xqp_id_ua = $&id_ua"
+echo "xqp_gm_over_id = $&gm_id"
+echo "xqp_vds_margin_mv = $&margin_mv"
 * xsp1: folding sink, 4 units
 let id_ua = abs(@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -78,7 +85,7 @@ let margin_mv = (abs(@m.xdut.xamp.xcp1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(
 echo "xcp1_id_ua = $&id_ua"
 echo "xcp1_gm_over_id = $&gm_id"
 echo "xcp1_vds_margin_mv = $&margin_mv"
-* xip1: CMFB add, 4 units
+* xip1: CMFB add, 2 units
 let id_ua = abs(@m.xdut.xamp.xip1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xip1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xip1.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xdut.xamp.xip1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xip1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
@@ -99,7 +106,7 @@ let margin_mv = (abs(@m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(
 echo "xup1_id_ua = $&id_ua"
 echo "xup1_gm_over_id = $&gm_id"
 echo "xup1_vds_margin_mv = $&margin_mv"
-* xlp1: pfet load, 3 units
+* xlp1: pfet load, 6 units
 let id_ua = abs(@m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
@@ -120,13 +127,13 @@ let margin_mv = (abs(@m.xdut.xamp.xb1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@
 echo "xb1_id_ua = $&id_ua"
 echo "xb1_gm_over_id = $&gm_id"
 echo "xb1_vds_margin_mv = $&margin_mv"
-* xb2: VBP diode, 1 unit
-let id_ua = abs(@m.xdut.xamp.xb2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-let gm_id = @m.xdut.xamp.xb2.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb2.msky130_fd_pr__pfet_01v8_lvt[id])
-let margin_mv = (abs(@m.xdut.xamp.xb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "xb2_id_ua = $&id_ua"
-echo "xb2_gm_over_id = $&gm_id"
-echo "xb2_vds_margin_mv = $&margin_mv"
+* xb21: VBP diode, 2 units
+let id_ua = abs(@m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "xb21_id_ua = $&id_ua"
+echo "xb21_gm_over_id = $&gm_id"
+echo "xb21_vds_margin_mv = $&margin_mv"
 * xb3: bias to VCN, 1 unit
 let id_ua = abs(@m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -206,18 +213,19 @@ echo "xcd1_gm_over_id = $&gm_id"
 echo "xcd1_vds_margin_mv = $&margin_mv"
 
 * Finding 4 and the hand estimates of the cross-checks. Per side: the pair's gm (A half plus
-* the B half through the 1:4 mirror), the conductances at the folding node and the output,
-* the folding-node and mirror poles from their gm and capacitances.
+* the B half through the 1:4 mirror), the conductances at the folding node FP (the A half of
+* INN and the sinks) and the output, the folding-node pole from the cascodes' gm and the node's
+* capacitance, and the mirror pole from the diode's gm and the capacitance of its gate node DP.
 let gm_a = 16 * @m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm_b = 16 * @m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm_eff = gm_a + 4 * gm_b
-let gds_pair = 16 * @m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gds_pair = 16 * @m.xdut.xamp.xna1.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gds_sink = 4 * @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gds_casc = 4 * @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gm_casc = 4 * (@m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[gmbs])
 let gds_pcasc = 4 * @m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gm_pcasc = 4 * (@m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[gmbs])
-let gds_load = 3 * @m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gds_load = 6 * @m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[gds]
 let r_n = (gm_casc + gds_casc) / (gds_casc * (gds_pair + gds_sink))
 let r_p = (gm_pcasc + gds_pcasc) / (gds_pcasc * gds_load)
 let r_sense = 10e6
@@ -225,8 +233,10 @@ let r_out = 1 / (1 / r_n + 1 / r_p + 1 / r_sense)
 let gain_est_db = db(gm_eff * r_out)
 let c_fp = 4 * (@m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[css] + @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[capbs]) + 4 * (@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[capbd]) + 16 * (@m.xdut.xamp.xna1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xna1.msky130_fd_pr__pfet_01v8_lvt[capbd])
 let f_fold_mhz = gm_casc / (2 * pi * c_fp) / 1e6
-let c_dp = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[cgg] + 4 * @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cgg] + 16 * (@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[capbd]) + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[capbd] + 2 * (@m.xdut.xamp.xcp1.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xcp1.msky130_fd_pr__nfet_01v8_lvt[capbd]) + 4 * (@m.xdut.xamp.xip1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xip1.msky130_fd_pr__pfet_01v8_lvt[capbd])
+let c_dp = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[cgg] + 4 * @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[capbd]
 let f_mirror_mhz = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * c_dp) / 1e6
+let c_tp = 4 * (@m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[css] + @m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[capbs]) + 6 * (@m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[capbd])
+let f_tp_mhz = gm_pcasc / (2 * pi * c_tp) / 1e6
 let c_out = 4 * (@m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[capbd]) + 4 * (@m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[capbd]) + 103e-15
 let ugf_est_mhz = gm_eff / (2 * pi * (2e-12 + c_out)) / 1e6
 * the same with the B half's path rolled off by the mirror pole, by fixed-point steps
@@ -236,8 +246,9 @@ while k < 6
   let ugf_mirror_mhz = (gm_a + 4 * gm_b / sqrt(1 + (ugf_mirror_mhz / f_mirror_mhz)^2)) / (2 * pi * (2e-12 + c_out)) / 1e6 / sqrt(1 + (ugf_mirror_mhz / f_fold_mhz)^2)
   let k = k + 1
 end
-* phase margin: 90 deg less the folding pole and the mirror's pole-zero pair (zero at 5 times)
-let pm_est_deg = 90 - 180 / pi * (atan(ugf_est_mhz / f_fold_mhz) + atan(ugf_est_mhz / f_mirror_mhz) - atan(ugf_est_mhz / (5 * f_mirror_mhz)))
+* phase margin: 90 deg less the folding pole, the pfet cascodes' source pole and the mirror's
+* pole-zero pair (zero at 5 times the pole), at the estimated crossing
+let pm_est_deg = 90 - 180 / pi * (atan(ugf_mirror_mhz / f_fold_mhz) + atan(ugf_mirror_mhz / f_tp_mhz) + atan(ugf_mirror_mhz / f_mirror_mhz) - atan(ugf_mirror_mhz / (5 * f_mirror_mhz)))
 let gm_eff_us = gm_eff * 1e6
 let gds_pair_us = gds_pair * 1e6
 let gds_sink_us = gds_sink * 1e6
@@ -258,6 +269,9 @@ echo "c_fold_ff = $&c_fp_ff"
 echo "f_fold_mhz = $&f_fold_mhz"
 echo "c_mirror_ff = $&c_dp_ff"
 echo "f_mirror_mhz = $&f_mirror_mhz"
+let c_tp_ff = c_tp * 1e15
+echo "c_tp_ff = $&c_tp_ff"
+echo "f_tp_mhz = $&f_tp_mhz"
 echo "c_out_ff = $&c_out_ff"
 echo "ugf_est_mhz = $&ugf_est_mhz"
 echo "ugf_mirror_mhz = $&ugf_mirror_mhz"

@@ -1,6 +1,6 @@
 ota_swing: output swing per side at 6 dB of gain lost, and the CMFB's authority
 
-* Unity feedback through 0.3 V level shifts and 1 MH inductors (shorts at DC, open at AC),
+* Unity feedback through 0.3 V level shifts and 100 MH inductors (shorts at DC, open at AC),
 * so that one deck gives operating points and the open-loop gain at each of them. Vxn and
 * Vxp add +vx to INN and -vx to INP: at DC the loop then holds OUTP - OUTN = -2 vx.
 * Bxp and Bxn push equal DC currents into both outputs for the CMFB's authority: the current
@@ -18,15 +18,15 @@ Cloadn outn 0 2p
 Efbn fbn 0 outp 0 1
 Vlsn fbn fbn_s dc {vcmi}
 Vxn inn_x fbn_s dc 0
-Lfbn inn_x inn 1e6
+Lfbn inn_x inn 1e8
 Efbp fbp 0 outn 0 1
 Vlsp fbp fbp_s dc {vcmi}
 Vxp fbp_s inp_x dc 0
-Lfbp inp_x inp 1e6
+Lfbp inp_x inp 1e8
 Vacp acp 0 dc 0 ac 0.5
-Cacp acp inp 1
+Cacp acp inp 100u
 Vacn acn 0 dc 0 ac -0.5
-Cacn acn inn 1
+Cacn acn inn 100u
 
 Vinj inj 0 dc 0
 Bxp 0 outp i = v(inj) * 1e-6
