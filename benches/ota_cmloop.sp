@@ -24,7 +24,13 @@ Vlsn fbn inn dc {vcmi}
 Efbp fbp 0 outn 0 1
 Vlsp fbp inp dc {vcmi}
 
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.st)=0.85 v(vs_a)=0.6 v(vs_s)=0.6
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(vs_a)=0.6 v(vs_s)=0.6 v(xdut.st)=0.73
++ v(xdut.fp)=0.17 v(xdut.fn)=0.17 v(xdut.dp)=0.585 v(xdut.dn)=0.585 v(xdut.dpx)=0.216
++ v(xdut.dnx)=0.216 v(xdut.e1)=0.69 v(xdut.e2)=0.69 v(xdut.et)=0.12 v(xdut.tp)=0.98
++ v(xdut.tn)=0.98 v(xdut.vbp)=0.69 v(xdut.vc)=0.54 v(xdut.vcn)=0.75 v(xdut.vcp)=0.37
++ v(xsense.rp1)=0.6 v(xsense.rp2)=0.6 v(xsense.rp3)=0.6 v(xsense.rp4)=0.6 v(xsense.rp5)=0.6
++ v(xsense.rp6)=0.6 v(xsense.rp7)=0.6 v(xsense.rn1)=0.6 v(xsense.rn2)=0.6 v(xsense.rn3)=0.6
++ v(xsense.rn4)=0.6 v(xsense.rn5)=0.6 v(xsense.rn6)=0.6 v(xsense.rn7)=0.6
 
 .control
 set num_threads=1

@@ -32,7 +32,15 @@ Vinj inj 0 dc 0
 Bxp 0 outp i = v(inj) * 1e-6
 Bxn 0 outn i = v(inj) * 1e-6
 
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.xamp.st)=0.85 v(xdut.vs)=0.6
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.vs)=0.6 v(xdut.xamp.st)=0.73
++ v(xdut.xamp.fp)=0.17 v(xdut.xamp.fn)=0.17 v(xdut.xamp.dp)=0.585 v(xdut.xamp.dn)=0.585
++ v(xdut.xamp.dpx)=0.216 v(xdut.xamp.dnx)=0.216 v(xdut.xamp.e1)=0.69 v(xdut.xamp.e2)=0.69
++ v(xdut.xamp.et)=0.12 v(xdut.xamp.tp)=0.98 v(xdut.xamp.tn)=0.98 v(xdut.xamp.vbp)=0.69
++ v(xdut.xamp.vc)=0.54 v(xdut.xamp.vcn)=0.75 v(xdut.xamp.vcp)=0.37 v(xdut.xsense.rp1)=0.6
++ v(xdut.xsense.rp2)=0.6 v(xdut.xsense.rp3)=0.6 v(xdut.xsense.rp4)=0.6 v(xdut.xsense.rp5)=0.6
++ v(xdut.xsense.rp6)=0.6 v(xdut.xsense.rp7)=0.6 v(xdut.xsense.rn1)=0.6 v(xdut.xsense.rn2)=0.6
++ v(xdut.xsense.rn3)=0.6 v(xdut.xsense.rn4)=0.6 v(xdut.xsense.rn5)=0.6 v(xdut.xsense.rn6)=0.6
++ v(xdut.xsense.rn7)=0.6
 
 .control
 set num_threads=1
@@ -89,7 +97,7 @@ alter vxn dc = 0
 alter vxp dc = 0
 
 * authority: DC current pushed into each output (uA, by v(inj)) against the CM shift
-dc vinj -40 40 0.5
+dc vinj -100 100 0.5
 let cm = (v(outp) + v(outn)) / 2 - const.vocm0
 meas dc push_ua find v(inj) when cm=0.05
 meas dc pull_ua find v(inj) when cm=-0.05
