@@ -1,8 +1,9 @@
 ota_dc: output common mode, supply current and the CMFB's linearity and sense gain
 
 * Unity feedback through 0.3 V level shifts and 100 MH inductors (shorts at DC, open at AC),
-* as in ota_swing, which shares this arrangement. Vxn and
-* Vxp add +vx to INN and -vx to INP: at DC the loop then holds OUTP - OUTN = -2 vx.
+* as in ota_swing, which shares this arrangement. Exn and Exp add +vx (the source Vx) to INN
+* and -vx to INP: at DC the loop then holds OUTP - OUTN = -2 vx. The drive is swept, so each
+* point starts from the one before.
 * The OTA's bias current (2.5 uA into IBIAS) is drawn from VDD, so supply_ua includes it.
 
 .param vcmi = 0.3
@@ -16,11 +17,12 @@ Cloadn outn 0 2p
 
 Efbn fbn 0 outp 0 1
 Vlsn fbn fbn_s dc {vcmi}
-Vxn inn_x fbn_s dc 0
+Exn inn_x fbn_s vxc 0 1
 Lfbn inn_x inn 1e8
 Efbp fbp 0 outn 0 1
 Vlsp fbp fbp_s dc {vcmi}
-Vxp fbp_s inp_x dc 0
+Exp fbp_s inp_x vxc 0 1
+Vx vxc 0 dc 0
 Lfbp inp_x inp 1e8
 Vacp acp 0 dc 0 ac 0.5
 Cacp acp inp 100u
@@ -39,8 +41,6 @@ Cacn acn inn 100u
 
 .control
 set num_threads=1
-
-* output common mode and supply current at rest
 setplot const
 let vocm0 = 0
 op
@@ -50,50 +50,36 @@ let supply_ua = -i(vdd) * 1e6
 echo "vocm_v = $&vocm_v"
 echo "supply_ua = $&supply_ua"
 
-* CMFB linearity: +-0.22 V per side is OUTP - OUTN = -+0.44 V, vx = +-0.22 V
-alter vxn dc = 0.22
-alter vxp dc = 0.22
-op
-let cm_low = (v(outp) + v(outn)) / 2 - const.vocm0
-let outp_at_vx = v(outp)
-let outn_at_vx = v(outn)
-alter vxn dc = -0.22
-alter vxp dc = -0.22
-op
-let cm_high = (v(outp) + v(outn)) / 2 - const.vocm0
-let cm_shift_mv = 1000 * max(abs(op2.cm_low), abs(cm_high))
-echo "cm_shift_plus_mv = $&op2.cm_low"
+* CMFB linearity: vx = +0.22 V is OUTP - OUTN = -0.44 V, +-0.22 V per side, and the other way.
+* One sweep out from rest, one back across to -0.22 V, and one back again with VCM 10 mV up,
+* each starting where the one before ended. Points 0, 22 and 44 of the last two are vx at
+* +-0.22 V and 0.
+dc vx 0 0.22 0.01
+dc vx 0.22 -0.22 -0.01
+let cm_a = (v(outp) + v(outn)) / 2
+let vs_a = v(xdut.vs)
+let outp_at_0p22_v = v(outp)[0]
+let outn_at_0p22_v = v(outn)[0]
+let cm_shift_plus_mv = 1000 * (cm_a[0] - const.vocm0)
+let cm_shift_minus_mv = 1000 * (cm_a[44] - const.vocm0)
+let cm_shift_mv = max(abs(cm_shift_plus_mv), abs(cm_shift_minus_mv))
+echo "outp_at_0p22_v = $&outp_at_0p22_v"
+echo "outn_at_0p22_v = $&outn_at_0p22_v"
+echo "cm_shift_plus_mv = $&cm_shift_plus_mv"
+echo "cm_shift_minus_mv = $&cm_shift_minus_mv"
 echo "cm_shift_mv = $&cm_shift_mv"
-echo "outp_at_0p22_v = $&op2.outp_at_vx"
-echo "outn_at_0p22_v = $&op2.outn_at_vx"
 
-
-* sense gain of the CMFB, d(vs)/d(vocm) for a 10 mV step of VCM, at rest and at +-0.22 V per
-* side; sense_gain_drop_db is the larger fall from its value at rest
-setplot const
-let sg = vector(3)
-let vs0 = 0
-let cm0 = 0
-let k = 0
-while k < 3
-  let vxk = 0.22 * (k - 1)
-  alter vxn dc = $&vxk
-  alter vxp dc = $&vxk
-  alter vcm dc = 0.6
-  op
-  let const.vs0 = v(xdut.vs)
-  let const.cm0 = (v(outp) + v(outn)) / 2
-  alter vcm dc = 0.61
-  op
-  let const.sg[k] = (v(xdut.vs) - const.vs0) / ((v(outp) + v(outn)) / 2 - const.cm0)
-  let k = k + 1
-end
-setplot const
-let drop_minus = db(sg[1] / sg[0])
-let drop_plus = db(sg[1] / sg[2])
-let sense_gain_drop_db = max(drop_minus, drop_plus)
-let sense_gain_at_rest = sg[1]
-echo "sense_gain_at_rest = $&sense_gain_at_rest"
+* sense gain of the CMFB, d(vs)/d(vocm) for the 10 mV step of VCM, at rest and at +-0.22 V
+* per side; sense_gain_drop_db is the larger fall from its value at rest
+alter vcm dc = 0.61
+dc vx -0.22 0.22 0.01
+let cm_b = (v(outp) + v(outn)) / 2
+let vs_b = v(xdut.vs)
+let sg_rest = (vs_b[22] - dc2.vs_a[22]) / (cm_b[22] - dc2.cm_a[22])
+let sg_plus = (vs_b[44] - dc2.vs_a[0]) / (cm_b[44] - dc2.cm_a[0])
+let sg_minus = (vs_b[0] - dc2.vs_a[44]) / (cm_b[0] - dc2.cm_a[44])
+let sense_gain_drop_db = max(db(sg_rest / sg_plus), db(sg_rest / sg_minus))
+echo "sense_gain_at_rest = $&sg_rest"
 echo "sense_gain_drop_db = $&sense_gain_drop_db"
 .endc
 .end

@@ -50,10 +50,13 @@ for it.
        the worst end-of-phase common mode and the lowest output of each run.
        Larger cascode currents for even slewing were rejected because they
        cost 34 uA per OTA.
-     - The CMFB with the OTA in step 5 (``unbuilt:sdm2:ota``). Modulator at
-       slow_cold printing the int1 common mode at the end of phase 2 and the
-       lowest output, in step 8 (``sdm2:spec:int1_cm*``,
-       ``sdm2:spec:int2_cm*``).
+     - The OTA schematic (doc/ota.rst): ``ota_dc`` rows ``cm_shift`` and
+       ``cm_sense_gain`` at every corner in ``signoff run signoff/sdm2.toml``;
+       ``ota_swing`` prints the authority in the stretch row
+       ``cm_authority``, which is missed (about 6 uA per side against 10 uA
+       here and 17 uA in the OTA issue). Modulator at slow_cold printing the
+       int1 common mode at the end of phase 2 and the lowest output, in step
+       8 (``sdm2:spec:int1_cm*``, ``sdm2:spec:int2_cm*``).
    * - 3
      - With the fix for finding 2 and a 42 uA to 46 uA tail, which was needed
        because the pair's 0.16 pF gate load in the unity-feedback bench left
@@ -64,8 +67,12 @@ for it.
        the OTA's own output capacitance. A wider input pair (gm/Id about 17 at
        85 C) lets the tail drop to 36 uA. The budget is 53 uA per OTA and
        129 uA in all.
-     - ``ota_ac`` at fast_hot in step 5 (``sdm2:spec:ugf*``). Supply current
-       at every corner in steps 8 and 9 (``sdm2:spec:supply_current*``).
+     - ``ota_ac`` at fast_hot on the schematic (``ugf`` and the stretch row
+       ``ugf_margin``). The recycling folded cascode has a tail of about
+       18 uA, and the OTA with its bias draws 51 uA at tt (``ota_dc``,
+       stretch row ``ota_supply``); doc/ota.rst. Extracted rows with the
+       layout (``sdm2:spec:ugf*``). Supply current at every corner in steps 8
+       and 9 (``sdm2:spec:supply_current*``).
    * - 4
      - At fast_hot the folding node is the pair's 48 kOhm in parallel with the
        sink, about 36 kOhm. A short cascode with gm ro of 15 to 30 then gives
@@ -75,8 +82,12 @@ for it.
        at least 100. We target 56 dB at fast_hot with the folding-node pole
        above 80 MHz, and gain boosting is the fallback. ``ota_loop`` reports
        the pair, cascode and sink conductances and the folding-node pole.
-     - ``ota_loop`` at fast_hot in step 5 (``sdm2:spec:loop_gain*``). The
-       ff, 85 C, 1.14 V crossing in step 10 (``unbuilt:study:crossings``).
+     - ``ota_loop`` at every corner on the schematic (``loop_gain``), and
+       ``ota_op`` (run by ``signoff sim``) for the pair, cascode and sink
+       conductances and the folding-node pole, in doc/ota.rst, with
+       ``ota_loop`` once at ff, 85 C and 1.14 V. Extracted rows with the
+       layout (``sdm2:spec:loop_gain*``); the other crossings in step 10
+       (``unbuilt:study:crossings``).
    * - 5
      - Noise uses up the loss budget. kT/C (31 uV) and the OTA's sampled
        thermal noise (25 uV to 29 uV) add to 40 uV to 46 uV, which moves the
@@ -140,8 +151,11 @@ for it.
      - No design change. The patch uses a factor that moves the common mode
        by 40 mV or more at every corner, and its header states the expected
        shift.
-     - The fault run at all three corners with the OTA in step 5
-       (``unbuilt:fault:missized_cmfb``, ``sdm2:spec:output_cm*``).
+     - The ``missized_cmfb`` fault (``XE1`` four times as wide) in
+       ``signoff run signoff/sdm2.toml`` on ``output_cm/schematic``; its
+       header gives shifts of -60 mV, -66 mV and -53 mV at tt, fast_hot and
+       slow_cold from design runs. On the extracted row with the layout
+       (``sdm2:spec:output_cm*``).
    * - 10
      - The comparator was strobed at the end of phase 1 with 50 ns to decide,
        but the DAC switches close 2 ns to 15 ns later. In the 54 % of periods
@@ -160,7 +174,9 @@ for it.
      - low
      - The headroom budget includes the body effect. A separate well for the
        pair, tied to the tail node, remains open to the designers.
-     - OTA operating point at slow_cold in step 5 (``unbuilt:sdm2:ota``).
+     - The pair's body is on its common source (finding 15), which was also
+       the fix for PSRR over mismatch; ``ota_op`` at slow_cold gives the
+       tail's Vds - Vdsat (doc/ota.rst).
    * - 12
      - Once the SNDR row is met and leaves pending, a later extraction that
        draws a low record fails CI, because the ideal loop is under 66 dB on
@@ -265,8 +281,10 @@ plan and the kit's files by reading and calculation.
      - LVS of the signed-off cell ``pair_ps`` in
        ``signoff run signoff/prims.toml``. ``make check-rings`` on
        ``pair_ps`` with S as its ring net and its own deep n-well as the
-       shield. Extracted PSRR and output common mode with the OTA layout in
-       step 6 (``sdm2:spec:psrr*``, ``sdm2:spec:output_cm*``).
+       shield. The OTA schematic has the body on ST (cells/ota.spice) and
+       meets ``psrr`` over 40 samples and ``output_cm`` on the schematic
+       (doc/ota.rst). Extracted PSRR and output common mode with the OTA
+       layout in step 6 (``sdm2:spec:psrr*``, ``sdm2:spec:output_cm*``).
    * - 16
      - UGF at fast_hot had 1.5 % of margin in a schematic planning run with
        ideal CMFB and bias. About 88 fF of folding-node junction and 15 fF to
@@ -277,9 +295,10 @@ plan and the kit's files by reading and calculation.
      - The OTA is sized for at least 22 MHz at fast_hot on a schematic with
        diffusion areas and the real CMFB and bias, with the margin taken from
        a recycling folded cascode rather than from tail current.
-     - ``ota_ac`` on the schematic against a 22 MHz stretch row and after
-       extraction against the ``ugf`` row, step 5 and step 6
-       (``unbuilt:sdm2:ota``, ``sdm2:spec:ugf*``).
+     - ``ota_ac`` on the schematic against the 22 MHz stretch row
+       ``ugf_margin`` in ``signoff run signoff/sdm2.toml`` (doc/ota.rst), and
+       after extraction against the ``ugf`` row in step 6
+       (``sdm2:spec:ugf*``).
    * - 17
      - A native-pair CMFB is non-linear in weak inversion and short of drain
        headroom at 0.2 V of overdrive, and a 0.42/0.8 um native unit has
@@ -294,7 +313,9 @@ plan and the kit's files by reading and calculation.
        17 uA per side, taken from sink fingers. The sense gain must stay
        within 3 dB over +-0.22 V per side at slow_cold and fast_hot before
        layout.
-     - ``ota_dc`` ``cm_shift`` at slow_cold and fast_hot, ``mismatch_cm``
-       over 40 samples, the modulator's worst end-of-phase common mode
-       (``unbuilt:sdm2:ota``, ``sdm2:spec:mismatch_cm*``,
-       ``sdm2:spec:int1_cm*``).
+     - RC averaging was chosen. ``ota_dc`` rows ``cm_shift`` and
+       ``cm_sense_gain`` at every corner and ``mismatch_cm`` over 40 samples
+       on the schematic, and ``ota_cmloop`` for the common-mode loop
+       (doc/ota.rst). Authority: stretch row ``cm_authority``, missed at
+       about 6 uA per side. The modulator's worst end-of-phase common mode
+       later (``sdm2:spec:mismatch_cm*``, ``sdm2:spec:int1_cm*``).

@@ -40,6 +40,14 @@ tclsh model/loop.tcl -amplitude_dbfs -4.4 -noise 1 -out bits.txt   # prints the 
 tclsh model/sndr.tcl bits.txt                                      # sndr_db = ...
 ```
 
+## OTA
+
+`cells/ota.spice` is the fully differential OTA of both integrators: a recycling
+folded cascode with an RC-averaging CMFB and its own bias, at about 51 uA with
+its bias at tt. Its benches are `benches/ota_*.sp`, and `signoff run
+signoff/sdm2.toml` holds it to every OTA row on the schematic until it is laid
+out. `doc/ota.rst` is its datasheet.
+
 ## Sign-off
 
 The sign-off is `signoff`, a command installed on the machine and needed by the
