@@ -33,10 +33,12 @@ set num_threads=1
 op
 let supply_ua = -i(vdd) * 1e6
 echo "supply_ua = $&supply_ua"
-foreach node st fp dp dpx vc tp vs e1 e2 et vbp vcn vcp
+foreach node st fp dp dpx vc tp e1 e2 et vbp vcn vcp
   let vn = v(xdut.xamp.$node)
   echo "v_$node = $&vn"
 end
+let vn = v(xdut.vs)
+echo "v_vs = $&vn"
 * xpa1: pair A half (INP, to FN), 16 units
 let id_ua = abs(@m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[id])

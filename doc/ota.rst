@@ -1,0 +1,534 @@
+OTA
+===
+
+``cells/ota.spice`` holds the fully differential OTA of both integrators, the
+subcircuit ``ota`` (ports INP INN OUTP OUTN VCM IBIAS VDD VSS) built of two
+parts: ``ota_amp``, the amplifier with its CMFB error amplifier and its bias,
+and ``ota_sense``, the averaging network of the CMFB. The OTA is not laid out
+yet; every figure here is of the schematic, with diffusion areas on every
+device, run by ``signoff run signoff/sdm2.toml`` (the results table) or by
+``signoff sim signoff/sdm2.toml BENCH --schematic`` (the operating points and
+the cross-checks), with the kit's models at the corners of
+``signoff/sdm2.limits.toml``.
+
+Circuit and why
+---------------
+
+**Recycling folded cascode.** Each input device is split into two halves of 16
+units of pfet_01v8_lvt 4/1. The A half of INP feeds the far folding node FN
+directly; the B half feeds a recycling diode whose gate node DP the folding
+sinks XSP mirror 1:4 into the near folding node FP. A side therefore turns the
+current of its B half into four times as much at the other side's output
+branch, and the OTA's transconductance is gm_A + 4 gm_B, about 2.5 times that
+of a plain folded cascode on the same 18 uA tail. This is the topology that
+the plan's third planning run found to beat the folded cascode ("OTA"), and it
+is where the margin for extraction comes from: 25.6 MHz at fast_hot on the
+schematic against the 20 MHz row and the 22 MHz design margin, with about
+51 uA for the whole OTA with its bias at tt against the 57 uA budget.
+
+**Low-voltage recycling diode.** The B half does not feed the diode's gate but
+its foot, DPX, about 0.22 V: XDP sinks at DPX, its cascode XKDP (gate VCN)
+carries a small fixed current from XQP (a quarter unit of the VBP pfets) up to
+DP, and DP drives the gates of XDP and the sinks. The loop holds DPX low and
+lets DP settle at whatever gate voltage XDP needs. The B half then has 0.30 V
+(fast_hot) to 0.74 V (slow_cold) across it, instead of the 0.05 V that a
+plain diode at DP left it at fast_hot with the pair's body on its source, and
+XDP works at nearly the sinks' drain voltage, so the 1:4 mirror holds its
+ratio. XQP also keeps the sinks conducting when the outputs start high, so
+the OTA comes up in unity feedback at every corner (in design runs, a 1 us
+VDD ramp from 0 V in the loop of ``ota_loop`` settled the outputs at 0.596 V
+to 0.608 V within 20 us at the three corners).
+
+**Pair body on its source.** The pair's bodies are on ST, as the plan's OTA
+table asks, in a deep n-well of their own in the layout (design review
+finding 15). With the bodies at VDD, supply ripple moved ST through the body
+effect and the ripple current reached the outputs through the mirrors, where
+mismatch of the 1:4 ratio made it differential: PSRR over 40 samples was
+52.9 dB in its worst sample with 16/1 tail units, 58.2 dB with 64/4 units,
+and over 60 dB only with the body on ST (see "PSRR over mismatch").
+
+**Biases from VDD.** The tail (14 units), the pfet loads (6 units per side)
+and the VBP diode (2 units) are units of pfet_01v8_lvt 32/4; the long units
+keep the tail's output conductance, and so the supply ripple in the tail
+current, low. The pfet cascodes' gate VCP comes from a pfet diode on VDD, and
+the nfet cascodes' gate VCN from an nfet diode fed by a VBP unit of its own.
+IBIAS (2.5 uA) enters an nfet diode of 16/4 that the VBP branch, the VCP
+branch (half a unit) and the error pair's tail (2 units) mirror; its long
+units keep the VBP current, and with it every VBP current, from following the
+supply.
+
+**CMFB.** ``ota_sense`` averages the outputs through two xhigh_po resistors of
+eight 0.35 um by 220 um segments each (about 10 MOhm at tt) into VS, with a
+103 fF MIM capacitor across each resistor, so that above about 150 kHz the
+averaging is capacitive and the resistors' pole is cancelled. The sensing is
+linear by construction: the output common-mode shift at +-0.22 V per side is
+under 0.1 mV, and the sense gain there moves by less than 0.4 dB. The error
+pair (2 units of nfet 8/2 per side, about 2.4 uA per side at tt) compares VS
+with VCM.
+Its E2 side drives XL3, whose current XCD mirrors into the steal devices XCP
+and XCN at DPX; its E1 side drives the add devices XIP and XIN at DPX. A
+higher output common mode raises E1's current, lowers E2's, steals less and
+adds more, and so lowers the common mode through the 1:4 mirrors. Driving from
+both sides of the error pair doubles the loop gain at no extra current; the
+output common mode stays within 0.5954 V to 0.6083 V over the corners.
+
+**Common-mode loop.** ``ota_cmloop`` builds the OTA from its two parts and
+opens the CMFB loop where VS reaches the error pair, with Middlebrook's double
+injection. In design runs, an earlier sizing with 9 fF across the resistors
+and a partly cross-coupled error-pair load crossed unity near 1 MHz at
+fast_hot with a negative margin, where a closed-loop estimate from VCM to VS
+(tried first in ``ota_loop`` and removed) gave 72 deg to 109 deg: VCM also
+reaches VS through the error pair's gate capacitance, so that estimate is not
+the loop gain. With 103 fF across the resistors and diode loads the loop
+crosses once, at 6.7 MHz to 7.2 MHz, with 70 deg to 73 deg.
+
+Devices
+-------
+
+Units are W/L in um; every multiple is repeated instances with ad = as =
+0.29 W and pd = ps = 2 (W + 0.29). Per side means each of the two halves of
+the differential circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 12 48
+
+   * - Instances
+     - Device, unit
+     - Units
+     - Role
+   * - XPA, XPB, XNA, XNB
+     - pfet_01v8_lvt 4/1
+     - 16 each
+     - input pair halves, body on ST
+   * - XT
+     - pfet_01v8_lvt 32/4
+     - 14
+     - tail, gate VBP
+   * - XDP, XDN
+     - nfet_01v8_lvt 2/1
+     - 1 per side
+     - recycling diode, drain at DPX, gate DP
+   * - XKDP, XKDN
+     - nfet_01v8_lvt 2/1
+     - 1 per side
+     - the diode's cascode, gate VCN
+   * - XQP, XQN
+     - pfet_01v8_lvt 16/4
+     - 1 per side
+     - the diode's top current, gate VBP
+   * - XSP, XSN
+     - nfet_01v8_lvt 2/1
+     - 4 per side
+     - folding sinks, the 1:4 mirror of the diode
+   * - XKP, XKN
+     - nfet_01v8_lvt 2/1
+     - 4 per side
+     - nfet cascodes, gate VCN
+   * - XUP, XUN
+     - pfet_01v8_lvt 4/1
+     - 4 per side
+     - pfet cascodes, gate VCP
+   * - XLP, XLN
+     - pfet_01v8_lvt 32/4
+     - 6 per side
+     - pfet loads, gate VBP
+   * - XB0, XB1
+     - nfet_01v8_lvt 16/4
+     - 1 each
+     - IBIAS diode and its mirror into the VBP diode
+   * - XB2
+     - pfet_01v8_lvt 32/4
+     - 2
+     - VBP diode
+   * - XB3, XB4
+     - pfet 32/4, nfet 0.5/4
+     - 1 each
+     - VCN branch and its diode
+   * - XB5, XB6
+     - nfet 8/4, pfet 0.5/1.5
+     - 1 each
+     - VCP branch and its diode
+   * - XE1, XE2
+     - nfet_01v8_lvt 8/2
+     - 2 each
+     - CMFB error pair, gates VS and VCM
+   * - XET
+     - nfet_01v8_lvt 16/4
+     - 2
+     - error pair tail
+   * - XL1, XL2
+     - pfet_01v8_lvt 1/1
+     - 6 each
+     - error pair diode loads (E1, E2)
+   * - XL3, XCD
+     - pfet 1/1, nfet 2/1
+     - 8, 2
+     - E2's drive into the steal diode VC
+   * - XCP, XCN
+     - nfet_01v8_lvt 2/1
+     - 2 per side
+     - steal from DPX, gate VC
+   * - XIP, XIN
+     - pfet_01v8_lvt 1/1
+     - 2 per side
+     - add into DPX, gate E1
+   * - XRP1-8, XRN1-8
+     - res_xhigh_po_0p35, 0.35/220
+     - 8 in series per side
+     - averaging resistors, body at VSS (``ota_sense``)
+   * - XCSP, XCSN
+     - cap_mim_m3_1 7/7
+     - 1 per side
+     - 103 fF across each resistor (``ota_sense``)
+
+Results
+-------
+
+``signoff run signoff/sdm2.toml`` (the run of this commit's configuration,
+kit models, 2 pF per output, IBIAS 2.5 uA). The OTA has no layout, so each row
+is met only on its ROW/schematic item; the extracted items stay in
+``signoff/pending`` until the layout step. The own rows ``ota_supply``,
+``cm_shift``, ``cm_sense_gain`` and ``cm_phase_margin`` are stretch rows until
+then, because an extracted item cannot pass before the layout and the pending
+list takes no new row that is not a tool row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 14 14 14 16
+
+   * - Row (bench)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Worst
+   * - loop_gain (ota_loop), dB
+     - at least 50
+     - 64.01
+     - 64.22
+     - 62.77
+     - 62.77, fast_hot
+   * - ugf (ota_ac), MHz
+     - at least 20
+     - 27.05
+     - 28.24
+     - 25.56
+     - 25.56, fast_hot
+   * - phase_margin (ota_loop), deg
+     - at least 60
+     - 64.25
+     - 66.63
+     - 62.56
+     - 62.56, fast_hot
+   * - output_cm (ota_dc), V
+     - 0.58 to 0.62
+     - 0.6025
+     - 0.5954
+     - 0.6083
+     - 0.6083, fast_hot
+   * - psrr (ota_psrr), dB, 40 samples at tt
+     - at least 60
+     - least 65.33, mean 78.97, greatest 105.73
+     -
+     -
+     - 65.33, sample 2
+   * - mismatch_cm (ota_dc), V, 40 samples at tt
+     - 0.58 to 0.62
+     - least 0.5869, mean 0.6024, greatest 0.6160 (sigma 6.9 mV)
+     -
+     -
+     - 0.5869
+   * - input_noise (ota_noise), uVrms, stretch
+     - at most 30
+     - 18.26
+     - 16.54
+     - 19.53
+     - 19.53, fast_hot
+   * - ota_supply (ota_dc), uA, stretch until layout
+     - at most 57 at tt
+     - 51.00
+     - 47.52 (printed)
+     - 53.09 (printed)
+     - 51.00, tt
+   * - cm_shift (ota_dc), mV, stretch until layout
+     - at most 10
+     - 0.065
+     - 0.091
+     - 0.036
+     - 0.091, slow_cold
+   * - cm_sense_gain (ota_dc), dB of fall, stretch until layout
+     - at most 3
+     - 0.000
+     - -0.388 (a rise)
+     - 0.000
+     - 0.000
+   * - cm_phase_margin (ota_cmloop), deg, stretch until layout
+     - at least 45
+     - 70.32
+     - 70.39
+     - 72.52
+     - 70.32, tt
+   * - ugf_margin (ota_ac), MHz, stretch
+     - at least 22
+     - 27.05
+     - 28.24
+     - 25.56
+     - 25.56, fast_hot
+   * - output_swing (ota_swing), V per side, stretch
+     - at least 0.22
+     - 0.2472
+     - 0.2476
+     - 0.2483
+     - 0.2472, tt
+   * - cm_authority (ota_swing), uA per side, stretch
+     - at least 17
+     - 6.33
+     - 3.03
+     - 6.00
+     - 3.03, slow_cold: missed
+
+The PSRR sample numbers are those of the run's fixed seeds. The output swing at
+slow_cold runs from 0.348 V to 0.843 V per side where the gain has fallen
+6 dB (``signoff sim signoff/sdm2.toml ota_swing --schematic``); at fast_hot
+0.360 V to 0.857 V. The common-mode loop crosses at 7.19 MHz, 6.73 MHz and
+6.66 MHz (tt, slow_cold, fast_hot) with 49.0 dB, 34.3 dB and 51.6 dB of gain
+at 10 Hz. The white input noise density at 1 MHz, the figure for the loop
+model's OTA noise, is 31.8 nV/rtHz at tt, 26.3 at slow_cold and 36.5 at
+fast_hot (differential, ``ota_noise``). With both faults planted, the
+``faults`` check of the same run passed both entries: ``halved_tail`` (7 of 14
+tail units) fails ``ugf/schematic`` (about 14 MHz in design runs) and
+``missized_cmfb`` fails ``output_cm/schematic``.
+
+**ff, 85 C, 1.14 V** (design review finding 4's crossing, ``signoff sim
+signoff/sdm2.toml ota_loop --schematic --corner fast_hot --at vdd=1.14``,
+outside CI): loop gain 61.18 dB, phase margin 62.70 deg, crossing at
+25.15 MHz, output common mode 0.6081 V. No miss.
+
+**Misses.** The CMFB's authority, the DC current per side that moves the
+output common mode by 50 mV, is 3.0 uA to 6.3 uA against the 17 uA that the
+OTA issue asks (stretch row ``cm_authority``; the plan's planning runs had
+9 uA to 12 uA). The steal and add devices act on the 2.5 uA to 3 uA recycling
+diode, so the sinks can move by about four times the error pair's steered
+current, and within 50 mV of input the error pair steers only part of its
+4.7 uA tail. More authority needs more error-pair current into the diodes or
+sink fingers driven by the CMFB directly; either costs current or
+common-mode loop margin, and was not tried in this step. The modulator bench
+will show whether the slewing kick of "Slewing" is recovered. The error
+pair's tail XET has only 5.7 mV of Vds - Vdsat at slow_cold (below). In the
+sign-off run, ngspice reached some operating points of ota_loop, ota_dc,
+ota_cmloop and ota_swing only by its transient fallback (signoff's note);
+their figures agree with the design runs, but the nodesets do not yet give a
+direct Newton start at every corner.
+
+Operating point
+---------------
+
+``signoff sim signoff/sdm2.toml ota_op --schematic`` (the loop of
+``ota_loop``). For the first unit of each group: drain current (uA), gm/Id
+(1/V) and Vds - Vdsat (mV, magnitudes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Device
+     - tt: Id, gm/Id, margin
+     - slow_cold
+     - fast_hot
+   * - XPA1 (pair A half)
+     - 0.28, 16.5, 483
+     - 0.259, 18.9, 730
+     - 0.296, 15.0, 271
+   * - XPB1 (pair B half)
+     - 0.276, 16.6, 437
+     - 0.255, 19.0, 690
+     - 0.289, 15.0, 220
+   * - XT1 (tail unit)
+     - 1.27, 14.7, 381
+     - 1.17, 18.1, 136
+     - 1.33, 12.8, 604
+   * - XDP (recycling diode)
+     - 3.01, 14.9, 115
+     - 2.82, 17.5, 109
+     - 3.15, 13.4, 113
+   * - XKDP (diode cascode)
+     - 0.639, 21.3, 287
+     - 0.602, 24.4, 389
+     - 0.666, 19.0, 208
+   * - XQP (diode top current)
+     - 0.639, 14.6, 529
+     - 0.602, 18.1, 434
+     - 0.667, 12.8, 618
+   * - XSP1 (folding sink)
+     - 2.96, 14.8, 69
+     - 2.77, 17.4, 69
+     - 3.09, 13.3, 63
+   * - XCP1 (steal)
+     - 1.46, 18.2, 141
+     - 1.29, 21.4, 131
+     - 1.56, 16.2, 143
+   * - XIP1 (add)
+     - 0.442, 11.0, 834
+     - 0.358, 14.0, 841
+     - 0.498, 9.4, 844
+   * - XKP1 (nfet cascode)
+     - 1.84, 17.4, 328
+     - 1.73, 20.2, 366
+     - 1.91, 15.7, 304
+   * - XUP1 (pfet cascode)
+     - 1.84, 11.9, 277
+     - 1.73, 14.7, 281
+     - 1.91, 10.4, 286
+   * - XLP1 (pfet load)
+     - 1.22, 14.6, 98
+     - 1.16, 18.1, 94
+     - 1.27, 12.8, 96
+   * - XB0 (IBIAS diode)
+     - 2.5, 19.0, 397
+     - 2.5, 22.1, 475
+     - 2.5, 17.1, 331
+   * - XB1 (VBP feed)
+     - 2.55, 18.9, 617
+     - 2.47, 22.1, 371
+     - 2.6, 16.9, 845
+   * - XB21 (VBP diode)
+     - 1.28, 14.6, 418
+     - 1.24, 18.0, 641
+     - 1.3, 12.9, 218
+   * - XB3 (VCN feed)
+     - 1.27, 14.7, 351
+     - 1.2, 18.1, 279
+     - 1.32, 12.9, 429
+   * - XB4 (VCN diode)
+     - 1.27, 6.1, 496
+     - 1.2, 7.2, 575
+     - 1.32, 5.6, 425
+   * - XB5 (VCP feed)
+     - 1.23, 19.0, 331
+     - 1.17, 22.4, 119
+     - 1.27, 17.1, 535
+   * - XB6 (VCP diode)
+     - 1.23, 5.4, 455
+     - 1.17, 6.3, 686
+     - 1.27, 4.7, 242
+   * - XE11 (error pair, VS)
+     - 1.22, 21.7, 507
+     - 1.02, 25.5, 327
+     - 1.31, 19.3, 684
+   * - XE21 (error pair, VCM)
+     - 1.15, 21.9, 513
+     - 1.14, 25.1, 318
+     - 1.12, 19.7, 702
+   * - XET1 (error tail)
+     - 2.37, 18.9, 48
+     - 2.16, 21.2, 6
+     - 2.43, 17.2, 86
+   * - XL11 (load E1)
+     - 0.405, 11.3, 370
+     - 0.339, 14.3, 600
+     - 0.437, 9.6, 159
+   * - XL21 (load E2)
+     - 0.384, 11.4, 368
+     - 0.38, 13.9, 603
+     - 0.372, 10.1, 154
+   * - XL31 (steal drive)
+     - 0.397, 11.3, 526
+     - 0.364, 14.0, 436
+     - 0.414, 10.0, 613
+   * - XCD1 (steal diode)
+     - 1.59, 17.8, 452
+     - 1.46, 20.7, 532
+     - 1.65, 16.0, 384
+
+Node voltages (V), tt / slow_cold / fast_hot: ST 0.730 / 0.935 / 0.547; FP 0.181 / 0.157 / 0.194; DP 0.582 / 0.638 / 0.533; DPX 0.227 / 0.197 / 0.244; VC 0.538 / 0.597 / 0.486; TP 1.013 / 0.978 / 1.055; E1 0.691 / 0.438 / 0.930; E2 0.696 / 0.430 / 0.945; ET 0.124 / 0.066 / 0.174; VBP 0.693 / 0.431 / 0.934; VCN 0.760 / 0.792 / 0.722; VCP 0.406 / 0.179 / 0.623; VS 0.603 / 0.595 / 0.608.
+
+Current per branch at tt (uA, from the same run): tail 17.8 (14 units of 1.272);
+pfet loads 2 x 7.34; recycling diodes 2 x 3.01, of which the top current XQ
+2 x 0.639; sinks 2 x 11.83; IBIAS 2.50; VBP feed 2.55; VCN branch 1.27; VCP
+branch 1.23; error pair tail 4.73; steal drive XL3 3.17; add XIP 2 x 0.88.
+VDD carries 51.00 uA at tt, 47.52 at slow_cold and 53.09 at fast_hot, IBIAS
+included. The sum of the branches drawn from VDD (tail, loads, XQ, IBIAS, VBP
+feed, VCN and VCP branches, E1 and E2 loads, XL3 and XIP) is 51.00 uA, equal to
+the measured 51.00 uA to the printed digits (the plan's cross-check asks 10 %).
+
+The margins show where the headroom is thin: the error pair's tail XET keeps
+5.7 mV at slow_cold, the folding sinks 63 mV to 69 mV and the pfet loads
+94 mV to 98 mV; the pair halves keep 220 mV or more and the tail 136 mV or
+more.
+
+Cross-checks
+------------
+
+At tt, from the runs above (``ota_op`` for the hand figures):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 25 15
+
+   * - Figure
+     - Second source
+     - Values
+     - Agreement
+   * - ugf_mhz (ota_ac)
+     - gm_A + 4 gm_B = 367.6 uS over 2 pi (2 pF + 113.7 fF of own output
+       capacitance, the MIM across the resistor included); with the B path
+       rolled off by the 120 MHz mirror pole
+     - 27.05 against 27.68; 27.07
+     - 2.3 %; 0.1 %
+   * - dc_gain_db (ota_ac)
+     - gm times the output resistance from the printed conductances:
+       Rout = 4.09 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 1.46 uS
+       of pair and 6.25 uS of sinks; pfet side; 10 MOhm of averaging)
+     - 64.04 against 63.53
+     - 0.5 dB
+   * - loop_gain_db (ota_loop probe)
+     - ota_ac's open-loop gain at 10 Hz
+     - 64.006 against 64.006
+     - under 0.01 dB
+   * - phase_margin_deg (ota_loop)
+     - 90 deg less the folding pole (373 MHz: 149.2 uS on 63.6 fF), the pfet
+       cascodes' source pole (120 MHz) and the mirror's pole and zero
+       (120 MHz, zero at 5 times) at the estimated crossing
+     - 64.25 against 63.06
+     - 1.2 deg
+   * - psrr_db (ota_psrr)
+     - ``ota_psrr_tran``: a 10 mV, 10 kHz VDD ripple in a transient, correlated
+       over two periods, at samples 1 to 3
+     - 69.70, 65.33, 74.62 against 69.69, 65.33, 74.60
+     - 0.02 dB
+   * - supply_ua (ota_dc)
+     - sum of the branch currents drawn from VDD
+     - 51.00 against 51.00
+     - under 0.01 %
+
+The PSRR pair is from ``signoff sim signoff/sdm2.toml ota_psrr --schematic
+--corner tt --samples 3`` and the same for ``ota_psrr_tran``; the two benches
+gave the same figures as the sign-off run's samples 1 to 3, so a sample's seed
+is the same in both.
+
+PSRR over mismatch
+------------------
+
+Recorded attempts on the PSRR row, each over the same 40 fixed-seed samples at
+tt (``signoff sim signoff/sdm2.toml ota_psrr --schematic --corner tt
+--samples 40`` or the sign-off run):
+
+1. Pair body at VDD, tail and loads of 16/1 units: least 52.9 dB, 4 of 40
+   under 60 dB.
+2. Tail and VBP devices of 64/4 units, error pair with diode loads: least
+   58.2 dB, 4 under 60 dB. Design runs that mistuned one device by 10 % found
+   the 1:4 mirror the converter; cascoding the CMFB's pfets or lengthening
+   them did not help, and long bias nfets (16/4) helped the common-mode
+   rejection but not the differential one.
+3. Low-voltage recycling diode (B half into DPX): least 61.9 dB.
+4. With the pair's body on ST: least 65.3 dB, mean 79.0 dB (this design).
+
+Runs
+----
+
+Every table above is of ``signoff run signoff/sdm2.toml`` on this commit, or
+of the ``signoff sim`` commands named with it; ``signoff`` writes each run's
+deck and log under ``build/signoff/``. The design runs named "design runs"
+were ngspice decks with the kit's model files for the devices used, outside
+``signoff``, in a scratch folder that is not committed.
