@@ -1,9 +1,8 @@
 ota_dc: output common mode, supply current and the CMFB's linearity and sense gain
 
-* Unity feedback through 0.3 V level shifts and 100 MH inductors (shorts at DC, open at AC),
-* as in ota_swing, which shares this arrangement. Exn and Exp add +vx (the source Vx) to INN
-* and -vx to INP: at DC the loop then holds OUTP - OUTN = -2 vx. The drive is swept, so each
-* point starts from the one before.
+* Unity feedback through 0.3 V level shifts: INN follows OUTP and INP follows OUTN, 0.3 V
+* lower. Exn and Exp add +vx (the source Vx) to INN and -vx to INP, so the loop holds
+* OUTP - OUTN = -2 vx. The drive is swept, so each point starts from the one before.
 * The OTA's bias current (2.5 uA into IBIAS) is drawn from VDD, so supply_ua includes it.
 
 .param vcmi = 0.3
@@ -17,17 +16,11 @@ Cloadn outn 0 2p
 
 Efbn fbn 0 outp 0 1
 Vlsn fbn fbn_s dc {vcmi}
-Exn inn_x fbn_s vxc 0 1
-Lfbn inn_x inn 1e8
+Exn inn fbn_s vxc 0 1
 Efbp fbp 0 outn 0 1
 Vlsp fbp fbp_s dc {vcmi}
-Exp fbp_s inp_x vxc 0 1
+Exp fbp_s inp vxc 0 1
 Vx vxc 0 dc 0
-Lfbp inp_x inp 1e8
-Vacp acp 0 dc 0 ac 0.5
-Cacp acp inp 100u
-Vacn acn 0 dc 0 ac -0.5
-Cacn acn inn 100u
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.vs)=0.6 v(xdut.xamp.st)=0.73
 + v(xdut.xamp.fp)=0.17 v(xdut.xamp.fn)=0.17 v(xdut.xamp.dp)=0.585 v(xdut.xamp.dn)=0.585

@@ -2,7 +2,7 @@ ota_noise: differential input-referred noise, 20 Hz to 16 kHz, and the white den
 
 * The arrangement of ota_ac (DC feedback through 100 MH inductors, AC drive through 100 uF
 * capacitors), with one differential source: Evp and Evn put +vin/2 and -vin/2 on the inputs.
-* Testbench elements are noiseless except Ibias, which is an ideal source (no noise in ngspice).
+* The testbench elements (ideal sources, E sources, inductors and capacitors) add no noise.
 
 .param vcmi = 0.3
 Vdd vdd 0 dc {vdd}

@@ -238,7 +238,7 @@ list takes no new row that is not a tool row.
      - least 0.5869, mean 0.6024, greatest 0.6160 (sigma 6.9 mV)
      -
      -
-     - 0.5869
+     - 0.6160, 4.0 mV inside the limit
    * - input_noise (ota_noise), uVrms, stretch
      - at most 30
      - 18.26
