@@ -62,7 +62,7 @@ eight 0.35 um by 220 um segments each (about 10 MOhm at tt) into VS, with a
 103 fF MIM capacitor across each resistor, so that above about 150 kHz the
 averaging is capacitive and the resistors' pole is cancelled. The sensing is
 linear by construction: the output common-mode shift at +-0.22 V per side is
-under 0.1 mV, and the sense gain there moves by less than 0.4 dB. The error
+under 0.1 mV, and the sense gain there moves by less than 0.001 dB. The error
 pair (2 units of nfet 8/2 per side, about 2.4 uA per side at tt) compares VS
 with VCM.
 Its E2 side drives XL3, whose current XCD mirrors into the steal devices XCP
@@ -260,7 +260,7 @@ list takes no new row that is not a tool row.
    * - cm_sense_gain (ota_dc), dB of fall, stretch until layout
      - at most 3
      - 0.000
-     - -0.388 (a rise)
+     - 0.000
      - 0.000
      - 0.000
    * - cm_phase_margin (ota_cmloop), deg, stretch until layout
