@@ -24,15 +24,17 @@ of a plain folded cascode on the same 18 uA tail. This is the topology that
 the plan's third planning run found to beat the folded cascode ("OTA"), and it
 is where the margin for extraction comes from: 25.6 MHz at fast_hot on the
 schematic against the 20 MHz row and the 22 MHz design margin, with about
-51 uA for the whole OTA with its bias at tt against the 57 uA budget.
+51 uA for the whole OTA with its bias at tt against the 57 uA budget (both
+from the results table below).
 
 **Low-voltage recycling diode.** The B half does not feed the diode's gate but
 its foot, DPX, about 0.22 V: XDP sinks at DPX, its cascode XKDP (gate VCN)
 carries a small fixed current from XQP (a quarter unit of the VBP pfets) up to
 DP, and DP drives the gates of XDP and the sinks. The loop holds DPX low and
 lets DP settle at whatever gate voltage XDP needs. The B half then has 0.30 V
-(fast_hot) to 0.74 V (slow_cold) across it, instead of the 0.05 V that a
-plain diode at DP left it at fast_hot with the pair's body on its source, and
+(fast_hot) to 0.74 V (slow_cold) across it (``ota_op``, below), instead of
+the 0.05 V that a plain diode at DP left it at fast_hot with the pair's body
+on its source (design runs), and
 XDP works at nearly the sinks' drain voltage, so the 1:4 mirror holds its
 ratio. XQP also keeps the sinks conducting when the outputs start high, so
 the OTA comes up in unity feedback at every corner (in design runs, a 1 us
@@ -59,8 +61,9 @@ supply.
 
 **CMFB.** ``ota_sense`` averages the outputs through two xhigh_po resistors of
 eight 0.35 um by 220 um segments each (about 10 MOhm at tt) into VS, with a
-103 fF MIM capacitor across each resistor, so that above about 150 kHz the
-averaging is capacitive and the resistors' pole is cancelled. The sensing is
+103 fF MIM capacitor across each resistor, so that above about 150 kHz (by
+hand, 1 / (2 pi x 5 MOhm x 206 fF)) the averaging is capacitive and the
+resistors' pole is cancelled. The sensing is
 linear by construction: the output common-mode shift at +-0.22 V per side is
 under 0.1 mV, and the sense gain there moves by less than 0.001 dB. The error
 pair (2 units of nfet 8/2 per side, about 2.4 uA per side at tt) compares VS
