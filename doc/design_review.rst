@@ -319,3 +319,91 @@ plan and the kit's files by reading and calculation.
        (doc/ota.rst). Authority: stretch row ``cm_authority``, missed at
        about 6 uA per side. The modulator's worst end-of-phase common mode
        later (``sdm2:spec:mismatch_cm*``, ``sdm2:spec:int1_cm*``).
+
+Review of the plan before the block layouts
+-------------------------------------------
+
+Once the primitive library was signed off, held-out probes tried it as a new
+user would, and the plan gained a placement section, the comparator and clock
+generator requirements, a MIM matching note and a new order of work. One fresh
+reviewer read the requirements and the whole plan and ran a StrongARM deck with
+the kit's models. Row R1 is the library repair that the probes asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - The comparator was asked to decide 1 mV at input common modes from
+       0.45 V to 0.75 V. At ss, -40 C and 1.14 V an nfet_01v8_lvt passes
+       1.5 nA per um at 0.45 V, and a StrongARM took 110 ns to 130 ns or
+       never decided. The 0.45 V to 0.75 V span was the per-side swing, not
+       the common mode.
+     - high
+     - The comparator sees integrator 2's common mode, held at 0.58 V to
+       0.62 V by the ``int2_cm`` row. It must decide 1 mV within 100 ns at
+       0.55 V, 0.6 V and 0.65 V at every corner, and decide +-0.3 V correctly.
+     - ``comparator_decide`` at every corner after extraction, in the
+       comparator step (``unbuilt:sdm2:comparator``).
+   * - 19
+     - No cell made the bit-dependent DAC drives, so that logic would fall
+       into the top cell, where no gap, early or current row measures it,
+       and the clock generator would be drawn before its loads were known.
+     - medium
+     - The clock generator makes the DAC drives from the latched bit, and the
+       switch list per phase is fixed (6 mid-rail, 24 rail). The clock bench
+       loads every output with the signed-off switch cells of that list.
+     - ``clockgen_timing`` at every corner after extraction, in the clock
+       generator step (``unbuilt:sdm2:clock_generator``).
+   * - 20
+     - Fixed distances between bounding boxes hold only for the insets
+       measured: two cells with 0.40 um insets 5.45 um apart have deep
+       n-wells 6.25 um apart, and two same-net cells with 0.45 um insets
+       overlapped by 0.85 um leave a 0.05 um slot. Both fail the 6.3 um
+       spacing rule. A cell inside prims::enclosure cannot merge wells.
+     - medium
+     - Cells are placed from the deep n-well edges that ``prims::info``
+       reports: 6.3 um between different nets, overlap or a painted seam
+       for the same net, no enclosure around a cell meant to merge
+       (the prims document, Placement).
+     - The signed-off cell ``composite`` (pair_ps, mirror_n, mirror_p and
+       switch_midrail placed by ``prims::info``) in ``signoff run
+       signoff/prims.toml``, and ``tests/placement.test``, where the same
+       placement 0.05 um inside the keep-out has Magic DRC errors.
+   * - 21
+     - The area stretch row cannot be met with the arrays as drawn: four
+       arrays of about 6,860 um2 and two 3,111 um2 input pairs take 84 % of
+       40,000 um2 before the rest of the modulator.
+     - medium
+     - Both sides of each integrator go in one array with one dummy ring and
+       at least 40 % of its box as capacitor. Arrays and resistors may lie
+       over devices routed in li1 and met1 under the met2 plate, and fill
+       the keep-out bands.
+     - ``sdm2.area_um2`` (stretch) after the sdm2 layout
+       (``unbuilt:sdm2:layout``), and the array's capacitor fraction in the
+       prims document when the integrator arrays are drawn
+       (``unbuilt:sdm2:integrators``).
+   * - R1
+     - The library was not safe to compose with. A second call under a used
+       name drew over the cell (the README pair at W 4 then W 3 gave 20
+       units and 118 Magic DRC errors). A failing call left scratch and
+       device cells behind, and a good one left scratch cells, an empty
+       folder and about 171 box messages. W 0.425 um was drawn as 0.43 um by
+       the kit's generator and failed LVS. An enclosure around a pfet pair
+       at a 1.2 um margin broke nwell.2a. Several messages did not name
+       their option.
+     - medium
+     - Every procedure refuses a cell that holds layout unless given
+       ``-replace 1``, draws into a scratch cell first and leaves nothing
+       behind when it fails. W and L must lie on the generator's 10 nm
+       grid. ``prims::enclosure -contents`` asks for the margin that
+       nwell.2a needs. Messages name the option. ``prims::info`` reports the
+       wells, keep-outs, ring nets and pins for placement.
+     - ``tests/compose.test`` (48 cases, 40 of which fail on the library
+       before the repair) and ``tests/placement.test``. ``strmxor`` found
+       every signed-off cell unchanged.

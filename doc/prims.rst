@@ -12,16 +12,44 @@ ring and shield check (``make check-rings``) can tell when it is missing.
 Using it
 --------
 
-Start Magic with the kit's startup file, put the package folder on the path and
-call a procedure with the new cell's name::
+Start Magic with the kit's startup file, put the package folder on Tcl's path
+by its full name (a relative ``prims`` works only from the project's root) and
+call a procedure with the new cell's name first::
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
-    lappend auto_path prims
+    lappend auto_path /path/to/brovek/prims
     package require prims
     prims::pair pair_in -type p -w 4 -l 0.5 -units 4 -order abba -dummies 1
     prims::enclosure island -region {0 0 20 12} -nets {shield VDD ring VSS}
     gds write pair_in.gds
+
+Every procedure returns the cell's name and leaves that cell as Magic's edit
+cell. The cell holds the drawing and, as subcells, the devices from the kit's
+generator, and it records its ring nets as the cell property ``prims_rings``
+(``cellname property pair_in prims_rings`` gives ``VDD``). Nothing else is left
+in Magic's cell list, nothing is written in the working folder, and no box
+messages are printed.
+
+A name that is already in Magic's cell list with paint, labels or instances in
+it is refused (``cell: pair_in already holds layout``). ``-replace 1`` empties
+the cell first and draws it as a fresh call would, in place, so instances of it
+in other cells stay. An existing empty cell is drawn into. A call that fails,
+for a bad parameter or because the generator's output cannot be used, leaves
+Magic's cell list, the edit cell and the working folder as they were before it,
+and with ``-replace 1`` the old cell is kept. The drawing goes into a scratch
+cell first, which is renamed, or, for a cell that exists, drawn again into it
+once the scratch drawing has succeeded. Cells saved on disk but not loaded are
+not looked at.
+
+Sizes are in um. W and L, and every size that the kit's device generator draws,
+must lie on its 10 nm grid, because the generator rounds a size up to it
+(W 0.425 would be drawn as 0.43 and fail LVS). Every other size (a MIM unit, an
+enclosure region or margin) keeps the 5 nm manufacturing grid. The lower limits
+are the kit's (W 0.42 um, L 0.15 um for nfet_01v8_lvt and 0.35 um for
+pfet_01v8_lvt). The only upper limit is the MIM unit's 30 um, the largest that
+the MIM model is given for. Sizes far above the signed-off cells' are drawn
+but have not been through DRC or LVS here.
 
 The signed-off cells are built the same way. Each has its sizes in
 ``cells/CELL.tcl``, which ``layout/prim_cell.tcl`` reads, and a schematic in
@@ -64,10 +92,11 @@ deep n-well sits under the n-well, so the ring and the shield are one net.
      - ``n`` for nfet_01v8_lvt, ``p`` for pfet_01v8_lvt
    * - ``-w``
      - 2
-     - finger width in um, at least 0.42
+     - finger width in um, at least 0.42, on the 10 nm grid
    * - ``-l``
      - 0.5
-     - length in um, at least 0.15 for the nfet and 0.35 for the pfet
+     - length in um, at least 0.15 for the nfet and 0.35 for the pfet, on the
+       10 nm grid
    * - ``-units``
      - 4
      - units per device, even and non-zero
@@ -93,6 +122,10 @@ deep n-well sits under the n-well, so the ring and the shield are one net.
    * - ``-kit``
      - the loaded one
      - must be sky130A
+   * - ``-replace``
+     - 0
+     - 1 empties a cell of that name that already holds layout and draws it
+       again
 
 The default nets are DA, DB, GA and GB, S for the common source, VSS (nfet) or
 VDD (pfet) for the ring, and VDD for the shield. Each is labelled once as a
@@ -181,7 +214,8 @@ ring over a deep n-well for the pfet.
      - ``n`` or ``p``
    * - ``-w``, ``-l``
      - 2, 2
-     - mirror unit in um. L at least 0.15 (nfet) or 0.35 (pfet)
+     - mirror unit in um. L at least 0.15 (nfet) or 0.35 (pfet), W and L on
+       the 10 nm grid
    * - ``-wc``, ``-lc``
      - 2, 1
      - cascode unit in um, same limits
@@ -194,8 +228,8 @@ ring over a deep n-well for the pfet.
    * - ``-order``
      - ``abba``
      - ``abba`` or ``centre``
-   * - ``-dummies``, ``-ring``, ``-shield``, ``-kit``
-     - 1, 1, 1, loaded
+   * - ``-dummies``, ``-ring``, ``-shield``, ``-kit``, ``-replace``
+     - 1, 1, 1, loaded, 0
      - as for the pair
    * - ``-nets``
      - see below
@@ -223,8 +257,46 @@ ring around every transistor when the cell above brings the deep n-well.
 The units are drawn with one finger, because at L 0.15 um the kit's generator
 staggers the gate contacts of several fingers. The defaults are the rail
 switch, 4/0.15 and 8/0.35. ``-ring 0`` leaves out the p-tap ring and the
-island's ring, and the n-well ring too when there is no shield. The nets are
-keyed ``a b clk clkb vss vdd``.
+island's ring, and the n-well ring too when there is no shield.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-wn``, ``-ln``
+     - 4, 0.15
+     - nfet unit in um, W at least 0.42 and L at least 0.15, on the 10 nm grid
+   * - ``-wp``, ``-lp``
+     - 8, 0.35
+     - pfet unit in um, W at least 0.42 and L at least 0.35, on the 10 nm grid
+   * - ``-unitsn``, ``-unitsp``
+     - 1, 1
+     - number of nfet and pfet units, at least one each
+   * - ``-fingers``
+     - 1
+     - fingers per unit. More than one at L 0.15 um is refused, because the
+       generator staggers their gate contacts
+   * - ``-ring``
+     - 1
+     - draw the p-tap ring and the island's n-tap ring
+   * - ``-shield``
+     - 1
+     - draw the deep n-well under the n-well ring
+   * - ``-nets``
+     - ``a A b B clk CLK clkb CLKB vss VSS vdd VDD``
+     - dict of net names for the keys ``a b clk clkb vss vdd``. vss and vdd
+       must differ
+   * - ``-kit``, ``-replace``
+     - loaded, 0
+     - as for the pair
+
+With ``-shield 0`` VDD is in two pieces inside the cell, the island's n-tap
+ring and the outer n-well ring, each with its own VDD pin. The deep n-well
+joins them, so the cell that places the switch must bring a deep n-well under
+both, or join the two pins in metal.
 
 prims::enclosure
 ----------------
@@ -246,23 +318,43 @@ minimums of 1.03 um and 0.4 um.
      - Meaning
    * - ``-region``
      -
-     - ``x1 y1 x2 y2`` in um, the area to enclose
+     - ``x1 y1 x2 y2`` in um on the 5 nm grid, at least 1 um by 1 um, the
+       area to enclose
    * - ``-contents``
      -
-     - a cell placed at the origin whose box is the region
+     - a cell in Magic's cell list, placed as an instance in its own
+       coordinates; its bounding box is the region. Give a region or
+       contents, not both
    * - ``-margin``
      - 0.6
-     - space from the region to the n-well ring's inner edge, at least 0.6.
-       Use 1.3 when the region holds an n-well, for the n-well spacing rule
+     - space from the region to the n-well ring's inner edge, on the 5 nm grid
+       and at least 0.6. With contents that hold n-well, at least what
+       nwell.2a asks (see below)
    * - ``-guard``
      - 1
      - draw the outer p-tap guard ring
    * - ``-nets``
      - ``shield VDD ring VSS``
-     - names of the n-well ring and the p-tap guard ring
-   * - ``-kit``
-     - the loaded one
-     - must be sky130A
+     - names of the n-well ring and the p-tap guard ring, which must differ
+   * - ``-kit``, ``-replace``
+     - the loaded one, 0
+     - as for the pair
+
+A region is only a rectangle, so the procedure cannot see what will lie in it,
+and the cell is placed beside the devices by the cell above. With
+``-contents`` the procedure sees the n-well of the contents and refuses a
+margin that would put the n-well ring closer to it than the 1.27 um of
+nwell.2a, naming the margin needed. A cell whose n-well reaches its bounding
+box, such as a pfet pair, needs 1.27 um. In ``tests/compose.test`` a pfet pair
+of 2.28/0.65 (4 units of 3 fingers, ABBA) is refused at 1.2 um and 1.265 um,
+drawn clean by Magic's DRC at 1.27 um, and the same ring drawn with
+``-region`` 5 nm closer than that beside the pair has DRC errors. With
+``-region`` the 0.6 um minimum stays, and a region that will hold n-well needs
+the same 1.27 um from it (``enclosure_np`` uses 1.3 um).
+
+A deep n-well in the contents merges with the enclosure's. A cell drawn inside
+``prims::enclosure`` has the p-tap guard ring outside its deep n-well, so it
+can never merge its well with a neighbour's.
 
 prims::mimarray
 ---------------
@@ -315,8 +407,9 @@ A grounded met2 plate lies under every unit, dummies included, and reaches out
 to the left and right sides of the p-tap ring, where via1 ties it to VSS. The
 dummy columns reach it through via2 at their ends. With ``-shield 0`` only the
 two side strips under the dummy columns are kept, so the dummies still reach
-VSS. The array is drawn with Magic's DRC off, because the kit's MIM generator
-has crashed with DRC on over large units, and is checked afterwards.
+VSS. The units are painted directly, not taken from the kit's MIM generator.
+Magic's background DRC is held off while the array is painted and put back
+as the caller had it.
 
 .. list-table::
    :header-rows: 1
@@ -344,14 +437,15 @@ has crashed with DRC on over large units, and is checked afterwards.
      - draw the p-tap ring; without it VSS is labelled on the met2 strip
    * - ``-shield``
      - 1
-     - draw the met2 plate under the array
+     - draw the met2 plate under the array. ``-ring 0`` with ``-shield 0`` is
+       refused, because nothing would tie the right dummy column
    * - ``-nets``
      - ``ring VSS``
      - net names by key: ``ring``, and ``GROUP.top`` and ``GROUP.bottom``,
        whose defaults are the upper-case group name with ``_T`` and ``_B``
-   * - ``-kit``
-     - the loaded one
-     - must be sky130A
+   * - ``-kit``, ``-replace``
+     - the loaded one, 0
+     - as for the pair
 
 Signed-off cells
 ----------------
@@ -360,6 +454,13 @@ Signed-off cells
 deck and Magic's full rules, LVS against the schematic with device sizes,
 extraction, and the ring and shield check through the fault
 ``removed_guard_ring``.
+
+Extraction is flat, as signoff does it. A hierarchical extraction of a shielded
+cell is wrong, because the units carry no tap of their own. In one of
+``pair_n`` (Magic's ``extract all`` and ``ext2spice hierarchy on``) the unit
+subcircuit has its nfet's body on VSUBS, which is none of its ports, so nothing
+ties the bodies to the p-tap ring. A cell that places primitives must be
+extracted flat too.
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +516,9 @@ extraction, and the ring and shield check through the fault
      - CS2_T CS2_B CDAC2A_T CDAC2A_B CDAC2B_T CDAC2B_B CI2_T CI2_B VSS
    * - ``enclosure_np``
      - one nfet_01v8_lvt 2/0.5 in a p-tap ring (VPW) and one pfet_01v8_lvt
-       2/0.5 in an n-well, inside ``prims::enclosure``
+       2/0.5 in an n-well, drawn unlabelled in ``enclosure_np_core`` and
+       placed with ``prims::enclosure -contents``; the top cell labels every
+       pin
      - ND NG NS VPW PD PG PS VDD VSS
 
 The OTA can take ``pair_ps`` as its input pair. Its GDS bounding box in
@@ -768,10 +871,14 @@ is 0.091 % for a 5.15 um square, so Cs1/Ci1 should spread by 0.036 % and
 Cdac1/Cs1 by 0.056 % in sigma, and the two halves by 0.091 %. Over the 40
 samples, taken from signoff's run logs, Cs1/Ci1 spread by 0.032 % and
 Cdac1/Cs1 by 0.041 %, and the half error averaged 0.079 % (0.8 sigma for a
-normal spread of 0.091 % would be 0.073 %) with 0.224 % at most. The older
-model under ``libs.ref`` gives a unit 2.8 % over the square root of the area,
-six times more, and would put the Cdac1/Cs1 sigma near 0.33 %, still inside
-1 % at 3 sigma.
+normal spread of 0.091 % would be 0.073 %) with 0.224 % at most. The 1 % at 3
+sigma holds under that model only. The kit's older cap_mim_m3_1 model under ``libs.ref``
+(read, not run here) gives the
+capacitance a sigma of 2.8 % over the square root of the area in um2, area and
+perimeter terms together. Its side is the drawn 5 um less 0.025 um (m3_dw at
+tt), so a unit spreads by 0.563 %, six times more, and Cdac1/Cs1 (4 units
+against 8) by 0.563 % times the square root of 1/4 + 1/8, 0.345 %. Its
+3 sigma, 1.03 %, is just over the 1 % limit.
 
 Cross-checks
 ~~~~~~~~~~~~

@@ -24,6 +24,9 @@ proc prims::mimarray_check {p} {
     prims::check_count prims::mimarray columns $columns 0
     prims::check_flag prims::mimarray ring $ring
     prims::check_flag prims::mimarray shield $shield
+    if {!$ring && !$shield} {
+        prims::fail prims::mimarray "ring and shield: with both 0 the right dummy column has no tie; keep the ring or the shield"
+    }
     if {![llength $groups] || [llength $groups] % 2} {
         prims::fail prims::mimarray "groups: give name and unit count pairs"
     }
@@ -48,6 +51,7 @@ proc prims::mimarray_check {p} {
     if {$columns && ($columns - $needed) % 2} {
         prims::fail prims::mimarray "columns: $columns leaves an odd number of spare columns, which cannot sit symmetrically"
     }
+    prims::check_nets prims::mimarray $nets [dict keys $names]
     dict for {key name} $nets {
         if {![dict exists $names $key]} {
             prims::fail prims::mimarray "nets: unknown net key '$key'"
@@ -232,14 +236,23 @@ proc prims::mim_bottom_route {x unit index} {
     prims::via2 $xc $bus
 }
 
+# Background DRC is held off while the array is painted, since it would
+# recheck the plates after each rectangle. The caller's setting is put back.
+proc prims::mimarray_draw {cell p names} {
+    set checking [drc status]
+    drc off
+    try {
+        prims::mimarray_paint $cell $p $names
+    } finally {
+        if {$checking} { drc on }
+    }
+}
+
 # Columns left to right: a dummy column, the pattern (spare columns are
 # dummies too) and a dummy column. Each group has one bus for its top
 # plates and one for its bottom plates, in the order the groups are given,
 # with its pins at the left end.
-proc prims::mimarray_draw {cell p names} {
-    # The kit's MIM generator has crashed with DRC on over large units, so
-    # the array is drawn with DRC off and checked afterwards.
-    drc off
+proc prims::mimarray_paint {cell p names} {
     dict with p {}
     dict with prims::mim {}
     set pattern [prims::mimarray_pattern $groups $rows $columns]

@@ -14,7 +14,7 @@ proc prims::mirror_check {p} {
     }
     set shortest [expr {$type eq "p" ? 0.35 : 0.15}]
     foreach {name value minimum} [list w $w 0.42 l $l $shortest wc $wc 0.42 lc $lc $shortest] {
-        prims::check_number prims::mirror $name $value $minimum
+        prims::check_size prims::mirror $name $value $minimum
     }
     if {[llength $units] != 2} {
         prims::fail prims::mirror "units: '$units' must be two counts, input and output"
@@ -29,6 +29,7 @@ proc prims::mirror_check {p} {
     }
     prims::check_flag prims::mirror ring $ring
     prims::check_flag prims::mirror shield $shield
+    prims::check_nets prims::mirror $nets {in out vc g s ring shield}
 
     set body [expr {$type eq "n" ? "VSS" : "VDD"}]
     set names [dict merge [dict create in IN out OUT vc VC s $body ring $body shield VDD] $nets]
@@ -38,11 +39,6 @@ proc prims::mirror_check {p} {
     if {$type eq "p"} {
         # the n-well over deep n-well is one node with the pfet body
         dict set names shield [dict get $names ring]
-    }
-    foreach key [dict keys $names] {
-        if {$key ni {in out vc g s ring shield}} {
-            prims::fail prims::mirror "nets: unknown net key '$key'"
-        }
     }
     return $names
 }

@@ -13,23 +13,20 @@ proc prims::pair_pattern {order units} {
     list $first [lmap kind $first {expr {$kind eq "A" ? "B" : "A"}}]
 }
 
-proc prims::pair {cell args} {
-    set p [prims::options prims::pair {
-        type n w 2 l 0.5 units 4 fingers 1 order abba dummies 1
+proc prims::pair_defaults {} {
+    dict create type n w 2 l 0.5 units 4 fingers 1 order abba dummies 1 \
         ring 1 shield 1 kit {} nets {}
-    } $args]
-    dict with p {}
+}
 
+# Returns the net names
+proc prims::pair_check {p} {
+    dict with p {}
     prims::check_kit prims::pair $kit
     if {$type ni {n p}} {
         prims::fail prims::pair "type: '$type' must be n or p"
     }
-    prims::check_number prims::pair w $w 0.42
-    if {$type eq "p"} {
-        prims::check_number prims::pair l $l 0.35
-    } else {
-        prims::check_number prims::pair l $l 0.15
-    }
+    prims::check_size prims::pair w $w 0.42
+    prims::check_size prims::pair l $l [expr {$type eq "p" ? 0.35 : 0.15}]
     prims::check_count prims::pair units $units 0 1
     prims::check_count prims::pair fingers $fingers 1
     prims::check_count prims::pair dummies $dummies 0
@@ -41,19 +38,23 @@ proc prims::pair {cell args} {
     }
     prims::check_flag prims::pair ring $ring
     prims::check_flag prims::pair shield $shield
+    prims::check_nets prims::pair $nets {da db ga gb s ring shield}
+
     set body [expr {$type eq "n" ? "VSS" : "VDD"}]
     set names [dict merge [dict create da DA db DB ga GA gb GB s S ring $body shield VDD] $nets]
     if {$type eq "p" && [dict get $names shield] ne [dict get $names ring]} {
         # the n-well over deep n-well is one node with the pfet body
         dict set names shield [dict get $names ring]
     }
-    foreach key [dict keys $names] {
-        if {$key ni {da db ga gb s ring shield}} {
-            prims::fail prims::pair "nets: unknown net key '$key'"
-        }
-    }
+    return $names
+}
 
-    load $cell -silent
+proc prims::pair {cell args} {
+    prims::generate pair $cell $args
+}
+
+proc prims::pair_draw {cell p names} {
+    dict with p {}
     set unit [prims::unit $cell $type $w $l $fingers]
     lassign [dict get $unit box] bx1 by1 bx2 by2
     lassign [dict get $unit diffusion] dx1 dy1 dx2 dy2
@@ -110,8 +111,12 @@ proc prims::pair {cell args} {
 
     # spines join the bus segments of each net at both ends
     prims::spines $buses $spinenets 0 $rowwidth
+    prims::pair_enclose $p $names $unit $buses $rows $left $right $rowwidth $pitch
+}
 
-    # ring around everything drawn so far
+# Ring around everything drawn so far, dummy ties, wells and pins
+proc prims::pair_enclose {p names unit buses rows left right rowwidth pitch} {
+    dict with p {}
     set ylow [tcl::mathfunc::min {*}[lmap {n r} $buses {lindex $r 1}]]
     set yhigh [tcl::mathfunc::max {*}[lmap {n r} $buses {lindex $r 3}]]
     set clear 0.6
@@ -130,7 +135,5 @@ proc prims::pair {cell args} {
     }
 
     prims::ring_and_well $type $outer $ring $shield [dict get $names ring] [dict get $names shield]
-
     prims::bus_pins $buses $names
-    return $cell
 }

@@ -10,18 +10,17 @@ proc prims::switch_check {p} {
     dict with p {}
     prims::check_kit prims::switch $kit
     foreach {name value minimum} [list wn $wn 0.42 ln $ln 0.15 wp $wp 0.42 lp $lp 0.35] {
-        prims::check_number prims::switch $name $value $minimum
+        prims::check_size prims::switch $name $value $minimum
     }
     prims::check_count prims::switch unitsn $unitsn 1
     prims::check_count prims::switch unitsp $unitsp 1
     prims::check_count prims::switch fingers $fingers 1
     prims::check_flag prims::switch ring $ring
     prims::check_flag prims::switch shield $shield
+    prims::check_nets prims::switch $nets {a b clk clkb vss vdd}
     set names [dict merge [dict create a A b B clk CLK clkb CLKB vss VSS vdd VDD] $nets]
-    foreach key [dict keys $names] {
-        if {$key ni {a b clk clkb vss vdd}} {
-            prims::fail prims::switch "nets: unknown net key '$key'"
-        }
+    if {[dict get $names vss] eq [dict get $names vdd]} {
+        prims::fail prims::switch "nets: vss and vdd are both [dict get $names vdd]; the p-tap and n-tap rings need two rails"
     }
     return $names
 }

@@ -2,10 +2,12 @@
 
 # kind p draws p-tap (psubdiff) for a p-well body, kind n draws n-tap
 # (nsubdiff), which must sit in n-well.  x1 y1 x2 y2 is the outer edge.
-proc prims::tapring {kind x1 y1 x2 y2 net {width 0.5}} {
+# With pin 0 the ring is left unlabelled, for a parent to label.
+proc prims::tapring {kind x1 y1 x2 y2 net {width 0.5} {pin 1}} {
     set tap [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
     set inner [expr {($width - 0.17) / 2.0}]
+    lappend prims::rings $net
 
     foreach side [prims::ring_sides $x1 $y1 $x2 $y2 $width] {
         prims::paint $tap {*}$side
@@ -19,8 +21,10 @@ proc prims::tapring {kind x1 y1 x2 y2 net {width 0.5}} {
     }
 
     # pin in the middle of the lower side
-    set middle [expr {($x1 + $x2) / 2.0}]
-    prims::pin $net metal1 [expr {$middle - 0.25}] $y1 [expr {$middle + 0.25}] [expr {$y1 + $width}]
+    if {$pin} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        prims::pin $net metal1 [expr {$middle - 0.25}] $y1 [expr {$middle + 0.25}] [expr {$y1 + $width}]
+    }
 }
 
 proc prims::ring_sides {x1 y1 x2 y2 width} {

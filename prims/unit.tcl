@@ -6,7 +6,7 @@ proc prims::unit {parent type w l fingers} {
     set device [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__pfet_01v8_lvt"}]
     load $parent -silent
     set before [cellname list children $parent]
-    magic::box 0 0 0 0
+    box values 0um 0um 0um 0um
     magic::gencell sky130::$device prims_unit_probe w $w l $l nf $fingers m 1 \
         guard 0 full_metal 1 topc 1 botc 1
     load $parent -silent
@@ -70,8 +70,7 @@ proc prims::unit {parent type w l fingers} {
 
     # cell box of the generated device
     load $def -silent
-    select top cell
-    set bbox [lmap v [magic::box values] {expr {$v * 0.005}}]
+    set bbox [prims::cell_box $def]
     load $parent -silent
     return [dict create def $def box $bbox columns $columns top $top bottom $bottom \
         gates [lsort -real -index 0 $gates] diffusion [list $dx1 $dy1 $dx2 $dy2]]

@@ -3,6 +3,8 @@
 namespace eval prims {
     variable kit sky130A
     variable grid 0.005
+    variable device_grid 0.01
+    variable rings {}
     variable probes 0
 }
 
@@ -12,28 +14,155 @@ proc prims::fail {procname message} {
 
 # Options come as -name value pairs over a dict of defaults.
 proc prims::options {procname defaults arguments} {
-    if {[llength $arguments] % 2} {
-        prims::fail $procname "options must come in -name value pairs"
-    }
     set result $defaults
-    foreach {key value} $arguments {
+    set known [join [lmap k [dict keys $defaults] {string cat - $k}] {, }]
+    for {set i 0} {$i < [llength $arguments]} {incr i 2} {
+        set key [lindex $arguments $i]
         set name [string range $key 1 end]
         if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
-            prims::fail $procname "unknown option $key (known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }])"
+            prims::fail $procname "unknown option $key (known: $known)"
         }
-        dict set result $name $value
+        if {$i + 1 >= [llength $arguments]} {
+            prims::fail $procname "option $key has no value"
+        }
+        dict set result $name [lindex $arguments [expr {$i + 1}]]
     }
     return $result
 }
 
-# Draws cell with the primitive name from its _defaults, _check and _draw
-# procedures, as the kit's device generators are split
+proc prims::check_cell {procname cell} {
+    if {$cell eq "" || [string index $cell 0] eq "-"} {
+        prims::fail $procname "cell: give the new cell's name first, before the options (got '$cell')"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+        prims::fail $procname "cell: '$cell' must be letters, digits and underscores"
+    }
+}
+
+# Net renames come as key and name pairs over the procedure's own keys.
+proc prims::check_nets {procname nets keys} {
+    if {[catch {dict size $nets}] || [llength $nets] % 2} {
+        prims::fail $procname "nets: '$nets' must be key and net name pairs"
+    }
+    foreach key [dict keys $nets] {
+        if {$key ni $keys} {
+            prims::fail $procname "nets: unknown net key '$key' (known: [join $keys {, }])"
+        }
+    }
+}
+
+# Draws the cell from the procedure's _defaults, _check and _draw parts, as
+# the kit's device generators are split. The drawing goes into a scratch
+# cell first, so that a failure leaves Magic's cell list and the edit cell
+# as they were. A cell that already exists is emptied and drawn again only
+# once the scratch drawing has succeeded.
 proc prims::generate {name cell arguments} {
-    set p [prims::options prims::$name [prims::${name}_defaults] $arguments]
-    set names [prims::${name}_check $p]
+    set procname prims::$name
+    prims::check_cell $procname $cell
+    set defaults [dict merge [prims::${name}_defaults] {replace 0}]
+    set p [prims::options $procname $defaults $arguments]
+    prims::check_flag $procname replace [dict get $p replace]
+    set before [cellname list allcells]
+    set edit [cellname list self]
+    if {[catch {prims::${name}_check $p} names options]} {
+        prims::restore $before $edit
+        return -options $options $names
+    }
+    if {$cell in $before && ![dict get $p replace] && ![prims::cell_empty $cell]} {
+        load $edit -silent
+        prims::fail $procname "cell: $cell already holds layout; give another name or -replace 1"
+    }
+
+    set draft [prims::scratch_name prims_draft $before]
+    if {[catch {prims::draw $name $draft $p $names} message options]} {
+        prims::restore $before $edit
+        return -options $options $message
+    }
+    if {$cell ni $before} {
+        cellname rename $draft $cell
+    } elseif {[catch {
+        prims::empty $cell
+        prims::draw $name $cell $p $names
+    } message options]} {
+        prims::restore $before $edit
+        return -options $options $message
+    }
+    prims::tidy $before $cell
+    load $cell -silent
+    return $cell
+}
+
+proc prims::draw {name cell p names} {
+    variable rings {}
     load $cell -silent
     prims::${name}_draw $cell $p $names
-    return $cell
+    load $cell -silent
+    property prims_rings [lsort -unique $prims::rings]
+}
+
+proc prims::scratch_name {prefix cells} {
+    variable probes
+    while {[set name ${prefix}_[incr probes]] in $cells} {}
+    return $name
+}
+
+proc prims::cell_empty {cell} {
+    load $cell -silent
+    box values -100000um -100000um 100000um 100000um
+    select area
+    set found [what -list]
+    select clear
+    expr {[join $found ""] eq ""}
+}
+
+# An area selection misses instances that are expanded, so they are
+# deleted one by one.
+proc prims::empty {cell} {
+    load $cell -silent
+    box values -100000um -100000um 100000um 100000um
+    select area
+    delete
+    foreach instance [cellname list childinst $cell] {
+        select cell $instance
+        delete
+    }
+    select clear
+    if {![prims::cell_empty $cell]} {
+        error "prims: cell $cell could not be emptied"
+    }
+}
+
+# Cells made by a call and not used by the cell it drew are deleted,
+# parents before their children, since Magic keeps a cell that is in use.
+proc prims::tidy {before cell} {
+    set keep [concat [list $cell] [cellname list children $cell]]
+    prims::drop [lmap extra [cellname list allcells] {
+        expr {$extra ni $before && $extra ni $keep ? $extra : [continue]}
+    }]
+}
+
+proc prims::restore {before edit} {
+    load $edit -silent
+    prims::drop [lmap extra [cellname list allcells] {
+        expr {$extra ni $before ? $extra : [continue]}
+    }]
+}
+
+proc prims::drop {cells} {
+    while {[llength $cells]} {
+        set left {}
+        foreach extra $cells {
+            if {[llength [cellname list parents $extra]]} {
+                lappend left $extra
+            } else {
+                cellname delete $extra -noprompt
+            }
+        }
+        if {[llength $left] == [llength $cells]} {
+            error "prims: cells [join $left {, }] are still in use and were not deleted"
+        }
+        set cells $left
+    }
 }
 
 proc prims::check_kit {procname kit} {
@@ -47,16 +176,24 @@ proc prims::check_kit {procname kit} {
     }
 }
 
-proc prims::check_number {procname name value minimum} {
+proc prims::check_number {procname name value minimum {grid ""}} {
+    if {$grid eq ""} { set grid $prims::grid }
     if {![string is double -strict $value]} {
         prims::fail $procname "$name: '$value' is not a number"
     }
     if {$value < $minimum} {
         prims::fail $procname "$name: $value um is under the $minimum um minimum"
     }
-    if {abs($value / $prims::grid - round($value / $prims::grid)) > 1e-6} {
-        prims::fail $procname "$name: $value um is off the $prims::grid um grid"
+    if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+        prims::fail $procname "$name: $value um is off the $grid um grid"
     }
+}
+
+# A W or L that the kit's device generator draws. It rounds both up to
+# 10 nm, so a size on the 5 nm grid alone would be drawn larger than asked
+# and fail LVS.
+proc prims::check_size {procname name value minimum} {
+    prims::check_number $procname $name $value $minimum $prims::device_grid
 }
 
 proc prims::check_count {procname name value minimum {even 0}} {
@@ -74,12 +211,21 @@ proc prims::check_flag {procname name value} {
     }
 }
 
+# Bounding box of a cell in um; Magic's internal unit is 5 nm here
+proc prims::cell_box {cell} {
+    load $cell -silent
+    select top cell
+    set box [lmap v [box values] {expr {$v * 0.005}}]
+    select clear
+    return $box
+}
+
 proc prims::snap {value} {
     format %.3f [expr {round($value / $prims::grid) * $prims::grid}]
 }
 
 proc prims::area {x1 y1 x2 y2} {
-    magic::box [prims::snap $x1]um [prims::snap $y1]um [prims::snap $x2]um [prims::snap $y2]um
+    box values [prims::snap $x1]um [prims::snap $y1]um [prims::snap $x2]um [prims::snap $y2]um
 }
 
 proc prims::paint {layer x1 y1 x2 y2} {
@@ -103,21 +249,10 @@ proc prims::name {net layer x1 y1 x2 y2} {
 # Rectangles of one layer in a cell, merged into touching groups and
 # returned as bounding boxes in um.  Magic is asked by flattening a copy
 # and reading the saved text, because it has no command that lists paint.
+# The copy is saved outside the caller's folder, and saving renames the
+# cell to its path, which is the name it is deleted under.
 proc prims::shapes {cell layer parent} {
-    set folder [file join [pwd] build tmp prims_[pid]]
-    file mkdir $folder
-    variable probes
-    set flat prims_flat_[incr probes]
-    load $cell -silent
-    flatten $flat
-    load $flat -silent
-    save [file join $folder $flat]
-    load $parent -silent
-    cellname delete $flat
-    set handle [open [file join $folder $flat.mag]]
-    set text [read $handle]
-    close $handle
-    file delete -force $folder
+    set text [prims::flat_text $cell $parent]
 
     # one lambda is 0.01 um, and magscale divides it further
     set scale 0.01
@@ -133,6 +268,26 @@ proc prims::shapes {cell layer parent} {
         }
     }
     return [prims::merge_touching $rects]
+}
+
+proc prims::flat_text {cell parent} {
+    variable probes
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base prims_[pid]_[incr probes]]
+    file mkdir $folder
+    set flat [prims::scratch_name prims_flat [cellname list allcells]]
+    load $cell -silent
+    flatten $flat
+    load $flat -silent
+    save [file join $folder $flat]
+    set saved [cellname list self]
+    load $parent -silent
+    cellname delete $saved -noprompt
+    set handle [open [file join $folder $flat.mag]]
+    set text [read $handle]
+    close $handle
+    file delete -force $folder
+    return $text
 }
 
 proc prims::merge_touching {rects} {

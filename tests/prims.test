@@ -30,8 +30,8 @@ test prims-5 {nfet L just under 0.15 um is refused} -body { result pair_nfet_l_s
 test prims-6 {W at 0.42 um is accepted} -body { result pair_w_at_limit } -result ok
 test prims-7 {W just under 0.42 um is refused} -body { result pair_w_narrow } \
     -match glob -result "error: prims::pair: w: 0.415 um is under the 0.42 um minimum"
-test prims-8 {W off the grid is refused} -body { result pair_w_off_grid } \
-    -match glob -result "error: prims::pair: w: 0.4321 um is off the 0.005 um grid"
+test prims-8 {W off the 10 nm device grid is refused} -body { result pair_w_off_grid } \
+    -match glob -result "error: prims::pair: w: 0.4321 um is off the 0.01 um grid"
 test prims-9 {odd unit count is refused} -body { result pair_units_odd } \
     -match glob -result "error: prims::pair: units: 3 must be even and non-zero*"
 test prims-10 {zero unit count is refused} -body { result pair_units_zero } \
@@ -95,7 +95,7 @@ test prims-39 {mirror: unknown order is refused} -body { result mirror_order_unk
 test prims-40 {mirror: a process other than sky130A is refused} -body { result mirror_kit_nokit } \
     -match glob -result "error: prims::mirror: kit: process nokit is not supported, only sky130A"
 test prims-41 {mirror: unknown net key is refused} -body { result mirror_net_unknown } \
-    -match glob -result "error: prims::mirror: nets: unknown net key 'drain'"
+    -match glob -result "error: prims::mirror: nets: unknown net key 'drain'*"
 test prims-42 {a good switch is drawn} -body { result switch_good } -result ok
 test prims-43 {switch: pfet L 0.3 um is refused} -body { result switch_pfet_l_short } \
     -match glob -result "error: prims::switch: lp: 0.3 um is under the 0.35 um minimum"
@@ -158,7 +158,7 @@ test prims-76 {mim: an odd number of spare columns is refused} -body { result mi
 test prims-77 {mim: a process other than sky130A is refused} -body { result mim_kit_nokit } \
     -result "error: prims::mimarray: kit: process nokit is not supported, only sky130A"
 test prims-78 {mim: unknown net key is refused} -body { result mim_net_unknown } \
-    -result "error: prims::mimarray: nets: unknown net key 'b.top'"
+    -result "error: prims::mimarray: nets: unknown net key 'b.top' (known: ring, a.top, a.bottom)"
 test prims-79 {mim: shield flag must be 0 or 1} -body { result mim_shield_flag } \
     -result "error: prims::mimarray: shield: 'on' must be 0 or 1"
 

@@ -7,15 +7,24 @@ fs 2.048 MHz and OSR 64, laid out whole and signed off after extraction.
 The library, `prims`, draws common-centroid pairs and wide-swing cascode mirrors
 of nfet_01v8_lvt and pfet_01v8_lvt, CMOS switches, deep n-well enclosures
 with their guard rings, and cap_mim_m3_1 unit arrays with dummies and a met2
-shield. In Magic with sky130A loaded:
+shield. Start Magic with the kit's startup file:
+
+```sh
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+and give the package folder by its full name, so that it is found from any folder:
 
 ```tcl
-lappend auto_path prims
+lappend auto_path /path/to/brovek/prims
 package require prims
 prims::pair my_pair -type p -w 4 -l 0.5 -units 4 -order abba -dummies 1
 ```
 
-`doc/prims.rst` explains the procedures and their parameters.
+Each procedure returns the cell's name, refuses a name that already holds layout
+unless given `-replace 1`, and leaves nothing behind when it fails.
+`doc/prims.rst` explains the procedures, their parameters and how to place the
+cells side by side.
 
 ## Building and testing
 
