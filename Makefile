@@ -6,7 +6,11 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 SIGNOFF = signoff
 
 PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail mim_int1 mim_int2
-CELLS = $(PRIM_CELLS) enclosure_np
+# The ring check cannot follow a parent's labels to its instances' rings
+# yet (issue 18), so composite stays out of check-rings
+RING_CELLS = $(PRIM_CELLS) enclosure_np
+CELLS = $(RING_CELLS) composite
+COMPOSITE_PARTS = pair_ps mirror_p mirror_n switch_midrail
 GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)
 STUDIES = transfer osr spread swing compare sinc bench
@@ -29,6 +33,12 @@ build/gds/enclosure_np.gds: cells/enclosure_np.tcl layout/enclosure_np.tcl $(PRI
 		{ grep -A20 "layout failed" build/logs/layout_enclosure_np.log; exit 1; }
 	@test -s $@ && echo "layout enclosure_np"
 
+build/gds/composite.gds: cells/composite.tcl layout/composite.tcl $(COMPOSITE_PARTS:%=cells/%.tcl) $(PRIMS)
+	@mkdir -p build/logs
+	@$(MAGIC) layout/composite.tcl > build/logs/layout_composite.log 2>&1 || \
+		{ grep -A20 "layout failed" build/logs/layout_composite.log; exit 1; }
+	@test -s $@ && echo "layout composite"
+
 extract: layouts
 	$(SIGNOFF) extract signoff/prims.toml
 
@@ -36,7 +46,7 @@ test: layouts extract
 	tclsh tests/all.tcl
 
 check-rings: layouts
-	@entries=$$(for cell in $(CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
+	@entries=$$(for cell in $(RING_CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
 		RINGS_GDS_DIR=build/gds RINGS_CELLS="$$entries" \
 		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[^ ]+: (pass|fail)|^rings' ; \
 		exit $${PIPESTATUS[0]}

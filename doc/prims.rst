@@ -447,6 +447,206 @@ as the caller had it.
      - the loaded one, 0
      - as for the pair
 
+Placement
+---------
+
+Cells are placed side by side by their wells, not by their bounding boxes.
+``prims::info CELL`` reads a drawn cell in Magic and returns what the parent
+needs, in um and in the cell's own coordinates:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60
+
+   * - Key
+     - Contents
+   * - ``bbox``
+     - ``x1 y1 x2 y2`` of every painted shape, subcells included
+   * - ``dnwell``
+     - a list of deep n-well boxes, touching rectangles merged
+   * - ``nwell``
+     - a list of n-well boxes, merged the same way
+   * - ``keepout``
+     - a dict with the keys ``dnwell`` and ``nwell``, each a list of boxes
+       where another cell's deep n-well or n-well must not reach unless it
+       merges with this cell's own
+   * - ``rings``
+     - the ring nets, from the ``prims_rings`` record the procedure left on
+       the cell
+   * - ``pins``
+     - one dict per port label, with ``net``, ``layer`` (Magic's name, such
+       as ``metal3``) and ``rect``
+
+The keep-outs are grown from the cell's own wells by the kit's rules, which
+Magic's tech file names. Another deep n-well must stay 6.3 um from the deep
+n-well (dnwell.3, called dnwell.2 in the KLayout deck) and 4.5 um from the
+n-well (nwell.7, deep n-well to an n-well outside it, which only Magic
+checks). Another n-well must stay 1.27 um from the n-well (nwell.2a) and
+4.5 um from the deep n-well (nwell.7). A box that lies inside another of its
+kind is dropped, so for the signed-off shielded cells, whose n-well reaches
+0.40 to 0.45 um past the deep n-well, the ``dnwell`` keep-out is exactly the
+deep n-well grown by 6.3 um. The rules do not look at nets. Two
+wells of one net either overlap or touch, and so merge, or they keep the same
+distance as wells of different nets.
+
+A cell read from GDS has no ``prims_rings`` record, and ``prims::info``
+refuses it by name unless it is given ``-rings {VSS VDD}``. A cell that is
+not in Magic's cell list, an unknown option and a ring list that is not a Tcl
+list are refused as well. The call clears the selection, and it leaves Magic's
+cell list, the loaded cell and the working folder as they were. Its scratch
+copies go under ``$TMPDIR`` (``/tmp`` when unset). Note that inside the
+``prims`` namespace the command hides Tcl's own ``info``, so code there must
+write ``::info``.
+
+Wells of neighbouring cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deep n-wells of different nets keep 6.3 um between them. Deep n-wells of one
+net are merged, either by overlapping or touching, or by deep n-well that the
+parent paints over the seam between them. A slot between them, however
+narrow, fails dnwell.3. Tap rings are never shared between cells, because the
+rings' contacts are not on a common pitch. With one n-tap ring side of
+``mirror_p`` drawn over one of ``mirror_n`` (1.625 um of overlap between the
+boxes) Magic reports the subcell overlap, and a scratch ``signoff run --only
+drc`` on that pair (not committed) failed licon.2 and mcon.2 in both decks.
+
+The n-tap rings also limit how far two cells can overlap. ``mirror_n`` and
+``switch_midrail`` keep their n-tap rings 0.075 um inside their deep n-wells,
+so with the deep n-wells touching the two rings are 0.15 um apart and fail
+diff/tap.3 and li.3. Such cells are placed with a seam between the deep
+n-wells that the parent fills, at least 0.12 um wide so that the rings keep
+the 0.27 um of diff/tap.3. ``mirror_p`` keeps its ring 0.2 um inside, so it
+can touch either of them.
+
+``pair_ps`` never shares its well. Its n-well, its deep n-well and its ring
+are all S. Drawn with its box abutting the box of ``mirror_p``, its n-well
+merges with the VDD n-well of the mirror. In a scratch ``signoff run --only
+drc,lvs`` on that placement (not committed) both decks reported only the deep
+n-well spacing (three dnwell.3 in Magic, one dnwell.2 in KLayout), and only
+LVS of the parent found the short (``the ports S and VDD are shorted``). It is
+placed at its keep-out from every neighbour.
+
+A cell inside ``prims::enclosure`` cannot merge its well with a neighbour's,
+because the enclosure's p-tap guard ring lies outside its deep n-well.
+
+Distances between boxes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The deep n-wells of ``pair_ps`` and ``mirror_p`` sit 0.40 um inside their
+bounding boxes, and those of ``mirror_n`` and ``switch_midrail`` 0.45 um. The
+distance that two cells need between their boxes therefore depends on the
+pair. The table gives Magic's full DRC in ``tests/placement.test``, with the
+boxes' lower edges level. These figures hold only for these insets and are
+examples, not rules. A cell with another inset needs another distance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 40
+
+   * - Cells
+     - Between boxes (um)
+     - Magic DRC
+   * - ``pair_ps``, ``mirror_n``
+     - 5.45 apart
+     - clean
+   * - ``pair_ps``, ``mirror_n``
+     - 5.40 apart
+     - dnwell.3
+   * - ``pair_ps``, ``mirror_p``
+     - 5.45 apart
+     - dnwell.3
+   * - ``pair_ps``, ``mirror_p``
+     - 5.50 apart
+     - clean
+   * - ``mirror_p``, ``mirror_n``
+     - 0.85 overlap
+     - clean (the deep n-wells touch)
+   * - ``mirror_p``, ``mirror_n``
+     - 0.80 overlap
+     - dnwell.3 (a 0.05 um slot)
+   * - ``mirror_p``, ``switch_midrail``
+     - 0.85 overlap
+     - clean
+   * - ``mirror_n``, ``switch_midrail``
+     - 0.85 overlap
+     - diff/tap.3 and dnwell.3
+   * - ``mirror_n``, ``switch_midrail``
+     - 0.90 overlap
+     - diff/tap.3 and li.3 (the deep n-wells touch)
+
+The composite
+~~~~~~~~~~~~~
+
+``composite`` is the worked example and a signed-off cell. It places
+``pair_ps``, ``mirror_p``, ``mirror_n`` and ``switch_midrail`` in one row.
+``cells/composite.tcl`` lists the parts, each drawn from its own cell's sizes
+with its nets renamed, and ``layout/composite.tcl`` draws it. Every deep
+n-well's lower edge is on y 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 26 44
+
+   * - Instance
+     - Origin (um)
+     - Deep n-well x (um)
+     - Placed by
+   * - ``xpair``
+     - 0, 1.3
+     - -5.08 to 118.56
+     - first in the row
+   * - ``xmirror_p``
+     - 127.14, 1.3
+     - 124.86 to 155.88
+     - the ``dnwell`` keep-out of ``pair_ps``, 6.3 um
+   * - ``xmirror_n``
+     - 159.66, 2.8
+     - 155.88 to 187.02
+     - touching the deep n-well of ``mirror_p``
+   * - ``xswitch``
+     - 190.52, 4.5
+     - 187.22 to 230.40
+     - a 0.2 um seam that the parent fills with deep n-well
+
+The x of a part on another well is the least at which neither part's wells
+enter the other's keep-out of the same kind, counting only boxes that share
+some height. For ``pair_ps`` and ``mirror_p`` the deep n-well keep-out sets
+it, and the boxes end up 5.50 um apart. The origins above are the ones that
+``make layouts`` prints into ``build/logs/layout_composite.log``.
+
+The parent labels every pin of every part again in its top cell, on the same
+layer and rectangle, because LVS reads the ports of the top cell only. The
+mirrors' pins are renamed PIN, POUT and PVC for ``mirror_p`` and NIN, NOUT and
+NVC for ``mirror_n``. The pair keeps DA, DB, GA, GB and S, the switch A, B,
+CLK and CLKB. The parent also joins the shared rails. A met1 bridge over each
+seam joins the n-tap rings (VDD), and a met3 strap runs from the VSS bus of
+``mirror_n`` to a via stack on the p-tap ring of the switch, since the two
+p-tap rings sit in separate isolated p-wells. Without the strap, LVS in a
+scratch run reported ``the port VSS is open``. Without the bridges LVS still
+passes, because extraction joins VDD through the merged wells, so LVS cannot
+tell whether the parent tied VDD in metal.
+
+``tests/placement.test`` draws the composite at the keep-out (Magic's full
+DRC finds no error), 0.05 um inside it (two dnwell.3 errors, with the deep
+n-wells 6.25 um apart), with the switch's seam closed (diff/tap.3 and li.3),
+at 0.12 um (clean) and 0.115 um (diff/tap.3), and with the parent's deep
+n-well over the seam erased (one dnwell.3). In ``signoff run
+signoff/prims.toml``, which ended SIGNOFF PASS with the composite in its list,
+it passed DRC in both decks, LVS and extraction, with an area of 5920.1 um2
+and 1290.2 fF of extracted wiring. ``prims::info composite`` gives the rings S,
+VDD and VSS, which the layout script records, and two deep n-well boxes, the
+pair's and the merged one of the three VDD cells.
+
+The ring check does not yet follow a parent's labels down to its instances'
+rings, so the composite fails it (``no tap ring tied to label S``, and the
+same for VSS and VDD). It stays out of ``make check-rings``, and its ring
+check in ``tests/placement.test`` is a listed miss until the ring check repair
+of issue 18.
+
+.. figure:: images/composite.png
+
+   composite
+
 Signed-off cells
 ----------------
 
@@ -520,6 +720,10 @@ extracted flat too.
        placed with ``prims::enclosure -contents``; the top cell labels every
        pin
      - ND NG NS VPW PD PG PS VDD VSS
+   * - ``composite``
+     - ``pair_ps``, ``mirror_p``, ``mirror_n`` and ``switch_midrail`` in one
+       row, placed by ``prims::info`` (see Placement)
+     - DA DB GA GB S PIN POUT PVC NIN NOUT NVC A B CLK CLKB VDD VSS
 
 The OTA can take ``pair_ps`` as its input pair. Its GDS bounding box in
 KLayout is 124.44 um by 25 um, and ``signoff run signoff/prims.toml --only

@@ -81,12 +81,12 @@ proc prims::enclosure_contents {contents margin} {
     set needed 0.6
     foreach well $wells {
         foreach inset [prims::insets $well $box] {
-            set needed [expr {max($needed, 1.27 - $inset)}]
+            set needed [expr {max($needed, $prims::nwell_space - $inset)}]
         }
     }
     set needed [expr {ceil($needed / $prims::grid - 1e-6) * $prims::grid}]
     if {$margin < $needed - 1e-9} {
-        prims::fail prims::enclosure "margin: $margin um puts the n-well ring under the 1.27 um of nwell.2a from the n-well of $contents, which needs a margin of [format %.3f $needed] um"
+        prims::fail prims::enclosure "margin: $margin um puts the n-well ring under the $prims::nwell_space um of nwell.2a from the n-well of $contents, which needs a margin of [format %.3f $needed] um"
     }
 }
 

@@ -6,6 +6,12 @@ namespace eval prims {
     variable device_grid 0.01
     variable rings {}
     variable probes 0
+
+    # Well spacings of the kit, in um, as its Magic tech file names them:
+    # dnwell.3, nwell.2a and nwell.7
+    variable dnwell_space 6.3
+    variable nwell_space 1.27
+    variable dnwell_nwell_space 4.5
 }
 
 proc prims::fail {procname message} {
@@ -166,7 +172,7 @@ proc prims::drop {cells} {
 }
 
 proc prims::check_kit {procname kit} {
-    set loaded [expr {[info commands tech] ne "" ? [tech name] : ""}]
+    set loaded [expr {[::info commands tech] ne "" ? [tech name] : ""}]
     if {$kit eq ""} { set kit $loaded }
     if {$kit ne $prims::kit} {
         prims::fail $procname "kit: process $kit is not supported, only $prims::kit"
@@ -252,41 +258,54 @@ proc prims::name {net layer x1 y1 x2 y2} {
 # The copy is saved outside the caller's folder, and saving renames the
 # cell to its path, which is the name it is deleted under.
 proc prims::shapes {cell layer parent} {
-    set text [prims::flat_text $cell $parent]
+    prims::layer_boxes [prims::flat_text $cell $parent] $layer
+}
 
-    # one lambda is 0.01 um, and magscale divides it further
-    set scale 0.01
+# One lambda is 0.01 um, and magscale divides it further
+proc prims::mag_scale {text} {
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        return [expr {0.01 * $numerator / double($denominator)}]
+    }
+    return 0.01
+}
+
+proc prims::layer_boxes {text layer} {
+    set scale [prims::mag_scale $text]
     set rects {}
     set inside 0
     foreach line [split $text \n] {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / double($denominator)}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> section]} {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {
             set inside [expr {$section eq $layer}]
         } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
             lappend rects [list [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
         }
     }
-    return [prims::merge_touching $rects]
+    prims::merge_touching $rects
 }
 
+# The cell flattened with its own labels, as saved text. The selection is
+# cleared first, because with a selection Magic's edit cell name is the
+# selected cell's.
 proc prims::flat_text {cell parent} {
     variable probes
-    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set base [expr {[::info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
     set folder [file join $base prims_[pid]_[incr probes]]
     file mkdir $folder
     set flat [prims::scratch_name prims_flat [cellname list allcells]]
-    load $cell -silent
-    flatten $flat
-    load $flat -silent
-    save [file join $folder $flat]
-    set saved [cellname list self]
-    load $parent -silent
-    cellname delete $saved -noprompt
-    set handle [open [file join $folder $flat.mag]]
-    set text [read $handle]
-    close $handle
-    file delete -force $folder
+    select clear
+    try {
+        load $cell -silent
+        flatten -dotoplabels $flat
+        load $flat -silent
+        save [file join $folder $flat]
+        load $parent -silent
+        cellname delete [file join $folder $flat] -noprompt
+        set handle [open [file join $folder $flat.mag]]
+        set text [read $handle]
+        close $handle
+    } finally {
+        file delete -force $folder
+    }
     return $text
 }
 

@@ -55,16 +55,7 @@ proc units {cell} {
     llength [cellname list childinst $cell]
 }
 
-# Magic's full DRC count on a drawn cell
-proc drc_count {cell} {
-    load $cell -silent
-    select top cell
-    expand
-    drc style drc(full)
-    drc check
-    drc catchup
-    drc list count total
-}
+source [file join [file dirname [info script]] magic_drc.tcl]
 
 proc write_gds {cell} {
     load $cell -silent
@@ -91,7 +82,7 @@ prims::pair my_pair {*}$readme
 measure pair_first {units my_pair}
 refused pair_again {prims::pair my_pair -type p -w 3 -l 0.5 -units 4 -order abba -dummies 1}
 measure pair_again.units {units my_pair}
-measure pair_again.drc {drc_count my_pair}
+measure pair_again.drc {drc_total my_pair}
 measure pair_replace {
     prims::pair my_pair -replace 1 -type p -w 3 -l 0.5 -units 4 -order abba -dummies 1
     prims::pair fresh_pair -type p -w 3 -l 0.5 -units 4 -order abba -dummies 1
@@ -139,7 +130,7 @@ catch {prims::pair t_pfet -type p -w 2.28 -l 0.65 -units 4 -fingers 3 -order abb
 refused enclosure_margin_12 {prims::enclosure t_e12 -contents t_pfet -margin 1.2}
 refused enclosure_margin_1265 {prims::enclosure t_e1265 -contents t_pfet -margin 1.265}
 refused enclosure_margin_127 {prims::enclosure t_e127 -contents t_pfet -margin 1.27}
-measure enclosure_margin_127.drc {drc_count t_e127}
+measure enclosure_margin_127.drc {drc_total t_e127}
 
 # The same wells drawn with -region beside the pair: 5 nm closer is not clean
 proc beside {name margin} {
@@ -153,13 +144,13 @@ proc beside {name margin} {
     load $name -silent
     prims::area $x1 $y1 $x1 $y1
     getcell ${name}_ring
-    drc_count $name
+    drc_total $name
 }
 measure enclosure_beside_127 {beside t_b127 1.27}
 measure enclosure_beside_1265 {expr {[beside t_b1265 1.265] > 0 ? "errors" : "clean"}}
 catch {prims::pair t_nbare -type n -w 1 -l 0.5 -units 2 -shield 0}
 refused enclosure_no_nwell {prims::enclosure t_enw -contents t_nbare -margin 0.6}
-measure enclosure_no_nwell.drc {drc_count t_enw}
+measure enclosure_no_nwell.drc {drc_total t_enw}
 refused enclosure_region_06 {prims::enclosure t_er06 -region {0 0 5 5} -margin 0.6}
 refused enclosure_region_0595 {prims::enclosure t_er0595 -region {0 0 5 5} -margin 0.595}
 

@@ -90,15 +90,10 @@ proc ring_join {cell} {
     return "$buses buses, $stacks stacks"
 }
 
-# Magic's full DRC count on a drawn cell
+source [file join [file dirname [info script]] magic_drc.tcl]
+
 proc drc_count {cell} {
-    load $cell
-    select top cell
-    expand
-    drc style drc(full)
-    drc check
-    drc catchup
-    return "[drc list count total] errors"
+    return "[drc_total $cell] errors"
 }
 
 # Centroids of the input and output units of a mirror row, in slots
