@@ -6,10 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 SIGNOFF = signoff
 
 PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail mim_int1 mim_int2
-# The ring check cannot follow a parent's labels to its instances' rings
-# yet (issue 18), so composite stays out of check-rings
-RING_CELLS = $(PRIM_CELLS) enclosure_np
-CELLS = $(RING_CELLS) composite
+CELLS = $(PRIM_CELLS) enclosure_np composite
 COMPOSITE_PARTS = pair_ps mirror_p mirror_n switch_midrail
 GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)
@@ -46,7 +43,7 @@ test: layouts extract
 	tclsh tests/all.tcl
 
 check-rings: layouts
-	@entries=$$(for cell in $(RING_CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
+	@entries=$$(for cell in $(CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
 		RINGS_GDS_DIR=build/gds RINGS_CELLS="$$entries" \
 		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[^ ]+: (pass|fail)|^rings' ; \
 		exit $${PIPESTATUS[0]}

@@ -1142,35 +1142,33 @@ proc rings::ring_reach {facts targets frame planeItems netVar} {
     return $result
 }
 
-# Why a ring fails as the ring of a net around every target
-proc rings::ring_failures {facts reached count words} {
-    set flags [dict get $reached tap]
-    set inside [llength [lsearch -all -exact $flags 1]]
-    set failures {}
-    if {$inside == 0} {
+# Why a ring is not whole: closed around at least one target, contacted,
+# of one polarity, and with locali and metal1 loops around every target
+# that its tap surrounds. Returns the indices of those targets and the
+# failures.
+proc rings::ring_whole {facts reached words} {
+    set inside [lsearch -all -exact [dict get $reached tap] 1]
+    if {![llength $inside]} {
         if {[llength [dict get $reached sides]]} {
-            lappend failures [list text "open on [sides_text [dict get $reached sides]]"]
-        } else {
-            lappend failures [list text "does not surround any [dict get $words any]"]
+            return [list {} [list "open on [sides_text [dict get $reached sides]]"]]
         }
-    } elseif {$inside < $count} {
-        lappend failures [list outside [lsearch -exact $flags 0] $inside]
-    } else {
-        foreach key {contact polarity} {
-            if {[dict get $facts $key] ne ""} {
-                lappend failures [list text [dict get $facts $key]]
-            }
+        return [list {} [list "does not surround any [dict get $words any]"]]
+    }
+    set failures {}
+    foreach key {contact polarity} {
+        if {[dict get $facts $key] ne ""} {
+            lappend failures [dict get $facts $key]
         }
-        foreach plane {locali metal1} {
-            set loop [dict get $reached $plane]
-            if {![llength $loop]} {
-                lappend failures [list text "has no $plane over it"]
-            } elseif {0 in $loop} {
-                if {[llength [dict get $reached ${plane}Sides]]} {
-                    lappend failures [list text "$plane loop open on [sides_text [dict get $reached ${plane}Sides]]"]
-                } else {
-                    lappend failures [list text "$plane loop does not surround every [dict get $words every]"]
-                }
+    }
+    foreach plane {locali metal1} {
+        set loop [dict get $reached $plane]
+        if {![llength $loop]} {
+            lappend failures "has no $plane over it"
+        } elseif {[llength [lmap k $inside {expr {[lindex $loop $k] ? [continue] : $k}}]]} {
+            if {[llength [dict get $reached ${plane}Sides]]} {
+                lappend failures "$plane loop open on [sides_text [dict get $reached ${plane}Sides]]"
+            } else {
+                lappend failures "$plane loop does not surround every [dict get $words every]"
             }
         }
     }
@@ -1297,12 +1295,24 @@ proc rings::check_layout {layout tech nets shield} {
         lappend ringInfo $facts
     }
 
+    # The well of each target and ring
+    set devices [concat $transistors $capacitors]
+    set samples [concat [lmap device $devices {lindex $device 1 0}] \
+                     [lmap facts $ringInfo {lindex [dict get $facts rects] 0}]]
+    set wells [well_keys [layer_rects $layers nwell] $samples $frame]
+    set devices [lmap device $devices well [lrange $wells 0 [llength $devices]-1] {
+        linsert $device end $well
+    }]
+    set ringInfo [lmap facts $ringInfo well [lrange $wells [llength $devices] end] {
+        dict set facts well $well
+    }]
+
     # Each scope with the transistors and capacitors it holds, its own and
     # its instances'; transistors come first, so they keep their numbers
     set reasons {}
     set scopeIndex 0
     foreach scope $scopes {
-        set scopeReasons [check_scope $scopeIndex $scopes [concat $transistors $capacitors] $ringInfo \
+        set scopeReasons [check_scope $scopeIndex $scopes $devices $ringInfo \
             $nets $shield $planeItems net $frame $dnwell $tech $unit]
         set path [dict get $scope path]
         foreach reason $scopeReasons {
@@ -1311,6 +1321,36 @@ proc rings::check_layout {layout tech nets shield} {
         incr scopeIndex
     }
     return $reasons
+}
+
+# A key per sample rectangle naming its well: the n-well pieces it lies in
+# and those that close around it. A transistor and a ring with one key lie
+# in one n-well, or in one p-well that no n-well divides.
+proc rings::well_keys {nwell samples frame} {
+    set keys [lrepeat [llength $samples] ""]
+    set piece 0
+    foreach group [components $nwell] {
+        set rects [lmap index $group {lindex $nwell $index}]
+        set around [dict get [enclosure $rects [lmap sample $samples {list $sample}] $frame] enclosed]
+        set index 0
+        foreach sample $samples inside $around {
+            set over 0
+            foreach rect $rects {
+                if {[overlapping $sample $rect]} {
+                    set over 1
+                    break
+                }
+            }
+            if {$over} {
+                lset keys $index "[lindex $keys $index] in$piece"
+            } elseif {$inside} {
+                lset keys $index "[lindex $keys $index] around$piece"
+            }
+            incr index
+        }
+        incr piece
+    }
+    return $keys
 }
 
 proc rings::meets {first second} {
@@ -1334,7 +1374,6 @@ proc rings::in_scope {scopes inner outer} {
 
 proc rings::check_scope {index scopes devices ringInfo nets shield planeItems netVar frame dnwell tech unit} {
     upvar 1 $netVar net
-    variable conductorPlanes
 
     set typePlanes [dict get $tech typePlanes]
     set targets {}
@@ -1342,10 +1381,12 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
     set kinds {}
     set names {}
     set numbers [dict create transistor 0 capacitor 0]
+    set targetWells {}
     foreach device $devices {
-        lassign $device box rects scope body kind
+        lassign $device box rects scope body kind well
         if {[in_scope $scopes $scope $index]} {
             lappend targets $rects
+            lappend targetWells $well
             lappend own [expr {$scope == $index ? $body : ""}]
             lappend kinds $kind
             dict incr numbers $kind
@@ -1364,62 +1405,53 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
         set scopeNets [lmap name $nets {if {![labels_net $labels [list $name]]} continue; set name}]
     }
 
-    # Labels of the ring nets
+    # Labels and the nets they sit on
+    set labelledRoots {}
+    set rootsOf {}
+    foreach label $labels {
+        set roots [label_roots $label $typePlanes $planeItems net]
+        lappend rootsOf $roots
+        lappend labelledRoots {*}$roots
+    }
     set labelRoots [dict create]
     set labelProblems [dict create]
     foreach name $scopeNets {
         set found 0
         set roots {}
-        set loose {}
-        foreach label $labels {
+        set loose ""
+        foreach label $labels under $rootsOf {
             if {[dict get $label text] ne $name} {
                 continue
             }
             set found 1
-            set layer [dict get $label layer]
-            set labelRect [dict get $label rect]
-            lassign $labelRect lx1 ly1 lx2 ly2
-            set attached 0
-            set planes {}
-            if {[dict exists $typePlanes $layer]} {
-                set planes [dict get $typePlanes $layer]
-            }
-            foreach plane $conductorPlanes {
-                if {![dict exists $planeItems $plane] || $plane ni $planes} {
-                    continue
-                }
-                foreach item [dict get $planeItems $plane] {
-                    lassign $item member rect
-                    lassign $rect x1 y1 x2 y2
-                    if {$lx1 <= $x2 && $x1 <= $lx2 && $ly1 <= $y2 && $y1 <= $ly2} {
-                        lappend roots [uf_find net $member]
-                        set attached 1
-                    }
-                }
-            }
-            if {!$attached} {
-                lappend loose [center [list $labelRect] $unit]
+            lappend roots {*}$under
+            if {![llength $under] && $loose eq ""} {
+                set loose [center [list [dict get $label rect]] $unit]
             }
         }
         dict set labelRoots $name [lsort -integer -unique $roots]
         if {!$found} {
             dict set labelProblems $name "label $name missing"
         } elseif {![llength $roots]} {
-            dict set labelProblems $name "label $name at [lindex $loose 0] is not on locali or metal"
+            dict set labelProblems $name "label $name at $loose is not on locali or metal"
         }
     }
 
-    # Rings drawn by this scope, judged against its transistors and capacitors
-    set ownRings {}
+    # Rings drawn by this scope or by any instance inside it
+    set candidates {}
     set reached [dict create]
     set ringIndex 0
     foreach facts $ringInfo {
-        if {$index in [dict get $facts owners]} {
-            lappend ownRings $ringIndex
-            dict set reached $ringIndex [ring_reach $facts $targets $frame $planeItems net]
+        foreach owner [dict get $facts owners] {
+            if {[in_scope $scopes $owner $index]} {
+                lappend candidates $ringIndex
+                dict set reached $ringIndex [ring_reach $facts $targets $frame $planeItems net]
+                break
+            }
         }
         incr ringIndex
     }
+    set ownTargets [lsearch -all -not -exact $own ""]
     set reasons {}
 
     # One ring per ring net: two ring labels on one net fail once
@@ -1438,7 +1470,7 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
             }
             lappend shared {*}$common
             set text "labels $name and $other are on one net"
-            foreach ring $ownRings {
+            foreach ring $candidates {
                 if {[meets [dict get [lindex $ringInfo $ring] roots] $common]} {
                     set text "one ring carries labels $name and $other (the ring at [dict get [lindex $ringInfo $ring] where])"
                     break
@@ -1448,6 +1480,8 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
         }
     }
 
+    # Every ring tied to a ring net is judged whole, and with transistors
+    # or capacitors of the scope's own, one of them must surround them all
     foreach name $scopeNets {
         if {[dict exists $labelProblems $name]} {
             lappend reasons [dict get $labelProblems $name]
@@ -1456,7 +1490,7 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
         set roots [dict get $labelRoots $name]
         set tied {}
         set tiedShared 0
-        foreach ring $ownRings {
+        foreach ring $candidates {
             set ringRoots [dict get [lindex $ringInfo $ring] roots]
             if {[meets $ringRoots $roots]} {
                 if {[meets $ringRoots $shared]} {
@@ -1467,104 +1501,61 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
             }
         }
         if {[llength $tied]} {
-            set best ""
-            set bestInside -1
-            set bestFailures {}
+            set best {}
             foreach ring $tied {
-                lassign [ring_failures [lindex $ringInfo $ring] [dict get $reached $ring] $count $words] inside failures
-                if {![llength $failures]} {
-                    set best ""
-                    break
+                lassign [ring_whole [lindex $ringInfo $ring] [dict get $reached $ring] $words] inside failures
+                foreach failure $failures {
+                    lappend reasons "$name ring $failure"
                 }
-                if {$best eq "" || $inside > $bestInside
-                    || ($inside == $bestInside && [llength $failures] < [llength $bestFailures])} {
-                    set best $ring
-                    set bestInside $inside
-                    set bestFailures $failures
+                set held [lmap k $ownTargets {expr {$k in $inside ? $k : [continue]}}]
+                if {[llength $held] > [llength $best]} {
+                    set best $held
                 }
             }
-            if {$best ne ""} {
-                foreach failure $bestFailures {
-                    lappend reasons "$name ring [failure_text $failure $targets $names $words $count $unit]"
-                }
+            # an open ring has said so already
+            if {[llength $best] && [llength $best] < [llength $ownTargets]} {
+                set outside [lindex [lmap k $ownTargets {expr {$k in $best ? [continue] : $k}}] 0]
+                lappend reasons "$name ring [failure_text [list outside $outside [llength $best]] $targets $names $words [llength $ownTargets] $unit]"
             }
             continue
         }
-        if {$tiedShared} {
-            continue
-        }
-
-        # No ring on the label's net: name a closed ring that is on no other ring net
-        set otherRoots {}
-        foreach other $scopeNets {
-            if {$other ne $name && [dict exists $labelRoots $other]} {
-                lappend otherRoots {*}[dict get $labelRoots $other]
-            }
-        }
-        set loose ""
-        set closed ""
-        set closedFailures {}
-        foreach ring $ownRings {
-            set facts [lindex $ringInfo $ring]
-            lassign [ring_failures $facts [dict get $reached $ring] $count $words] inside failures
-            if {[meets [dict get $facts roots] $otherRoots] || $inside < $count} {
-                continue
-            }
-            if {![llength $failures]} {
-                set loose $ring
-                set closedFailures {}
-                break
-            }
-            if {$closed eq ""} {
-                set closed $ring
-                set closedFailures $failures
-            }
-        }
-        if {$loose eq ""} {
-            set loose $closed
-        }
-        if {$loose ne ""} {
-            set text "$name ring not tied to its label: the ring at [dict get [lindex $ringInfo $loose] where] is not connected to label $name"
-            if {[llength $closedFailures]} {
-                append text " (it also [join [lmap failure $closedFailures {lindex $failure 1}] {, }])"
-            }
-            lappend reasons $text
-        } else {
-            lappend reasons "no tap ring tied to label $name"
+        if {!$tiedShared} {
+            lappend reasons [untied_text $name $scopeNets $labelRoots $candidates $ringInfo $reached $words]
         }
     }
 
-    # Every transistor and capacitor of the scope's own in a whole ring of its
-    # body's kind. Asked only when the ring nets pass, because it is there for
-    # a ring that went missing together with its label, which only an
-    # instance can do.
+    # Every transistor and capacitor of the scope's own lies in a whole ring
+    # of its body's kind, in its own well, tied to a label of the scope (a
+    # well tie such as VPW need not be a ring net). Asked only when the ring
+    # nets pass, because it is there for a ring that went missing together
+    # with its label, which only an instance can do, and for a ring in
+    # another well.
     set labelled {}
     dict for {name roots} $labelRoots {
         lappend labelled {*}$roots
     }
-    set bare [dict create transistor {} capacitor {}]
-    set number 0
-    foreach rects $targets body $own kind $kinds targetName $names {
-        incr number
-        if {$body eq ""} {
-            continue
+    set ties {}
+    foreach ring $candidates {
+        set facts [lindex $ringInfo $ring]
+        if {[meets [dict get $facts roots] $labelledRoots]
+            && ![llength [lindex [ring_whole $facts [dict get $reached $ring] $words] 1]]} {
+            lappend ties $ring
         }
+    }
+    set bare [dict create transistor {} capacitor {}]
+    foreach k $ownTargets {
+        set body [lindex $own $k]
         set held 0
-        foreach ring $ownRings {
+        foreach ring $ties {
             set facts [lindex $ringInfo $ring]
-            set where [dict get $reached $ring]
-            set k [expr {$number - 1}]
-            if {[dict get $facts kind] eq $body && [meets [dict get $facts roots] $labelled]
-                && [dict get $facts contact] eq "" && [dict get $facts polarity] eq ""
-                && [lindex [dict get $where tap] $k] == 1
-                && [lindex [dict get $where locali] $k] == 1
-                && [lindex [dict get $where metal1] $k] == 1} {
+            if {[dict get $facts kind] eq $body && [dict get $facts well] eq [lindex $targetWells $k]
+                && [lindex [dict get $reached $ring tap] $k] == 1} {
                 set held 1
                 break
             }
         }
         if {!$held} {
-            dict lappend bare $kind [list $targetName $rects $body]
+            dict lappend bare [lindex $kinds $k] $k
         }
     }
     if {![llength $reasons]} {
@@ -1572,14 +1563,9 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
             if {![llength $list]} {
                 continue
             }
-            set ownCount 0
-            foreach ownBody $own ownKind $kinds {
-                if {$ownBody ne "" && $ownKind eq $kind} {
-                    incr ownCount
-                }
-            }
-            lassign [lindex $list 0] first rects body
-            lappend reasons "[llength $list] of $ownCount ${kind}s lie in no whole $body-tap ring tied to a ring label ($first at [center $rects $unit])"
+            set ownCount [llength [lmap k $ownTargets {expr {[lindex $kinds $k] eq $kind ? $k : [continue]}}]]
+            set first [lindex $list 0]
+            lappend reasons "[llength $list] of $ownCount ${kind}s lie in no whole [lindex $own $first]-tap ring of their own well tied to a label ([lindex $names $first] at [center [lindex $targets $first] $unit])"
         }
     }
 
@@ -1620,6 +1606,69 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
         }
     }
     return $reasons
+}
+
+# Nets under a label: the conductors of its layer's planes that it touches
+proc rings::label_roots {label typePlanes planeItems netVar} {
+    upvar 1 $netVar net
+    variable conductorPlanes
+    set layer [dict get $label layer]
+    lassign [dict get $label rect] lx1 ly1 lx2 ly2
+    set planes {}
+    if {[dict exists $typePlanes $layer]} {
+        set planes [dict get $typePlanes $layer]
+    }
+    set roots {}
+    foreach plane $conductorPlanes {
+        if {![dict exists $planeItems $plane] || $plane ni $planes} {
+            continue
+        }
+        foreach item [dict get $planeItems $plane] {
+            lassign $item member rect
+            lassign $rect x1 y1 x2 y2
+            if {$lx1 <= $x2 && $x1 <= $lx2 && $ly1 <= $y2 && $y1 <= $ly2} {
+                lappend roots [uf_find net $member]
+            }
+        }
+    }
+    lsort -integer -unique $roots
+}
+
+# Why a ring net has no ring: a closed ring on no other ring net that is
+# not connected to the label, or none at all
+proc rings::untied_text {name scopeNets labelRoots candidates ringInfo reached words} {
+    set otherRoots {}
+    foreach other $scopeNets {
+        if {$other ne $name && [dict exists $labelRoots $other]} {
+            lappend otherRoots {*}[dict get $labelRoots $other]
+        }
+    }
+    set closed ""
+    set closedFailures {}
+    foreach ring $candidates {
+        set facts [lindex $ringInfo $ring]
+        lassign [ring_whole $facts [dict get $reached $ring] $words] inside failures
+        if {[meets [dict get $facts roots] $otherRoots] || ![llength $inside]} {
+            continue
+        }
+        if {![llength $failures]} {
+            set closed $ring
+            set closedFailures {}
+            break
+        }
+        if {$closed eq ""} {
+            set closed $ring
+            set closedFailures $failures
+        }
+    }
+    if {$closed eq ""} {
+        return "no tap ring tied to label $name"
+    }
+    set text "$name ring not tied to its label: the ring at [dict get [lindex $ringInfo $closed] where] is not connected to label $name"
+    if {[llength $closedFailures]} {
+        append text " (it also [join $closedFailures {, }])"
+    }
+    return $text
 }
 
 # Words for the targets of a scope: what "any" and "every" take, and the plural

@@ -637,11 +637,8 @@ and 1290.2 fF of extracted wiring. ``prims::info composite`` gives the rings S,
 VDD and VSS, which the layout script records, and two deep n-well boxes, the
 pair's and the merged one of the three VDD cells.
 
-The ring check does not yet follow a parent's labels down to its instances'
-rings, so the composite fails it (``no tap ring tied to label S``, and the
-same for VSS and VDD). It stays out of ``make check-rings``, and its ring
-check in ``tests/placement.test`` is a listed miss until the ring check repair
-of issue 18.
+The ring check judges the composite with the rings that its instances draw
+and the labels of its top cell, and passes it (``make check-rings``).
 
 .. figure:: images/composite.png
 

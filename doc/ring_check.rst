@@ -10,9 +10,11 @@ every signed-off cell, and the ``removed_guard_ring`` fault in
 ``signoff/prims.toml`` runs it on a copy of ``pair_n`` drawn without its ring.
 
 The check judges presence only: a ring for every ring net, of the right kind,
-closed, contacted and tied to its label. Well spacing, well enclosure and
-shorts between ports stay with the kit's DRC deck and with LVS in ``signoff``,
-and the check does not repeat them.
+closed, contacted and tied to its label, and a ring in each transistor's own
+well. Well spacing, well enclosure and shorts between ports stay with the
+kit's DRC deck and with LVS in ``signoff``, and the check does not repeat them
+(a deep n-well shrunk inside its n-well ring, a second ring label on a signal
+bus, a floating shield given a label, swapped rail pins, a p-well pocket).
 
 Running it
 ----------
@@ -39,19 +41,33 @@ Rules
 Magic reads the GDS and saves every cell of it, and the check flattens the
 hierarchy itself, so it knows which instance drew each shape. A ring is one
 touching piece of tap, n-tap and p-tap together, so that a stretch of the wrong
-kind shows up as such and not as a gap. For every ring net the cell labels, the
-check asks for a ring that
+kind shows up as such and not as a gap. A ring is tied to a label when its
+tap contacts, locali or metal reach the metal or locali under the label.
 
-- is tied to the net's label through tap contacts, locali or metal, and to no
-  other ring net's label, so one ring may not carry two ring labels;
-- surrounds every transistor and MIM capacitor of the cell, which a flood fill
-  from outside the layout decides for the tap, for the locali over it and for
-  the metal1 over it;
-- is p-tap wherever it lies outside n-well and n-tap wherever it lies inside
-  n-well;
-- has every point of its tap within 1 um of a tap contact, measured as a
-  distance, so a corner 0.745 um off a contact in both x and y (1.05 um away)
-  fails.
+For every ring net the cell labels:
+
+- there must be a ring tied to the net's label, and no ring may carry the
+  labels of two ring nets;
+- every ring tied to the net is judged whole: it closes around at least one
+  transistor or MIM capacitor, which a flood fill from outside the layout
+  decides, its locali and its metal1 close around every device that its tap
+  does, it is p-tap wherever it lies outside n-well and n-tap wherever it lies
+  inside n-well, and every point of its tap is within 1 um of a tap contact,
+  measured as a distance (a corner 0.745 um off a contact in both x and y,
+  1.05 um away, fails). No ring is excused because another ring of the net
+  is good;
+- one of those rings surrounds every transistor and MIM capacitor that the
+  cell draws itself.
+
+Every transistor must also lie inside a whole ring of its body's kind in its
+own well, tied to a label of the cell. For a pfet that is an n-tap ring in the
+n-well piece the pfet sits in, so the switch's pfets need the n-tap ring of
+their island and the outer n-well ring does not count for them. For an nfet it
+is a p-tap ring that no n-well divides from it, so the guard ring outside an
+enclosure does not count for an nfet inside. A MIM capacitor needs a whole
+p-tap ring in the same way. The label may be a well tie that is not a ring
+net (VPW in ``enclosure_np``). This rule is reported only when the ring nets
+pass, to keep the reasons short.
 
 A MIM capacitor (cap_mim_m3_1) is one touching piece of Magic's ``mimcap``
 plate and the ``mimcc`` contacts on it, numbered by place apart from the
@@ -73,23 +89,24 @@ never ties its top plate (metal4, through ``mimcc``) to its bottom plate
 Primitives inside a cell
 ------------------------
 
-The OTA and the modulator hold primitives as subcells, with their pins only
-inside them. Every instance whose cell labels one of the ring nets is checked
-on its own, against its own transistors and its own labels, and its reasons
-start with its instance path (``XB: VSS ring open on the left side``). The
-rings an instance may use are the ones it draws itself, while the deep n-well
-and the met2 plate may come from anywhere in the layout, since a primitive
-drawn with ``-shield 0`` relies on the cell above it. The top cell needs every
-ring net labelled when it draws transistors or capacitors of its own, and
-otherwise only the ring nets it labels.
+The OTA and the modulator hold primitives as instances and label every port
+again in their top cells, as LVS needs. Each instance whose cell labels one
+of the ring nets is also judged on its own, against its own devices and its
+own labels, and its reasons start with its instance path (``XB: VSS ring open
+on the left side``). In every cell, the top cell or an instance, the rings
+that count are the ones the cell draws and the ones its instances draw at any
+depth, so a parent that labels VSS over the ring of the pair it holds passes,
+and so does an enclosure that labels VPW on the ring of the mirror inside it.
+The deep n-well and the met2 plate may come from anywhere in the layout, since
+a primitive drawn with ``-shield 0`` relies on the cell above. The top cell
+needs every ring net labelled when it draws transistors or capacitors of its
+own, and otherwise only the ring nets it labels. A cell that places
+primitives and draws no device of its own asks no ring to surround them all,
+because each primitive's own rings do that.
 
 An instance drawn without its ring also loses that ring's label, so its other
-ring nets may still pass. To catch it, every transistor of a cell must also lie
-inside a whole ring of its body's kind (p-tap for a transistor outside n-well,
-n-tap for one inside it) that is tied to one of the cell's ring labels, and
-every MIM capacitor inside a whole p-tap ring, wherever the wells lie. That
-rule is reported only when the ring nets themselves pass, to keep the reasons
-short.
+ring nets may still pass. The rule of a whole ring in each transistor's own
+well catches it.
 
 Limits
 ------
@@ -99,8 +116,8 @@ Limits
   of 1 um can fail.
 - Arrays of instances and non-Manhattan shapes on the layers the check reads
   are refused, not judged.
-- A ring is judged as the ring of the instance that drew any part of it, so tap
-  that the cell above paints against an instance's ring becomes part of it.
+- A ring is one piece of tap whoever drew it, so tap that the cell above
+  paints against an instance's ring becomes part of that ring.
 - Only cap_mim_m3_1 (``mimcap``) is a capacitor here. A cell of cap_mim_m3_2
   (``mimcap2``) alone has no target and fails.
 - The metal3 under a capacitor is asked to be there, not to be one net or to

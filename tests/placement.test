@@ -103,8 +103,6 @@ test placement-49 {mirror_p over mirror_n by 1.625 um, one n-tap ring side on th
     result box_mirror_p_mirror_n_-1.625
 } -match glob -result {* {This layer can't abut or partially overlap between subcells}}
 
-# The ring check does not yet follow a parent's labels down to its
-# instances' rings (issue 18), so this is a listed miss until then.
 test placement-rings-1 {the ring check passes the composite} -body {
     set entry [exec tclsh [file join $root layout ring_nets.tcl] composite]
     set env(RINGS_GDS_DIR) [file join $root build gds]

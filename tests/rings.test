@@ -307,9 +307,9 @@ proc two_rings {order} {
     mag_text [concat $fets $deep $layersA $layersB $strap] $::vssLabel
 }
 
-test rings-check-2 {the ring around more transistors is reported, in either order} -body {
+test rings-check-2 {the open ring and the ring around more transistors are both reported, in either order} -body {
     list [check_text [two_rings 0] VSS] [check_text [two_rings 1] VSS]
-} -result [lrepeat 2 {{VSS ring surrounds only 1 of 2 transistors (transistor 1 at -6.25,0.5 is outside)}}]
+} -result [lrepeat 2 {{VSS ring open on the left side} {VSS ring surrounds only 1 of 2 transistors (transistor 1 at -6.25,0.5 is outside)}}]
 
 # An outer ring without metal1 around ring A, tied to it by a metal1 strap
 # from an mcon on the outer ring's locali
@@ -327,13 +327,15 @@ proc nested_rings {innerGood order} {
     mag_text [concat $::fet {dnwell {{-800 -800 900 1000}}} $layers $strap] {{metal1 27 -400 27 -400 0 VSS}}
 }
 
-test rings-check-3 {a good ring passes beside a worse one on the same net, in either order} -body {
+# Every ring tied to a ring net is judged, so a good ring does not excuse a
+# worse one on the same net
+test rings-check-3 {a ring without metal1 fails beside a good one on the same net, in either order} -body {
     list [check_text [nested_rings 1 0] VSS] [check_text [nested_rings 1 1] VSS]
-} -result {{} {}}
-
-test rings-check-4 {two rings that both lack a metal1 loop report it the same way in either order} -body {
-    list [check_text [nested_rings 0 0] VSS] [check_text [nested_rings 0 1] VSS]
 } -result [lrepeat 2 {{VSS ring metal1 loop does not surround every transistor}}]
+
+test rings-check-4 {two rings that both lack a metal1 loop are both reported, in either order} -body {
+    list [check_text [nested_rings 0 0] VSS] [check_text [nested_rings 0 1] VSS]
+} -result [lrepeat 2 [lrepeat 2 {VSS ring metal1 loop does not surround every transistor}]]
 
 test rings-check-5 {transistors are numbered by place, not by listing order} -body {
     set ring [ring_layers {-200 -200 1500 400}]
@@ -546,7 +548,7 @@ test rings-mim-7 {a capacitor outside the ring fails} -body {
 test rings-mim-8 {a capacitor inside an n-tap ring alone fails} -body {
     check_text [mag_text [concat $mim {nwell {{-300 -300 400 500}}} [n_ring_layers $ringA]] \
         {{metal1 -200 0 -200 0 0 VDD}}] VDD 0
-} -result {{1 of 1 capacitors lie in no whole p-tap ring tied to a ring label (capacitor 1 at 0.25,0.5)}}
+} -result {{1 of 1 capacitors lie in no whole p-tap ring of their own well tied to a label (capacitor 1 at 0.25,0.5)}}
 
 # Two capacitors, the plate under one of them; each listed in either order
 proc two_caps {plated} {
@@ -718,6 +720,8 @@ set mainCells {
     ring_switch:VSS,VDD:1 ring_switch_noring:VSS,VDD:1 ring_switch_noshield:VSS,VDD:1
     ring_mim:VSS:1 ring_mim_noplate:VSS:1
     ring_mim_int1:VSS:1 ring_mim_int1_noshield:VSS:1 ring_mim_int1_noring:VSS:1
+    ring_wrap:VSS,VDD:1 ring_wrap_noring:VSS,VDD:1 ring_enclosed:VPW,VDD:1 ring_enclosed_noring:VPW,VDD:1
+    ring_island_gap:VSS,VDD:1 ring_island_bare:VSS,VDD:1 ring_turned:VSS,VDD,S:1
 }
 set driver [file join $root checks run_rings.tcl]
 lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS $mainCells]] mainStatus mainOutput
@@ -738,7 +742,7 @@ proc main_result {cell} {
 
 test rings-magic-1 {the generator draws every case} -body {
     list $generatorStatus [lsort [glob -nocomplain -tails -directory $caseDir ring_*.gds]]
-} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_ligap.gds ring_m1gap.gds ring_mim.gds ring_mim_int1.gds ring_mim_int1_noring.gds ring_mim_int1_noshield.gds ring_mim_noplate.gds ring_mirror.gds ring_mirror_noring.gds ring_mirror_p_noring.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ps.gds ring_ps_noshield.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_switch.gds ring_switch_noring.gds ring_switch_noshield.gds ring_truncated.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds}}
+} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_enclosed.gds ring_enclosed_noring.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_island_bare.gds ring_island_gap.gds ring_ligap.gds ring_m1gap.gds ring_mim.gds ring_mim_int1.gds ring_mim_int1_noring.gds ring_mim_int1_noshield.gds ring_mim_noplate.gds ring_mirror.gds ring_mirror_noring.gds ring_mirror_p_noring.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ps.gds ring_ps_noshield.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_switch.gds ring_switch_noring.gds ring_switch_noshield.gds ring_truncated.gds ring_turned.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds ring_wrap.gds ring_wrap_noring.gds}}
 
 test rings-magic-2 {the good layout passes for VSS and VDD} -body {
     main_result ring_good
@@ -748,9 +752,9 @@ test rings-magic-3 {a gap in the left side of the ring fails} -body {
     main_result ring_gap
 } -result {fail: VSS ring open on the left side}
 
-test rings-magic-4 {per-device guard rings without a group ring fail} -body {
+test rings-magic-4 {per-device guard rings without a group ring fail, each judged on its own} -body {
     dict get $open ring_devguard
-} -result {fail: VSS ring surrounds only 1 of 2 transistors (transistor 2 at 3.965,1.285 is outside)}
+} -result {fail: VSS ring metal1 loop open on the right and bottom sides; VSS ring metal1 loop open on the left and bottom sides; VSS ring surrounds only 1 of 2 transistors (transistor 2 at 3.965,1.285 is outside)}
 
 test rings-magic-5 {a label on a separate metal1 shape is not tied} -body {
     main_result ring_untied
@@ -843,7 +847,7 @@ test rings-magic-26 {a good pair_n placed three times, turned and mirrored, pass
 
 test rings-magic-27 {one instance drawn without its ring fails by its name} -body {
     main_result ring_hier_noring
-} -match glob -result {fail: XB: 10 of 10 transistors lie in no whole p-tap ring tied to a ring label (transistor 1 at *)}
+} -match glob -result {fail: XB: 10 of 10 transistors lie in no whole p-tap ring of their own well tied to a label (transistor 1 at *)}
 
 test rings-magic-28 {instances drawn without deep n-well fail with the shield on and pass with it off} -body {
     list [main_result ring_hier_noshield] [dict get $open ring_hier_noshield]
@@ -902,6 +906,35 @@ test rings-magic-40 {mim_int1 drawn without its met2 shield fails on its 22 acti
 test rings-magic-41 {mim_int1 drawn without its ring fails} -body {
     main_result ring_mim_int1_noring
 } -result {fail: no tap ring tied to label VSS}
+
+# Parents that label their instances' pins again, built from the sizes files
+test rings-parent-1 {pair_n in a wrapper that repeats its pins passes} -body {
+    main_result ring_wrap
+} -result pass
+
+test rings-parent-2 {the same wrapper around pair_n drawn without its ring fails} -body {
+    main_result ring_wrap_noring
+} -match glob -result {fail: no tap ring tied to label VSS; XP: 10 of 10 transistors lie in no whole p-tap ring*}
+
+test rings-parent-3 {an enclosure labelling VPW on the ring of the mirror inside passes} -body {
+    main_result ring_enclosed
+} -result pass
+
+test rings-parent-4 {the same enclosure around the mirror drawn without its ring fails} -body {
+    main_result ring_enclosed_noring
+} -result {fail: no tap ring tied to label VPW; contents: no tap ring tied to label VPW}
+
+test rings-parent-5 {switch_midrail with a gap in its island's n-tap ring fails} -body {
+    main_result ring_island_gap
+} -result {fail: VDD ring open on the left side}
+
+test rings-parent-6 {switch_midrail with its island ring's metal1 and pin taken off fails} -body {
+    main_result ring_island_bare
+} -match glob -result {fail: 12 of 22 transistors lie in no whole n-tap ring of their own well tied to a label (*}
+
+test rings-parent-7 {switch_midrail, mirror_n and pair_ps turned and mirrored with repeated pins pass} -body {
+    main_result ring_turned
+} -result pass
 
 test rings-magic-18 {the driver stops with status 2 when RINGS_CELLS is not set} -body {
     lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir]] status output

@@ -45,6 +45,13 @@ proc make_ring_layouts {directory} {
         ring_mim_int1 {ring_layouts::from_sizes mim_int1 ring_mim_int1}
         ring_mim_int1_noshield {ring_layouts::from_sizes mim_int1 ring_mim_int1_noshield -shield 0}
         ring_mim_int1_noring {ring_layouts::from_sizes mim_int1 ring_mim_int1_noring -ring 0}
+        ring_wrap {ring_layouts::wrapper ring_wrap good}
+        ring_wrap_noring {ring_layouts::wrapper ring_wrap_noring noring}
+        ring_enclosed {ring_layouts::enclosed_mirror ring_enclosed good}
+        ring_enclosed_noring {ring_layouts::enclosed_mirror ring_enclosed_noring noring}
+        ring_island_gap {ring_layouts::island ring_island_gap gap}
+        ring_island_bare {ring_layouts::island ring_island_bare bare}
+        ring_turned {ring_layouts::turned ring_turned}
     }
     foreach {name body} $cases {
         file delete [file join $directory $name.gds]

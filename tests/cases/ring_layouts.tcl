@@ -234,3 +234,154 @@ proc ring_layouts::hierarchy {child {odd ""}} {
         identify $name
     }
 }
+
+# Parents that label their instances' pins again, as a block layout must
+
+# Magic's orientations as x' = a x + b y, y' = d x + e y
+namespace eval ring_layouts {
+    variable orientations {
+        0 {1 0 0 1} 90 {0 1 -1 0} 180 {-1 0 0 -1} 270 {0 -1 1 0}
+        h {-1 0 0 1} v {1 0 0 -1} 90h {0 -1 -1 0} 90v {0 1 1 0}
+    }
+}
+
+proc ring_layouts::turn {matrix offset rect} {
+    lassign $matrix a b d e
+    lassign $offset ox oy
+    lassign $rect x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        lappend xs [expr {$a * $x + $b * $y + $ox}]
+        lappend ys [expr {$d * $x + $e * $y + $oy}]
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+
+# Places child in the edit cell with its box's lower left at x y, and labels
+# the pins of pinsFrom (the child itself, or a good cell of the same
+# drawing) again over it
+proc ring_layouts::place_with_pins {parent child name x y orientation {pinsFrom ""}} {
+    if {$pinsFrom eq ""} {
+        set pinsFrom $child
+    }
+    set matrix [dict get $::ring_layouts::orientations $orientation]
+    set info [prims::info $pinsFrom -rings {}]
+    set turned [turn $matrix {0 0} [dict get $info bbox]]
+    set offset [list [expr {$x - [lindex $turned 0]}] [expr {$y - [lindex $turned 1]}]]
+    load $parent -silent
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $child $orientation
+    identify $name
+    foreach pin [dict get $info pins] {
+        prims::area {*}[turn $matrix $offset [dict get $pin rect]]
+        label [dict get $pin net] c [dict get $pin layer]
+        port make
+    }
+}
+
+# pair_n in a wrapper; noring draws the pair without its ring but labels the
+# good pair's pins
+proc ring_layouts::wrapper {cell variant} {
+    pair_n ${cell}_good
+    set child ${cell}_good
+    if {$variant eq "noring"} {
+        pair_n ${cell}_noring -ring 0
+        set child ${cell}_noring
+    }
+    place_with_pins $cell $child XP 0 0 0 ${cell}_good
+}
+
+# mirror_n on VPW, its ring also its source, inside an enclosure that has
+# no guard ring; the top cell labels the mirror's pins
+proc ring_layouts::enclosed_mirror {cell variant} {
+    set options {-shield 0 -nets {s VPW ring VPW}}
+    from_sizes mirror_n ${cell}_good {*}$options
+    set child ${cell}_good
+    if {$variant eq "noring"} {
+        from_sizes mirror_n ${cell}_noring {*}$options -ring 0
+        set child ${cell}_noring
+    }
+    prims::enclosure $cell -contents $child -guard 0
+    set info [prims::info ${cell}_good -rings {}]
+    load $cell -silent
+    foreach pin [dict get $info pins] {
+        prims::pin [dict get $pin net] [dict get $pin layer] {*}[dict get $pin rect]
+    }
+}
+
+# The n-tap ring of switch_midrail's pfet island: of the touching groups of
+# n-tap, the one with the smallest box. prims::shapes merges by boxes, which
+# would take the island into the outer ring.
+proc ring_layouts::island_ring {cell} {
+    set text [prims::flat_text $cell $cell]
+    set scale [prims::mag_scale $text]
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {
+            set inside [expr {$section in {nsubdiff nsubdiffcont}}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            lappend rects [lmap v [list $a $b $c $d] {expr {$v * $scale}}]
+        }
+    }
+    set groups [lmap rect $rects {list $rect}]
+    set joined 1
+    while {$joined} {
+        set joined 0
+        for {set i 0} {$i < [llength $groups] && !$joined} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $groups] && !$joined} {incr j} {
+                if {[groups_touch [lindex $groups $i] [lindex $groups $j]]} {
+                    lset groups $i [concat [lindex $groups $i] [lindex $groups $j]]
+                    set groups [lreplace $groups $j $j]
+                    set joined 1
+                }
+            }
+        }
+    }
+    set boxes [lmap group $groups {prims::merge_touching $group}]
+    set areas [lmap box $boxes {lassign [lindex $box 0] x1 y1 x2 y2; expr {($x2 - $x1) * ($y2 - $y1)}}]
+    lindex $boxes [lsearch -exact $areas [tcl::mathfunc::min {*}$areas]] 0
+}
+
+proc ring_layouts::groups_touch {first second} {
+    foreach a $first {
+        lassign $a ax1 ay1 ax2 ay2
+        foreach b $second {
+            lassign $b bx1 by1 bx2 by2
+            if {$ax1 <= $bx2 + 1e-9 && $bx1 <= $ax2 + 1e-9 && $ay1 <= $by2 + 1e-9 && $by1 <= $ay2 + 1e-9} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# switch_midrail with a gap in its island ring's left side, or with the
+# island ring's met1 and pin taken off
+proc ring_layouts::island {cell variant} {
+    from_sizes switch_midrail $cell
+    lassign [island_ring $cell] x1 y1 x2 y2
+    load $cell -silent
+    if {$variant eq "gap"} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        erase_box nsubdiff,nsc,locali,viali,metal1 [expr {$x1 - 0.05}] [expr {$middle - 0.4}] \
+            [expr {$x1 + 0.55}] [expr {$middle + 0.4}]
+        return
+    }
+    foreach side [prims::ring_sides $x1 $y1 $x2 $y2 0.5] {
+        erase_box metal1,labels {*}$side
+    }
+}
+
+# switch_midrail, mirror_n and pair_ps turned and mirrored in one parent,
+# far apart, each with its pins labelled again
+proc ring_layouts::turned {cell} {
+    from_sizes switch_midrail turned_switch
+    from_sizes mirror_n turned_mirror
+    from_sizes pair_ps turned_pair
+    place_with_pins $cell turned_switch XS 0 0 90h
+    place_with_pins $cell turned_mirror XM 60 0 180
+    place_with_pins $cell turned_pair XP 0 120 v
+}
