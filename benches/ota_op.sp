@@ -40,16 +40,16 @@ end
 let vn = v(xdut.vs)
 echo "v_vs = $&vn"
 * xpa1: pair A half (INP, to FN), 16 units
-let id_ua = abs(@m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-let gm_id = @m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[id])
-let margin_mv = (abs(@m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let id_ua = abs(@m.xdut.xamp.xpair.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xpair.xpa1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xpair.xpa1.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xpair.xpa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xpair.xpa1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "xpa1_id_ua = $&id_ua"
 echo "xpa1_gm_over_id = $&gm_id"
 echo "xpa1_vds_margin_mv = $&margin_mv"
 * xpb1: pair B half (INP, to DPX), 16 units
-let id_ua = abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-let gm_id = @m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
-let margin_mv = (abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let id_ua = abs(@m.xdut.xamp.xpair.xpb1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xpair.xpb1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xpair.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xpair.xpb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xpair.xpb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "xpb1_id_ua = $&id_ua"
 echo "xpb1_gm_over_id = $&gm_id"
 echo "xpb1_vds_margin_mv = $&margin_mv"
@@ -226,10 +226,10 @@ echo "xcd1_vds_margin_mv = $&margin_mv"
 * the B half through the 1:4 mirror), the conductances at the folding node FP (the A half of
 * INN and the sinks) and the output, the folding-node pole from the cascodes' gm and the node's
 * capacitance, and the mirror pole from the diode's gm and the capacitance of its gate node DP.
-let gm_a = 16 * @m.xdut.xamp.xpa1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gm_b = 16 * @m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_a = 16 * @m.xdut.xamp.xpair.xpa1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_b = 16 * @m.xdut.xamp.xpair.xpb1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm_eff = gm_a + 4 * gm_b
-let gds_pair = 16 * @m.xdut.xamp.xna1.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gds_pair = 16 * @m.xdut.xamp.xpair.xna1.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gds_sink = 4 * @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gds_casc = 4 * @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gm_casc = 4 * (@m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[gmbs])
@@ -241,7 +241,7 @@ let r_p = (gm_pcasc + gds_pcasc) / (gds_pcasc * gds_load)
 let r_sense = 10e6
 let r_out = 1 / (1 / r_n + 1 / r_p + 1 / r_sense)
 let gain_est_db = db(gm_eff * r_out)
-let c_fp = 4 * (@m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[css] + @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[capbs]) + 4 * (@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[capbd]) + 16 * (@m.xdut.xamp.xna1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xna1.msky130_fd_pr__pfet_01v8_lvt[capbd])
+let c_fp = 4 * (@m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[css] + @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[capbs]) + 4 * (@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[capbd]) + 16 * (@m.xdut.xamp.xpair.xna1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xpair.xna1.msky130_fd_pr__pfet_01v8_lvt[capbd])
 let f_fold_mhz = gm_casc / (2 * pi * c_fp) / 1e6
 let c_dp = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[cgg] + 4 * @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[capbd]
 let f_mirror_mhz = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * c_dp) / 1e6

@@ -11,8 +11,9 @@
 * units of 32/4. ota_amp and ota_sense are apart so that ota_cmloop can open the common-mode
 * loop at VS. doc/ota.rst gives the sizes, the operating point and the results. Multiples are
 * repeated instances; diffusion areas are 0.29 um by W.
-.subckt ota_amp INP INN OUTP OUTN VCM VS IBIAS VDD VSS
-* pair
+* Input pair: each input drives an A half into its folding node and a B half
+* into the recycling diode, 16 units of 4/1 each, body on the common source ST
+.subckt ota_pair INP INN FN FP DPX DNX ST
 XPA1 FN INP ST ST sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPA2 FN INP ST ST sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPA3 FN INP ST ST sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,6 +78,10 @@ XNB13 DNX INN ST ST sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XNB14 DNX INN ST ST sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB15 DNX INN ST ST sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB16 DNX INN ST ST sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ota_pair
+
+.subckt ota_amp INP INN OUTP OUTN VCM VS IBIAS VDD VSS
+Xpair INP INN FN FP DPX DNX ST ota_pair
 * tail
 XT1 ST VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XT2 ST VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -186,7 +191,7 @@ XCD2 VC VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 
 * ota_sense: the CMFB's averaging network from both outputs to VS
 .subckt ota_sense OUTP OUTN VS VSS
-* 8 xhigh_po segments of 0.35 by 220 um per side (about 10 MOhm at tt), about 9 fF of MIM across each side
+* 8 xhigh_po segments of 0.35 by 220 um per side (about 10 MOhm at tt), about 103 fF of MIM (7 by 7 um) across each side
 XRP1 OUTP RP1 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=220
 XRP2 RP1 RP2 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=220
 XRP3 RP2 RP3 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=220
