@@ -5,10 +5,13 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF = signoff
 
-PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail mim_int1 mim_int2
-CELLS = $(PRIM_CELLS) enclosure_np composite
+PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail mim_int1 mim_int2 res_cmfb res_small
+CELLS = $(PRIM_CELLS) enclosure_np composite ota_pair
 COMPOSITE_PARTS = pair_ps mirror_p mirror_n switch_midrail
 GDS = $(CELLS:%=build/gds/%.gds)
+# The ring check looks for transistors and MIM capacitors and fails a cell
+# with neither, so the resistor strings stay out of check-rings
+RING_CELLS = $(filter-out res_cmfb res_small,$(CELLS))
 PRIMS = $(wildcard prims/*.tcl)
 STUDIES = transfer osr spread swing compare sinc bench
 
@@ -36,6 +39,12 @@ build/gds/composite.gds: cells/composite.tcl layout/composite.tcl $(COMPOSITE_PA
 		{ grep -A20 "layout failed" build/logs/layout_composite.log; exit 1; }
 	@test -s $@ && echo "layout composite"
 
+build/gds/ota_pair.gds: cells/ota_pair.tcl layout/ota_pair.tcl layout/composite.tcl $(PRIMS)
+	@mkdir -p build/logs
+	@$(MAGIC) layout/ota_pair.tcl > build/logs/layout_ota_pair.log 2>&1 || \
+		{ grep -A20 "layout failed" build/logs/layout_ota_pair.log; exit 1; }
+	@test -s $@ && echo "layout ota_pair"
+
 extract: layouts
 	$(SIGNOFF) extract signoff/prims.toml
 
@@ -43,7 +52,7 @@ test: layouts extract
 	tclsh tests/all.tcl
 
 check-rings: layouts
-	@entries=$$(for cell in $(CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
+	@entries=$$(for cell in $(RING_CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
 		RINGS_GDS_DIR=build/gds RINGS_CELLS="$$entries" \
 		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[^ ]+: (pass|fail)|^rings' ; \
 		exit $${PIPESTATUS[0]}

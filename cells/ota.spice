@@ -191,7 +191,7 @@ XCD2 VC VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 
 * ota_sense: the CMFB's averaging network from both outputs to VS
 .subckt ota_sense OUTP OUTN VS VSS
-* 8 xhigh_po segments of 0.35 by 220 um per side (about 10 MOhm at tt), about 103 fF of MIM (7 by 7 um) across each side
+* 8 xhigh_po segments of 0.35 by 220 um per side (13 MOhm at tt in the combined models), about 103 fF of MIM (7 by 7 um) across each side
 XRP1 OUTP RP1 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=220
 XRP2 RP1 RP2 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=220
 XRP3 RP2 RP3 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=220

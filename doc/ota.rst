@@ -60,9 +60,12 @@ units keep the VBP current, and with it every VBP current, from following the
 supply.
 
 **CMFB.** ``ota_sense`` averages the outputs through two xhigh_po resistors of
-eight 0.35 um by 220 um segments each (about 10 MOhm at tt) into VS, with a
-103 fF MIM capacitor across each resistor, so that above about 150 kHz (by
-hand, 1 / (2 pi x 5 MOhm x 206 fF)) the averaging is capacitive and the
+eight 0.35 um by 220 um segments each (12.98 MOhm at tt in the combined
+models that signoff loads, which narrow the body to 0.271 um, and 10.06 MOhm
+in the kit's other ngspice library, both from the extracted ``res_cmfb`` in
+``tests/resistor.test``) into VS, with a 103 fF MIM capacitor across each
+resistor, so that above about 120 kHz (by hand, 1 / (2 pi x 6.5 MOhm x
+206 fF)) the averaging is capacitive and the
 resistors' pole is cancelled. The sensing is
 linear by construction: the output common-mode shift at +-0.22 V per side is
 under 0.1 mV, and the sense gain there moves by less than 0.001 dB. The error
@@ -481,10 +484,12 @@ At tt, from the runs above (``ota_op`` for the hand figures):
      - 2.3 %; 0.1 %
    * - dc_gain_db (ota_ac)
      - gm times the output resistance from the printed conductances:
-       Rout = 4.09 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 1.46 uS
-       of pair and 6.25 uS of sinks; pfet side; 10 MOhm of averaging)
-     - 64.04 against 63.53
-     - 0.5 dB
+       Rout = 4.51 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 1.46 uS
+       of pair and 6.25 uS of sinks; pfet side 0.055 uS; 12.98 MOhm of
+       averaging). Taken with 10 MOhm of averaging, as first written, it
+       gave 4.09 MOhm and 63.53 dB
+     - 64.04 against 64.38
+     - 0.3 dB
    * - loop_gain_db (ota_loop probe)
      - ota_ac's open-loop gain at 10 Hz
      - 64.006 against 64.006
@@ -526,6 +531,70 @@ tt (``signoff sim signoff/sdm2.toml ota_psrr --schematic --corner tt
    rejection but not the differential one.
 3. Low-voltage recycling diode (B half into DPX): least 61.9 dB.
 4. With the pair's body on ST: least 65.3 dB, mean 79.0 dB (this design).
+
+Layout
+------
+
+The OTA is laid out block by block, each block a subcircuit of
+``cells/ota.spice`` with a cell of its own, until ``ota`` itself gets a
+layout. Until then every OTA row runs on the schematic.
+
+The input pair, ``ota_pair``, is drawn by ``layout/ota_pair.tcl`` from two
+``prims::pair`` cells with their ring and body on ST, each 16 units of one
+4/1 finger per half in cross-quad with one dummy at each end of each row. The
+A halves (FN from INP, FP from INN) sit left of the B halves (DPX from INP,
+DNX from INN). Their deep n-wells are both ST and touch, so they merge, and
+the parent joins INP, INN (met3 across the seam) and ST (a met1 bridge between
+the rings) on the vertical axis and labels every port again in its top cell.
+``signoff run signoff/sdm2.toml --only drc,lvs,pex`` passed DRC in both decks,
+LVS (64 devices, 7 ports) and extraction on it. The extracted devices carry
+the schematic's diffusion areas (ad and as 1.16, pd and ps 8.58).
+
+The pair's drain and gate buses first ran side by side on met3 0.4 um apart
+(the pair's default), and most of the gate-to-drain wiring was there. The
+OTA's pair now takes ``-gategap 1.2``, which parts each drain bus from the
+gate bus beyond it by 1.2 um. Both columns below are from ``signoff run
+signoff/sdm2.toml --only drc,lvs,pex`` (wiring capacitance of the extracted
+netlist, summed per net pair with a scratch script).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - ``ota_pair``, extracted
+     - gap 0.4 um
+     - gap 1.2 um (drawn)
+   * - area (um2)
+     - 2631.0
+     - 2967.8
+   * - gate to own drain, per unit (INP to FN)
+     - 0.966 fF
+     - 0.681 fF
+   * - gate to own drain, all 16 units (INP to FN, INN to FP)
+     - 15.46, 15.50 fF
+     - 10.89, 10.98 fF
+   * - gate to the other input's drain (INP to FP, INN to FN)
+     - 0.60, 0.29 fF
+     - 0.73, 0.31 fF
+   * - wiring on FN, FP (DPX, DNX the same)
+     - 48.22, 47.77 fF
+     - 44.54, 44.05 fF
+   * - wiring on ST
+     - 522.3 fF
+     - 571.3 fF
+   * - wiring on INP, INN
+     - 94.02, 93.93 fF
+     - 87.98, 87.84 fF
+
+Scratch variants of one A-half pair (extracted the same way, not committed)
+gave 0.775 fF per unit at a 0.8 um gap and 0.384 fF with the S bus between
+the drain and gate buses, but the S bus adds 12.3 fF from FN to ST, so the
+folding node gains 3.2 fF overall, and the wider gap was taken instead. It
+costs 13 % of the pair's area and adds 49 fF on ST, the tail node, which the
+extracted PSRR and common-mode rows will see. A first placement with B
+stacked over A and the gates joined on met2 at both ends put INP beside FP's
+strap (1.98 fF against 0.28 fF for INN to FN), so the two parts sit side by
+side.
 
 Runs
 ----

@@ -110,6 +110,10 @@ deep n-well sits under the n-well, so the ring and the shield are one net.
    * - ``-dummies``
      - 1
      - dummy units at each end of each row
+   * - ``-gategap``
+     - 0.4
+     - space in um between each drain bus and the gate bus beyond it, at least
+       0.4. Most of the gate-to-drain wiring capacitance lies across it
    * - ``-ring``
      - 1
      - draw the tap ring
@@ -447,6 +451,169 @@ as the caller had it.
      - the loaded one, 0
      - as for the pair
 
+prims::resistor
+---------------
+
+Strings of sky130_fd_pr__res_xhigh_po segments in series, drawn for the
+averaging network of the OTA's CMFB (``ota_sense`` in ``cells/ota.spice``).
+Every segment is the same straight resistor from the kit's generator, drawn
+with ``guard 0`` and kept as a subcell, and the segments of all strings stand
+side by side in one row, the same way up, with dummy segments at both ends.
+Each string runs left to right through its own segments and is joined head to
+tail on met3, at the top and the bottom in turn, so it is a serpentine. Every
+pad carries a via1 and a met2 riser to a met3 track, and every string has a
+track of its own above and below the row, so the links of interleaved strings
+never meet. The link between segments k and k + 1 is inner node k of the
+string (RP1 to RP7 in ``res_cmfb``). It is labelled as a port on its track, so
+that the extracted netlist keeps the name and a testbench can set a nodeset
+on it.
+
+A string starts at the bottom of its first segment and, with an even number
+of segments, ends at the bottom of its last one (at the top with an odd
+number). The ends go to end buses outside the link tracks, one bus per net,
+so ends on one net (VS in ``res_cmfb``) are joined on their bus, and the pin
+sits in the middle of the bus. A net that ends on both sides gets met2 spines
+at both ends of the row as in the pair, and an end on the ring net is joined
+to the ring like the pair's S buses.
+
+With ``-order abba`` the strings are dealt round for half the segments and
+that half is mirrored, so every string has its centroid in the middle
+(``res_cmfb`` reads pnpnpnpnnpnpnpnp). With ``abab`` they are dealt round
+throughout, which leaves two strings' centroids one pitch apart. ``abba``
+needs an even number of segments when there is more than one string.
+
+The body of every segment is the substrate inside the p-tap ring, VSS. There
+is no deep n-well, because the OTA's schematic has the bodies on VSS. The
+dummies have both ends tied on met1 to the sides of the ring, so all their
+terminals are on VSS and LVS drops them. The schematics leave them out, as the
+MIM arrays do. In a scratch run of ``signoff run --only lvs`` on ``res_small``
+against a schematic that lists them, they were dropped on that side as well
+and LVS passed. With ``-ring 0`` the dummies at each end are tied to a met1
+strap of their own, each with a pin of the ring net, and the segments' body
+is whatever substrate the cell above provides. The cell above must join the
+two pins. ``res_small`` drawn that way failed LVS in a scratch run with ``the
+port VSS is open``.
+
+The segment pitch is the width plus the generator's 0.48 um between
+resistors. The kit has five xhigh_po devices, each of one width, and ``-w``
+picks one. L is the length that the generator is given and that Magic
+extracts. The generator accepts 0.5 um, but it draws the body 0.16 um shorter
+than L, and the 0.34 um body that L = 0.5 um gives fails P+ poly.1a in Magic's
+DRC, so L starts at 0.51 um. There is no upper limit. Only the 0.35 um device
+has been through the sign-off. ``tests/resistor.test`` draws the 5.73 um one
+clean in Magic's DRC at L = 0.51 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-w``
+     - 0.35
+     - segment width in um, one of 0.35, 0.69, 1.41, 2.85 and 5.73
+   * - ``-l``
+     - 10
+     - segment length in um, at least 0.51, on the 10 nm grid
+   * - ``-segments``
+     - 8
+     - segments per string, at least one
+   * - ``-strings``
+     - ``{p n}``
+     - string names, lower case
+   * - ``-order``
+     - ``abba``
+     - ``abba`` (common centroid) or ``abab``
+   * - ``-dummies``
+     - 1
+     - dummy segments at each end of the row
+   * - ``-ring``
+     - 1
+     - draw the p-tap ring
+   * - ``-nets``
+     - see below
+     - net names by key: ``ring``, and ``NAME.start``, ``NAME.end`` and
+       ``NAME.node`` for every string
+   * - ``-kit``, ``-replace``
+     - the loaded one, 0
+     - as for the pair
+
+The defaults follow the OTA. String ``p`` runs from OUTP (``p.start``) to VS
+(``p.end``), and ``p.node`` is the prefix of its inner nodes, RP, so they are
+RP1, RP2 and so on from the start. The ring is VSS. Ends may be shared between
+strings, but a string's start and end must differ, and an inner node may not
+take the name of any other net. The signed-off cells give every name in their
+sizes files::
+
+    prims::resistor res_cmfb -w 0.35 -l 220 -segments 8 -strings {p n} \
+        -order abba -dummies 1 -nets {p.start OUTP p.end VS p.node RP \
+        n.start OUTN n.end VS n.node RN}
+
+Resistance
+~~~~~~~~~~
+
+The kit's ngspice library (``libs.tech/ngspice``, which includes the base
+model from ``libs.ref``) gives a segment 2000 Ohm per square and one contact
+term, rcon = -46.62 / W^2 + 331.73 / W + 20.576 Ohm, 587.8 Ohm at W 0.35 um.
+A segment of 0.35 by 220 um is then 1.2577 MOhm and a string of eight
+10.062 MOhm. The combined library, which ``signoff`` loads for every bench,
+takes 0.0592 um off L and 0.056 um off W, below W 0.69 um another
+0.0672 (0.69 - W) for current crowding, and puts a head of
+188.2 / (Weff + 1.41) Ohm on each end. At W 0.35 um the effective width is
+0.2712 um, so a segment is 1.6225 MOhm and a string 12.980 MOhm, 29 % more
+than the ngspice library gives. The "about 10 MOhm" of the comment in
+``ota_sense`` holds for the ngspice library only.
+
+``tests/resistor.test`` drives both strings of ``res_cmfb`` with 0.1 V at tt
+and holds each to its library's hand calculation within 5 %, which a missing
+segment (12.5 %) would break. Magic extracts no wire resistance for these
+cells (``signoff`` keeps parasitics at c), so the strings read their models
+exactly. On the netlist that ``signoff extract signoff/prims.toml`` wrote
+from the signed-off layout, both strings read 10.0617 MOhm on the ngspice
+library and 12.9796 MOhm on the combined one, and the inner nodes divide the
+string in eighths. The same file runs the measurement on ideal strings. One
+4.9 % above the hand value must pass, and ones 5.1 % above and below it, at
+twice it and with one segment shorted must fail, as must a netlist without
+the cell and a model file without its sheet resistance.
+
+The sign-off
+~~~~~~~~~~~~
+
+``signoff run signoff/prims.toml`` ended SIGNOFF PASS with both cells in its
+list. They passed DRC in both decks, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Cell
+     - Box (um)
+     - area_um2
+     - wiring_fF
+   * - ``res_small``
+     - 7.70 by 21.06
+     - 169.41
+     - 7.96
+   * - ``res_cmfb``
+     - 17.66 by 232.86
+     - 4175.0
+     - 30.27
+
+The box is the drawn cell's in Magic (``prims::info``). The ring check of
+``make check-rings`` looks for transistors and MIM capacitors and fails a
+cell with neither (``res_small: fail: no transistor or capacitor found``), so
+the Makefile leaves both cells out of it. Their ring is held by DRC and LVS
+only.
+
+.. figure:: images/res_small.png
+
+   res_small
+
+.. figure:: images/res_cmfb.png
+
+   res_cmfb
+
 Placement
 ---------
 
@@ -721,6 +888,14 @@ extracted flat too.
      - ``pair_ps``, ``mirror_p``, ``mirror_n`` and ``switch_midrail`` in one
        row, placed by ``prims::info`` (see Placement)
      - DA DB GA GB S PIN POUT PVC NIN NOUT NVC A B CLK CLKB VDD VSS
+   * - ``res_cmfb``
+     - the OTA's CMFB strings, two of eight xhigh_po segments of 0.35/220 from
+       OUTP and OUTN to VS, ABBA, one dummy at each end
+     - OUTP OUTN VS RP1 to RP7 RN1 to RN7 VSS
+   * - ``res_small``
+     - two strings of two xhigh_po segments of 0.35/10, ABBA, one dummy at
+       each end
+     - OUTP OUTN VS RP1 RN1 VSS
 
 The OTA can take ``pair_ps`` as its input pair. Its GDS bounding box in
 KLayout is 124.44 um by 25 um, and ``signoff run signoff/prims.toml --only

@@ -136,7 +136,14 @@ proc composite_draw {parent parts clearance strap} {
         dict set facts $name $info
     }
     set placed [composite_place $facts $parts $clearance]
+    composite_row $parent $facts $placed $parts
+    composite_strap $parent $strap $facts $placed
+    return $placed
+}
 
+# Places the parts with their pins, fills the seams between neighbours on
+# one well, and calls join with each such pair's facts and origins
+proc composite_row {parent facts placed parts {join {}}} {
     load $parent -silent
     set previous ""
     set rings {}
@@ -146,14 +153,17 @@ proc composite_draw {parent parts clearance strap} {
         composite_instance $parent [dict get $info cell] $name $x $y
         composite_pins $info $x $y
         if {$previous ne "" && [dict get $parts $previous well] eq [dict get $part well]} {
-            composite_seam [dict get $facts $previous] {*}[dict get $placed $previous] $info $x $y
+            set left [dict get $facts $previous]
+            lassign [dict get $placed $previous] lx ly
+            composite_seam $left $lx $ly $info $x $y
+            if {[llength $join]} {
+                {*}$join $left $lx $ly $info $x $y
+            }
         }
         lappend rings {*}[dict get $info rings]
         set previous $name
     }
-    composite_strap $parent $strap $facts $placed
     property prims_rings [lsort -unique $rings]
-    return $placed
 }
 
 # tests/cases/placement.tcl sources this file for its procedures alone

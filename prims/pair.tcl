@@ -15,7 +15,7 @@ proc prims::pair_pattern {order units} {
 
 proc prims::pair_defaults {} {
     dict create type n w 2 l 0.5 units 4 fingers 1 order abba dummies 1 \
-        ring 1 shield 1 kit {} nets {}
+        gategap 0.4 ring 1 shield 1 kit {} nets {}
 }
 
 # Returns the net names
@@ -30,6 +30,7 @@ proc prims::pair_check {p} {
     prims::check_count prims::pair units $units 0 1
     prims::check_count prims::pair fingers $fingers 1
     prims::check_count prims::pair dummies $dummies 0
+    prims::check_number prims::pair gategap $gategap 0.4
     if {$order ni {abba crossquad}} {
         prims::fail prims::pair "order: '$order' must be abba or crossquad"
     }
@@ -59,12 +60,13 @@ proc prims::pair_draw {cell p names} {
     lassign [dict get $unit box] bx1 by1 bx2 by2
     lassign [dict get $unit diffusion] dx1 dy1 dx2 dy2
 
-    # layout rules of thumb (um)
+    # layout rules of thumb (um); gategap parts each drain bus from its gate
+    # bus, where most of the gate-to-drain wiring capacitance lies
     set gap 0.42
     set bus 0.5
     set space 0.4
     set pitch [expr {$bx2 - $bx1 + $gap}]
-    set stack [expr {3 * $bus + 2 * $space}]
+    set stack [expr {3 * $bus + $space + $gategap}]
     set block [expr {($by2 - $by1) + 2 * (0.5 + $stack) + $space}]
     set patterns [prims::pair_pattern $order $units]
     set slots [expr {[llength [lindex $patterns 0]] + 2 * $dummies}]
@@ -85,11 +87,11 @@ proc prims::pair_draw {cell p names} {
         # buses, S D G outward from the row
         set rowbuses {}
         foreach net {s da ga} i {0 1 2} {
-            set ya [expr {$top + $i * ($bus + $space)}]
+            set ya [expr {$top + $i * ($bus + $space) + ($i == 2 ? $gategap - $space : 0)}]
             lappend rowbuses $net [list $left $ya $right [expr {$ya + $bus}]]
         }
         foreach net {s db gb} i {0 1 2} {
-            set yb [expr {$bottom - $i * ($bus + $space)}]
+            set yb [expr {$bottom - $i * ($bus + $space) - ($i == 2 ? $gategap - $space : 0)}]
             lappend rowbuses $net [list $left [expr {$yb - $bus}] $right $yb]
         }
         set centres [dict create]

@@ -76,6 +76,14 @@ test prims-29 {a W 0.65/0.18 cross-quad pair with dummies is DRC clean} -body { 
 test prims-30 {the same cross-quad pair without a shield is DRC clean} -body { result pair_narrow_bare } \
     -result "0 errors"
 
+test prims-87 {a gate bus gap under 0.4 um is refused} -body { result pair_gategap_short } \
+    -result "error: prims::pair: gategap: 0.395 um is under the 0.4 um minimum"
+test prims-88 {a cross-quad pfet pair with 1.2 um gate bus gaps is DRC clean} -body { result pair_gategap_drc } \
+    -result "0 errors"
+test prims-89 {-gategap 1.2 parts drain and gate buses by 1.2 um, the others stay 0.4 um apart (3.88 um is the row)} -body {
+    list [result pair_gategap_buses] [result pair_gategap_default]
+} -result {{0.40 1.20 3.88} {0.40 3.88}}
+
 test prims-31 {a good mirror is drawn} -body { result mirror_good } -result ok
 test prims-32 {mirror: pfet L 0.3 um is refused} -body { result mirror_pfet_l_short } \
     -match glob -result "error: prims::mirror: l: 0.3 um is under the 0.35 um minimum"

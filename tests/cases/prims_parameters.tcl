@@ -21,6 +21,7 @@ set cases {
     pair_option_unknown  {prims::pair t_pair_on -width 2}
     pair_ring_flag       {prims::pair t_pair_rf -ring yes}
     pair_fingers_stagger {prims::pair t_pair_fs -type n -l 0.15 -fingers 2 -units 2}
+    pair_gategap_short   {prims::pair t_pair_gg -type n -units 2 -gategap 0.395}
     enclosure_kit_nokit  {prims::enclosure t_enc_kn -region {0 0 5 5} -kit nokit}
     enclosure_no_region  {prims::enclosure t_enc_nr}
     enclosure_small      {prims::enclosure t_enc_sm -region {0 0 0.5 5}}
@@ -88,6 +89,16 @@ proc ring_join {cell} {
         if {($x1 >= $rx1 && $x2 <= $rx1 + 0.5) || ($x1 >= $rx2 - 0.5 && $x2 <= $rx2)} { incr stacks }
     }
     return "$buses buses, $stacks stacks"
+}
+
+# Distinct gaps between neighbouring met3 buses, in um
+proc bus_gaps {cell} {
+    set buses [lsort -real -index 1 [prims::shapes $cell metal3 $cell]]
+    set gaps {}
+    foreach below [lrange $buses 0 end-1] above [lrange $buses 1 end] {
+        lappend gaps [format %.2f [expr {[lindex $above 1] - [lindex $below 3]}]]
+    }
+    lsort -unique $gaps
 }
 
 source [file join [file dirname [info script]] magic_drc.tcl]
@@ -167,6 +178,9 @@ set measures {
     pair_ring_default    {prims::pair t_pair_rd -type p -w 2 -l 1 -units 2; ring_join t_pair_rd}
     pair_narrow_abba     {prims::pair t_pair_na -type n -w 0.65 -l 0.18 -units 2 -order abba -dummies 1; drc_count t_pair_na}
     pair_narrow_cq       {prims::pair t_pair_nq -type n -w 0.65 -l 0.18 -units 6 -order crossquad -dummies 1; drc_count t_pair_nq}
+    pair_gategap_drc     {prims::pair t_pair_gd -type p -w 4 -l 1 -units 4 -order crossquad -gategap 1.2 -nets {ring S}; drc_count t_pair_gd}
+    pair_gategap_buses   {prims::pair t_pair_gb -type n -units 2 -gategap 1.2; bus_gaps t_pair_gb}
+    pair_gategap_default {bus_gaps t_pair_good}
     pair_narrow_bare     {prims::pair t_pair_nb -type n -w 0.65 -l 0.18 -units 6 -order crossquad -dummies 1 -shield 0; drc_count t_pair_nb}
 }
 

@@ -6,8 +6,8 @@ fs 2.048 MHz and OSR 64, laid out whole and signed off after extraction.
 
 The library, `prims`, draws common-centroid pairs and wide-swing cascode mirrors
 of nfet_01v8_lvt and pfet_01v8_lvt, CMOS switches, deep n-well enclosures
-with their guard rings, and cap_mim_m3_1 unit arrays with dummies and a met2
-shield. Start Magic with the kit's startup file:
+with their guard rings, cap_mim_m3_1 unit arrays with dummies and a met2
+shield, and interleaved strings of xhigh_po resistors. Start Magic with the kit's startup file:
 
 ```sh
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
