@@ -9,9 +9,6 @@ PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_
 CELLS = $(PRIM_CELLS) enclosure_np composite ota_pair
 COMPOSITE_PARTS = pair_ps mirror_p mirror_n switch_midrail
 GDS = $(CELLS:%=build/gds/%.gds)
-# The ring check looks for transistors and MIM capacitors and fails a cell
-# with neither, so the resistor strings stay out of check-rings
-RING_CELLS = $(filter-out res_cmfb res_small,$(CELLS))
 PRIMS = $(wildcard prims/*.tcl)
 STUDIES = transfer osr spread swing compare sinc bench
 
@@ -52,7 +49,7 @@ test: layouts extract
 	tclsh tests/all.tcl
 
 check-rings: layouts
-	@entries=$$(for cell in $(RING_CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
+	@entries=$$(for cell in $(CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
 		RINGS_GDS_DIR=build/gds RINGS_CELLS="$$entries" \
 		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[^ ]+: (pass|fail)|^rings' ; \
 		exit $${PIPESTATUS[0]}

@@ -5,8 +5,9 @@ namespace eval rings {
     variable techCache [dict create]
     variable conductorPlanes {locali metal1 metal2 metal3 metal4 metal5}
     variable tapBase [dict create ptap {psubdiff mvpsubdiff} ntap {nsubdiff mvnsubdiff}]
-    # Plate of the cap_mim_m3_1 capacitor
+    # Plate of the cap_mim_m3_1 capacitor, and poly resistor bodies
     variable capBase mimcap
+    variable resBase {xpolyres ppolyres}
     variable ignoredSections {checkpaint error_p error_s error_ps}
 }
 
@@ -40,6 +41,7 @@ proc rings::load_tech {path} {
     variable techCache
     variable tapBase
     variable capBase
+    variable resBase
     variable conductorPlanes
 
     if {[dict exists $techCache $path]} {
@@ -180,6 +182,13 @@ proc rings::load_tech {path} {
         }
     }
 
+    set resistors {}
+    foreach type $resBase {
+        if {[dict exists $alias $type]} {
+            lappend resistors [dict get $alias $type]
+        }
+    }
+
     set tapContacts {}
     foreach plane [dict keys $tapBase] {
         foreach type [dict get $planeTypes $plane] {
@@ -196,7 +205,8 @@ proc rings::load_tech {path} {
 
     set tech [dict create name $name lambda $lambdaUm alias $alias known $known \
         contacts $contacts mosfets $mosfets planeTypes $planeTypes \
-        typePlanes $typePlanes tapContacts $tapContacts capacitors $capacitors]
+        typePlanes $typePlanes tapContacts $tapContacts capacitors $capacitors \
+        resistors $resistors]
     dict set techCache $path $tech
     return $tech
 }
@@ -1189,7 +1199,7 @@ proc rings::check_layout {layout tech nets shield} {
     set capTypes [dict get $tech capacitors]
 
     # Shapes the check cannot read
-    set used [concat $mosfets $capTypes [dict keys $typePlanes] dnwell nwell]
+    set used [concat $mosfets $capTypes [dict get $tech resistors] [dict keys $typePlanes] dnwell nwell]
     dict for {type shapes} [dict get $layout tris] {
         if {$type in $used} {
             error "non-Manhattan $type shape at [center [list [lindex $shapes 0]] $unit]"
@@ -1202,8 +1212,9 @@ proc rings::check_layout {layout tech nets shield} {
     # capacitors, each a touching group of plate and plate contact
     lassign [typed_shapes $layers $owners $mosfets] fetRects fetOwners
     lassign [typed_shapes $layers $owners $capTypes] capRects capOwners
-    if {![llength $fetRects] && ![llength $capRects]} {
-        return [list "no transistor or capacitor found"]
+    lassign [typed_shapes $layers $owners [dict get $tech resistors]] resRects resOwners
+    if {![llength $fetRects] && ![llength $capRects] && ![llength $resRects]} {
+        return [list "no transistor, capacitor or resistor found"]
     }
     set transistors {}
     foreach device [device_groups $fetRects $fetOwners transistor $unit] {
@@ -1224,6 +1235,11 @@ proc rings::check_layout {layout tech nets shield} {
     set capacitors {}
     foreach device [device_groups $capRects $capOwners capacitor $unit] {
         lappend capacitors [list {*}$device p capacitor]
+    }
+
+    # So does a poly resistor, a touching group of its body
+    foreach device [device_groups $resRects $resOwners resistor $unit] {
+        lappend capacitors [list {*}$device p resistor]
     }
 
     set everything {}
@@ -1380,7 +1396,7 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
     set own {}
     set kinds {}
     set names {}
-    set numbers [dict create transistor 0 capacitor 0]
+    set numbers [dict create transistor 0 capacitor 0 resistor 0]
     set targetWells {}
     foreach device $devices {
         lassign $device box rects scope body kind well
@@ -1542,7 +1558,7 @@ proc rings::check_scope {index scopes devices ringInfo nets shield planeItems ne
             lappend ties $ring
         }
     }
-    set bare [dict create transistor {} capacitor {}]
+    set bare [dict create transistor {} capacitor {} resistor {}]
     foreach k $ownTargets {
         set body [lindex $own $k]
         set held 0
@@ -1677,8 +1693,11 @@ proc rings::target_words {kinds} {
     if {[llength $present] == 1} {
         return [dict create any $present every $present plural ${present}s]
     }
-    dict create any "transistor or capacitor" every "transistor and capacitor" \
-        plural "transistors and capacitors"
+    set order [lmap kind {transistor capacitor resistor} {expr {$kind in $present ? $kind : [continue]}}]
+    set last [lindex $order end]
+    set first [join [lrange $order 0 end-1] {, }]
+    dict create any "$first or $last" every "$first and $last" \
+        plural "[join [lmap kind [lrange $order 0 end-1] {string cat $kind s}] {, }] and ${last}s"
 }
 
 proc rings::failure_text {failure targets names words count unit} {

@@ -600,11 +600,10 @@ list. They passed DRC in both decks, LVS and extraction.
      - 4175.0
      - 30.27
 
-The box is the drawn cell's in Magic (``prims::info``). The ring check of
-``make check-rings`` looks for transistors and MIM capacitors and fails a
-cell with neither (``res_small: fail: no transistor or capacitor found``), so
-the Makefile leaves both cells out of it. Their ring is held by DRC and LVS
-only.
+The box is the drawn cell's in Magic (``prims::info``). The ring check takes
+every xhigh_po segment as a target that wants a whole p-tap ring, and
+``make check-rings`` passes both cells; ``res_small`` drawn with ``-ring 0``
+fails it (``rings-res-2``).
 
 .. figure:: images/res_small.png
 

@@ -49,30 +49,31 @@ For every ring net the cell labels:
 - there must be a ring tied to the net's label, and no ring may carry the
   labels of two ring nets;
 - every ring tied to the net is judged whole: it closes around at least one
-  transistor or MIM capacitor, which a flood fill from outside the layout
+  device (transistor, MIM capacitor or poly resistor), which a flood fill from
+  outside the layout
   decides, its locali and its metal1 close around every device that its tap
   does, it is p-tap wherever it lies outside n-well and n-tap wherever it lies
   inside n-well, and every point of its tap is within 1 um of a tap contact,
   measured as a distance (a corner 0.745 um off a contact in both x and y,
   1.05 um away, fails). No ring is excused because another ring of the net
   is good;
-- one of those rings surrounds every transistor and MIM capacitor that the
-  cell draws itself.
+- one of those rings surrounds every device that the cell draws itself.
 
 Every transistor must also lie inside a whole ring of its body's kind in its
 own well, tied to a label of the cell. For a pfet that is an n-tap ring in the
 n-well piece the pfet sits in, so the switch's pfets need the n-tap ring of
 their island and the outer n-well ring does not count for them. For an nfet it
 is a p-tap ring that no n-well divides from it, so the guard ring outside an
-enclosure does not count for an nfet inside. A MIM capacitor needs a whole
-p-tap ring in the same way. The label may be a well tie that is not a ring
+enclosure does not count for an nfet inside. A MIM capacitor and a poly
+resistor (the body of an xhigh_po or high_po segment, Magic's ``xpolyres`` and
+``ppolyres``) need a whole p-tap ring in the same way. The label may be a well tie that is not a ring
 net (VPW in ``enclosure_np``). This rule is reported only when the ring nets
 pass, to keep the reasons short.
 
 A MIM capacitor (cap_mim_m3_1) is one touching piece of Magic's ``mimcap``
 plate and the ``mimcc`` contacts on it, numbered by place apart from the
 transistors (``capacitor 2 at 1.75,0.5``). It must lie wholly over metal3, its
-bottom plate. A cell with no transistor and no capacitor fails.
+bottom plate. A cell with no transistor, capacitor or resistor fails.
 
 With the shield flag set, every transistor must lie wholly over deep n-well,
 and every MIM capacitor wholly over metal2 connected, through tap, locali,
@@ -118,7 +119,8 @@ Limits
   are refused, not judged.
 - A ring is one piece of tap whoever drew it, so tap that the cell above
   paints against an instance's ring becomes part of that ring.
-- Only cap_mim_m3_1 (``mimcap``) is a capacitor here. A cell of cap_mim_m3_2
+- Only cap_mim_m3_1 (``mimcap``) is a capacitor here, and a resistor asks for
+  its ring only, not a shield. A cell of cap_mim_m3_2
   (``mimcap2``) alone has no target and fails.
 - The metal3 under a capacitor is asked to be there, not to be one net or to
   surround the plate by the kit's margin; that stays with DRC and LVS.

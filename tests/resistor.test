@@ -393,8 +393,6 @@ test standin-9 {a schematic string that does not reach its end fails} -body {
     string_segments res_cmfb OUTP VSS
 } -returnCodes error -result {no string from OUTP to VSS in cells/res_cmfb.spice}
 
-# The ring check takes transistors and MIM capacitors as its targets, not
-# resistors, so a resistor-only cell has nothing to judge; listed as a miss
 test resistor-rings-1 {the ring check passes res_small with its p-tap ring} -body {
     set entry [exec tclsh [file join $root layout ring_nets.tcl] res_small]
     set env(RINGS_GDS_DIR) [file join $root build gds]

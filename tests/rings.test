@@ -358,7 +358,7 @@ test rings-check-7 {a label on the tap is not on a conductor} -body {
 
 test rings-check-8 {a layout without transistors fails} -body {
     check_text [mag_text [concat $deep [ring_layers $ringA]] $vssLabel] VSS
-} -result {{no transistor or capacitor found}}
+} -result {{no transistor, capacitor or resistor found}}
 
 test rings-check-9 {a non-Manhattan shape on a checked layer cannot be judged} -body {
     set text [string map {"<< end >>" "<< metal1 >>\ntri 0 0 10 10 se\n<< end >>"} \
@@ -578,7 +578,7 @@ test rings-mim-11 {a capacitor with no metal3 under it fails} -body {
 
 test rings-mim-12 {metal3 and a met2 plate with no capacitor on them are no target} -body {
     check_text [mim_text [concat {metal3 {{-50 -50 150 250}}} $plate]] VSS
-} -result {{no transistor or capacitor found}}
+} -result {{no transistor, capacitor or resistor found}}
 
 # GDS record framing
 
@@ -722,6 +722,7 @@ set mainCells {
     ring_mim_int1:VSS:1 ring_mim_int1_noshield:VSS:1 ring_mim_int1_noring:VSS:1
     ring_wrap:VSS,VDD:1 ring_wrap_noring:VSS,VDD:1 ring_enclosed:VPW,VDD:1 ring_enclosed_noring:VPW,VDD:1
     ring_island_gap:VSS,VDD:1 ring_island_bare:VSS,VDD:1 ring_turned:VSS,VDD,S:1
+    ring_res:VSS:0 ring_res_noring:VSS:0
 }
 set driver [file join $root checks run_rings.tcl]
 lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir RINGS_CELLS $mainCells]] mainStatus mainOutput
@@ -742,7 +743,7 @@ proc main_result {cell} {
 
 test rings-magic-1 {the generator draws every case} -body {
     list $generatorStatus [lsort [glob -nocomplain -tails -directory $caseDir ring_*.gds]]
-} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_enclosed.gds ring_enclosed_noring.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_island_bare.gds ring_island_gap.gds ring_ligap.gds ring_m1gap.gds ring_mim.gds ring_mim_int1.gds ring_mim_int1_noring.gds ring_mim_int1_noshield.gds ring_mim_noplate.gds ring_mirror.gds ring_mirror_noring.gds ring_mirror_p_noring.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ps.gds ring_ps_noshield.gds ring_ptap.gds ring_renamed.gds ring_swapped.gds ring_switch.gds ring_switch_noring.gds ring_switch_noshield.gds ring_truncated.gds ring_turned.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds ring_wrap.gds ring_wrap_noring.gds}}
+} -result {0 {ring_devguard.gds ring_diagonal_far.gds ring_diagonal_near.gds ring_enclosed.gds ring_enclosed_noring.gds ring_gap.gds ring_garbled.gds ring_good.gds ring_hier.gds ring_hier_noring.gds ring_hier_noshield.gds ring_island_bare.gds ring_island_gap.gds ring_ligap.gds ring_m1gap.gds ring_mim.gds ring_mim_int1.gds ring_mim_int1_noring.gds ring_mim_int1_noshield.gds ring_mim_noplate.gds ring_mirror.gds ring_mirror_noring.gds ring_mirror_p_noring.gds ring_nocont.gds ring_nodnw.gds ring_nolabel.gds ring_ntap.gds ring_ps.gds ring_ps_noshield.gds ring_ptap.gds ring_renamed.gds ring_res.gds ring_res_noring.gds ring_swapped.gds ring_switch.gds ring_switch_noring.gds ring_switch_noshield.gds ring_truncated.gds ring_turned.gds ring_untied.gds ring_vss_moved.gds ring_vss_noptap.gds ring_wrap.gds ring_wrap_noring.gds}}
 
 test rings-magic-2 {the good layout passes for VSS and VDD} -body {
     main_result ring_good
@@ -935,6 +936,14 @@ test rings-parent-6 {switch_midrail with its island ring's metal1 and pin taken 
 test rings-parent-7 {switch_midrail, mirror_n and pair_ps turned and mirrored with repeated pins pass} -body {
     main_result ring_turned
 } -result pass
+
+test rings-res-1 {res_small, xhigh_po strings in a p-tap ring, passes} -body {
+    main_result ring_res
+} -result pass
+
+test rings-res-2 {res_small drawn without its ring fails} -body {
+    main_result ring_res_noring
+} -match glob -result {fail: *}
 
 test rings-magic-18 {the driver stops with status 2 when RINGS_CELLS is not set} -body {
     lassign [run_magic $driver [list RINGS_GDS_DIR $caseDir]] status output

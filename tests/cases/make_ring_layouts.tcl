@@ -52,6 +52,8 @@ proc make_ring_layouts {directory} {
         ring_island_gap {ring_layouts::island ring_island_gap gap}
         ring_island_bare {ring_layouts::island ring_island_bare bare}
         ring_turned {ring_layouts::turned ring_turned}
+        ring_res {ring_layouts::from_sizes res_small ring_res}
+        ring_res_noring {ring_layouts::from_sizes res_small ring_res_noring -ring 0}
     }
     foreach {name body} $cases {
         file delete [file join $directory $name.gds]
