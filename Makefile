@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 SIGNOFF = signoff
 
 PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail mim_int1 mim_int2 res_cmfb res_small
-CELLS = $(PRIM_CELLS) enclosure_np composite ota_pair
+CELLS = $(PRIM_CELLS) enclosure_np composite ota_pair ota_sense
 COMPOSITE_PARTS = pair_ps mirror_p mirror_n switch_midrail
 GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)
@@ -41,6 +41,12 @@ build/gds/ota_pair.gds: cells/ota_pair.tcl layout/ota_pair.tcl layout/composite.
 	@$(MAGIC) layout/ota_pair.tcl > build/logs/layout_ota_pair.log 2>&1 || \
 		{ grep -A20 "layout failed" build/logs/layout_ota_pair.log; exit 1; }
 	@test -s $@ && echo "layout ota_pair"
+
+build/gds/ota_sense.gds: cells/ota_sense.tcl cells/res_cmfb.tcl layout/ota_sense.tcl layout/composite.tcl $(PRIMS)
+	@mkdir -p build/logs
+	@$(MAGIC) layout/ota_sense.tcl > build/logs/layout_ota_sense.log 2>&1 || \
+		{ grep -A20 "layout failed" build/logs/layout_ota_sense.log; exit 1; }
+	@test -s $@ && echo "layout ota_sense"
 
 extract: layouts
 	$(SIGNOFF) extract signoff/prims.toml

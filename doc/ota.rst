@@ -86,7 +86,10 @@ fast_hot with a negative margin, where a closed-loop estimate from VCM to VS
 (tried first in ``ota_loop`` and removed) gave 72 deg to 109 deg: VCM also
 reaches VS through the error pair's gate capacitance, so that estimate is not
 the loop gain. With 103 fF across the resistors and diode loads the loop
-crosses once, at 6.7 MHz to 7.2 MHz, with 70 deg to 73 deg.
+crosses once, at 6.7 MHz to 7.2 MHz, with 70 deg to 73 deg, on the schematic.
+Since ``ota_sense`` has a layout, ``ota_cmloop`` loads it extracted with the
+schematic of ``ota_amp``, and the loop crosses at 5.9 MHz to 6.4 MHz with
+71.9 deg to 74.7 deg (see Layout).
 
 Devices
 -------
@@ -269,12 +272,13 @@ list takes no new row that is not a tool row.
      - 0.000
      - 0.000
      - 0.000
-   * - cm_phase_margin (ota_cmloop), deg, stretch until layout
+   * - cm_phase_margin (ota_cmloop), deg, stretch until layout; schematic
+       (extracted ``ota_sense`` with the ``ota_amp`` schematic)
      - at least 45
-     - 70.32
-     - 70.39
-     - 72.52
-     - 70.32, tt
+     - 70.32 (72.34)
+     - 70.39 (71.87)
+     - 72.52 (74.68)
+     - 70.32, tt (71.87, slow_cold)
    * - ugf_margin (ota_ac), MHz, stretch
      - at least 22
      - 27.05
@@ -595,6 +599,62 @@ extracted PSRR and common-mode rows will see. A first placement with B
 stacked over A and the gates joined on met2 at both ends put INP beside FP's
 strap (1.98 fF against 0.28 fF for INN to FN), so the two parts sit side by
 side.
+
+The CMFB's averaging network, ``ota_sense``, is drawn by
+``layout/ota_sense.tcl`` from the signed-off resistor strings (the sizes of
+``res_cmfb``) and a ``prims::mimarray`` of two 7 um units (Csp and Csn, top
+plates on OUTP and OUTN, bottom plates on VS) with its dummy ring and met2
+shield, placed 3 um to the right of the strings. The parent joins VS on met3,
+OUTP and OUTN through met4 up to their top-plate buses, and VSS with a met1
+bridge between the two p-tap rings, and labels OUTP, OUTN, VS, VSS and the
+inner nodes RP1 to RP7 and RN1 to RN7 again in its top cell, so the benches'
+node sets still reach them. ``signoff run signoff/sdm2.toml --only
+drc,lvs,pex`` passed DRC in both decks, LVS and extraction on it. Its box is
+58.26 by 234.11 um (13712 um2), set by the 233 um column of resistor
+segments; the array itself is 37.6 by 36.7 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 40
+
+   * - ``ota_sense``, extracted
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - OUTP
+     - 18.77
+     - to VS 6.95, to OUTN 5.86, to VSS 5.30
+   * - OUTN
+     - 19.27
+     - to VSS 6.60, to VS 6.33, to OUTP 5.86
+   * - VS
+     - 60.49
+     - to VSS 46.73 (the bottom plates over the shield)
+
+With a layout for ``ota_sense``, ``ota_cmloop`` (which builds the OTA from
+``ota_amp`` and ``ota_sense``) loads the extracted network, while ``ota_ac``,
+``ota_dc`` and the other benches still load the whole schematic of ``ota``.
+``signoff sim signoff/sdm2.toml ota_cmloop --corner C``, with and without
+``--schematic``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 35
+
+   * - Corner
+     - Schematic: CM UGF (MHz), margin (deg)
+     - Extracted ``ota_sense``: CM UGF (MHz), margin (deg)
+   * - tt
+     - 7.191, 70.32
+     - 6.416, 72.34
+   * - slow_cold
+     - 6.727, 70.39
+     - 6.070, 71.87
+   * - fast_hot
+     - 6.656, 72.52
+     - 5.874, 74.68
+
+The extra load on VS lowers the common-mode unity-gain frequency by about
+11 % and adds about 2 deg of margin.
 
 Runs
 ----
