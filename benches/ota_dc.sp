@@ -22,6 +22,11 @@ Vlsp fbp fbp_s dc {vcmi}
 Exp fbp_s inp vxc 0 1
 Vx vxc 0 dc 0
 
+* signoff sets MC_MM_SWITCH to 1 in the mismatch samples, whose only row (mismatch_cm) is
+* the operating point, so those runs skip the sweeps
+Vmc mcflag 0 dc {MC_MM_SWITCH}
+Rmc mcflag 0 1meg
+
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.3 v(inn)=0.3 v(xdut.vs)=0.6 v(xdut.xamp.st)=0.73
 + v(xdut.xamp.fp)=0.17 v(xdut.xamp.fn)=0.17 v(xdut.xamp.dp)=0.585 v(xdut.xamp.dn)=0.585
 + v(xdut.xamp.dpx)=0.216 v(xdut.xamp.dnx)=0.216 v(xdut.xamp.e1)=0.69 v(xdut.xamp.e2)=0.69
@@ -42,6 +47,8 @@ let const.vocm0 = vocm_v
 let supply_ua = -i(vdd) * 1e6
 echo "vocm_v = $&vocm_v"
 echo "supply_ua = $&supply_ua"
+let sample = v(mcflag)
+if sample < 0.5
 
 * CMFB linearity: vx = +0.22 V is OUTP - OUTN = -0.44 V, +-0.22 V per side, and the other way.
 * One sweep out from rest, one back across to -0.22 V, and one back again with VCM 10 mV up,
@@ -74,5 +81,6 @@ let sg_minus = (vs_b[0] - dc2.vs_a[44]) / (cm_b[0] - dc2.cm_a[44])
 let sense_gain_drop_db = max(db(sg_rest / sg_plus), db(sg_rest / sg_minus))
 echo "sense_gain_at_rest = $&sg_rest"
 echo "sense_gain_drop_db = $&sense_gain_drop_db"
+end
 .endc
 .end

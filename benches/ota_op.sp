@@ -74,13 +74,13 @@ let margin_mv = (abs(@m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(
 echo "xkdp_id_ua = $&id_ua"
 echo "xkdp_gm_over_id = $&gm_id"
 echo "xkdp_vds_margin_mv = $&margin_mv"
-* xqp: diode top current, 1 unit
-let id_ua = abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-let gm_id = @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[id])
-let margin_mv = (abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "xqp_id_ua = $&id_ua"
-echo "xqp_gm_over_id = $&gm_id"
-echo "xqp_vds_margin_mv = $&margin_mv"
+* xqp1: diode top current, 2 units
+let id_ua = abs(@m.xdut.xamp.xqp1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xqp1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xqp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xqp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xqp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "xqp1_id_ua = $&id_ua"
+echo "xqp1_gm_over_id = $&gm_id"
+echo "xqp1_vds_margin_mv = $&margin_mv"
 * xsp1: folding sink, 4 units
 let id_ua = abs(@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -123,20 +123,20 @@ let margin_mv = (abs(@m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(
 echo "xlp1_id_ua = $&id_ua"
 echo "xlp1_gm_over_id = $&gm_id"
 echo "xlp1_vds_margin_mv = $&margin_mv"
-* xb0: bias input diode, 1 unit
-let id_ua = abs(@m.xdut.xamp.xb0.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
-let gm_id = @m.xdut.xamp.xb0.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb0.msky130_fd_pr__nfet_01v8_lvt[id])
-let margin_mv = (abs(@m.xdut.xamp.xb0.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb0.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "xb0_id_ua = $&id_ua"
-echo "xb0_gm_over_id = $&gm_id"
-echo "xb0_vds_margin_mv = $&margin_mv"
-* xb1: bias to VBP, 1 unit
-let id_ua = abs(@m.xdut.xamp.xb1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
-let gm_id = @m.xdut.xamp.xb1.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb1.msky130_fd_pr__nfet_01v8_lvt[id])
-let margin_mv = (abs(@m.xdut.xamp.xb1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "xb1_id_ua = $&id_ua"
-echo "xb1_gm_over_id = $&gm_id"
-echo "xb1_vds_margin_mv = $&margin_mv"
+* xb01: bias input diode, 2 units
+let id_ua = abs(@m.xdut.xamp.xb01.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xb01.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb01.msky130_fd_pr__nfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xb01.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb01.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "xb01_id_ua = $&id_ua"
+echo "xb01_gm_over_id = $&gm_id"
+echo "xb01_vds_margin_mv = $&margin_mv"
+* xb11: bias to VBP, 2 units
+let id_ua = abs(@m.xdut.xamp.xb11.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xb11.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb11.msky130_fd_pr__nfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xb11.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb11.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "xb11_id_ua = $&id_ua"
+echo "xb11_gm_over_id = $&gm_id"
+echo "xb11_vds_margin_mv = $&margin_mv"
 * xb21: VBP diode, 2 units
 let id_ua = abs(@m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -144,13 +144,13 @@ let margin_mv = (abs(@m.xdut.xamp.xb21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(
 echo "xb21_id_ua = $&id_ua"
 echo "xb21_gm_over_id = $&gm_id"
 echo "xb21_vds_margin_mv = $&margin_mv"
-* xb3: bias to VCN, 1 unit
-let id_ua = abs(@m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-let gm_id = @m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[id])
-let margin_mv = (abs(@m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb3.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "xb3_id_ua = $&id_ua"
-echo "xb3_gm_over_id = $&gm_id"
-echo "xb3_vds_margin_mv = $&margin_mv"
+* xb31: bias to VCN, 4 units
+let id_ua = abs(@m.xdut.xamp.xb31.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let gm_id = @m.xdut.xamp.xb31.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb31.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin_mv = (abs(@m.xdut.xamp.xb31.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xb31.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "xb31_id_ua = $&id_ua"
+echo "xb31_gm_over_id = $&gm_id"
+echo "xb31_vds_margin_mv = $&margin_mv"
 * xb4: VCN diode, 1 unit
 let id_ua = abs(@m.xdut.xamp.xb4.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xb4.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xb4.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -186,7 +186,7 @@ let margin_mv = (abs(@m.xdut.xamp.xe21.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(
 echo "xe21_id_ua = $&id_ua"
 echo "xe21_gm_over_id = $&gm_id"
 echo "xe21_vds_margin_mv = $&margin_mv"
-* xet1: error pair tail, 2 units
+* xet1: error pair tail, 4 units
 let id_ua = abs(@m.xdut.xamp.xet1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 let gm_id = @m.xdut.xamp.xet1.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xamp.xet1.msky130_fd_pr__nfet_01v8_lvt[id])
 let margin_mv = (abs(@m.xdut.xamp.xet1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xet1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
@@ -243,7 +243,7 @@ let r_out = 1 / (1 / r_n + 1 / r_p + 1 / r_sense)
 let gain_est_db = db(gm_eff * r_out)
 let c_fp = 4 * (@m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[css] + @m.xdut.xamp.xkp1.msky130_fd_pr__nfet_01v8_lvt[capbs]) + 4 * (@m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[capbd]) + 16 * (@m.xdut.xamp.xpair.xna1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xpair.xna1.msky130_fd_pr__pfet_01v8_lvt[capbd])
 let f_fold_mhz = gm_casc / (2 * pi * c_fp) / 1e6
-let c_dp = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[cgg] + 4 * @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xqp.msky130_fd_pr__pfet_01v8_lvt[capbd]
+let c_dp = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[cgg] + 4 * @m.xdut.xamp.xsp1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xamp.xkdp.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xamp.xqp1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xqp1.msky130_fd_pr__pfet_01v8_lvt[capbd]
 let f_mirror_mhz = @m.xdut.xamp.xdp.msky130_fd_pr__nfet_01v8_lvt[gm] / (2 * pi * c_dp) / 1e6
 let c_tp = 4 * (@m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[css] + @m.xdut.xamp.xup1.msky130_fd_pr__pfet_01v8_lvt[capbs]) + 6 * (@m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xamp.xlp1.msky130_fd_pr__pfet_01v8_lvt[capbd])
 let f_tp_mhz = gm_pcasc / (2 * pi * c_tp) / 1e6

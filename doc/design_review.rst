@@ -407,3 +407,119 @@ the kit's models. Row R1 is the library repair that the probes asked for.
      - ``tests/compose.test`` (48 cases, 40 of which fail on the library
        before the repair) and ``tests/placement.test``. ``strmxor`` found
        every signed-off cell unchanged.
+
+Review of the bank primitive and the OTA floorplan
+--------------------------------------------------
+
+The OTA's device groups did not fit the plan's two transistor primitives, so
+the library gained ``prims::bank`` and the OTA a floorplan of its own: the
+banks and the input pair in one column on the vertical axis, wired on met4
+trunks. That change went to one fresh reviewer, who worked from the plan, the
+specification's limits and the kit's files, by reading and calculation, and
+saw neither the schematic nor the layout. The measured figures in the last
+column come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - A bank is tapped only by its ring, and a pfet bank of three rows of
+       16 um fingers leaves its middle row 20 um to 32 um from an n-tap
+       contact, against the 15 um of LU.3.
+     - high
+     - ``prims::bank`` measures the farthest diffusion of every row from the
+       ring's contacts and refuses a bank past 14.5 um, for nfets too (LU.2,
+       and LU.2.1 over deep n-well). The OTA's pfet banks keep to two rows
+       of 8 um fingers and its 8/4 nfet bank to one row.
+     - ``tests/bank.test`` against Magic's full DRC at 14.48, 14.52, 15.05
+       and 15.17 um; Magic DRC of ``ota`` in ``signoff run
+       signoff/sdm2.toml``, where the first draft's three-row 32/4 bank had
+       93 LU.3 errors.
+   * - B2
+     - One column as wide as its widest cell, with channels outside it,
+       makes each OTA 65,000 um2 to 71,000 um2, past the 40,000 um2 target
+       for the whole modulator.
+     - high
+     - Not fixed in this step. The OTA is 87,028 um2 (ota, drawn). The
+       larger levers are a 16/2 unit for the VBP devices, one merged VDD
+       deep n-well and two columns; each changes the schematic or the
+       floorplan and comes with the modulator layout.
+     - ``sdm2.area_um2`` (stretch) after the sdm2 layout
+       (``unbuilt:sdm2:layout``); ``ota.area_um2`` in every sign-off run.
+   * - B3
+     - Every cell keeps its own deep n-well 6.5 um from the next, which
+       costs about six moats per OTA and does not fit the shared analog well
+       of sdm2. The pair's own well puts about 0.37 pF on ST.
+     - high
+     - Not fixed in this step. Wells of one net 6.5 um apart are legal, and
+       the shared well and the pair at one end of the column come with the
+       sdm2 layout. The pair's body on ST stays (design review 15); its well
+       loads ST with 757 fF of wiring in the extracted ``ota``.
+     - LVS and DRC of ``ota`` in ``signoff run signoff/sdm2.toml``;
+       ``unbuilt:sdm2:layout``.
+   * - B4
+     - Run-outs from narrow cells to outer channels put 90 fF to 150 fF of
+       wiring on the outputs and folding nodes, against 15 fF to 25 fF in the
+       plan, and lower the folding pole.
+     - medium
+     - Measured at 91 fF on OUTP and 117 fF on FP in the first draft. The
+       signal path's nets now run on trunks over the column that land on
+       their buses, and the banks part twins with a quiet bus, which gives
+       72 fF on OUTP and 88 fF on FP. The recycling diode's foot DPX (106 fF)
+       is the node that the phase margin cannot bear (see the next row).
+     - ``benches/wiring_cap.tcl`` on the extracted ``ota`` (doc/ota.rst,
+       Layout); ``phase_margin`` in ``signoff/pending``.
+   * - B5
+     - Point symmetry gives twin nets different bus tracks and neighbours,
+       and FP beside FN counts twice in differential mode. Nothing checks
+       it.
+     - medium
+     - ``prims::bank -tracks`` orders the buses. FP to FN fell from 32.8 fF
+       to 4.7 fF, DPX to DNX from 51.2 fF to 6.3 fF and OUTP to OUTN from
+       39.5 fF to 17.4 fF. No row checks twin capacitance.
+     - ``benches/wiring_cap.tcl`` on the extracted ``ota`` (doc/ota.rst).
+   * - B6
+     - A one-unit recycling diode against four sink units has 5 % to 9 %
+       sigma on its ratio, which eats CMFB authority.
+     - medium
+     - Not changed: the schematic keeps its sizes, and ``mismatch_cm`` over
+       40 samples is run on the extracted OTA. The two diodes sit in the
+       bank's two central partner slots.
+     - ``mismatch_cm`` in ``signoff run signoff/sdm2.toml``; stretch row
+       ``cm_authority``.
+   * - B7
+     - The proposal gave no counts for some groups, no body terminal and no
+       view of the CMFB's matching.
+     - medium
+     - The counts are the schematic's (``cells/ota_amp.tcl``); every unit's
+       body is the bank's ring net, which the schematic matches, and LVS
+       checks it.
+     - LVS of ``ota`` and ``ota_amp``.
+   * - B8
+     - Common-mode nets (VS, VC, ST) in one channel couple to one output
+       more than the other.
+     - low
+     - VS runs between OUTN and OUTP in the right channel. VS takes 7.4 fF
+       from OUTP and 7.1 fF from OUTN.
+     - ``benches/wiring_cap.tcl`` on the extracted ``ota``.
+   * - B9
+     - Dummies and fillers depend on the rows chosen, and ring-net buses
+       labelled apart from the ring make a cell's LVS depend on its parent.
+     - low
+     - LVS drops devices with every terminal on one net, and ring-net buses
+       run out to the ring inside the bank.
+     - LVS of ``bank_n`` and ``bank_p`` in ``signoff run
+       signoff/prims.toml``.
+   * - B10
+     - The plan's tail L 1 um, sink L 2 um and the pair's body were changed
+       without a record, and the recycling nets must cross the axis.
+     - low
+     - The sizes are the OTA schematic's, with its reasons in doc/ota.rst.
+       The recycling nets cross on their trunks over the column.
+     - doc/ota.rst, Circuit and why.

@@ -4,12 +4,15 @@ OTA
 ``cells/ota.spice`` holds the fully differential OTA of both integrators, the
 subcircuit ``ota`` (ports INP INN OUTP OUTN VCM IBIAS VDD VSS) built of two
 parts: ``ota_amp``, the amplifier with its CMFB error amplifier and its bias,
-and ``ota_sense``, the averaging network of the CMFB. The OTA is not laid out
-yet; every figure here is of the schematic, with diffusion areas on every
-device, run by ``signoff run signoff/sdm2.toml`` (the results table) or by
-``signoff sim signoff/sdm2.toml BENCH --schematic`` (the operating points and
-the cross-checks), with the kit's models at the corners of
-``signoff/sdm2.limits.toml``.
+and ``ota_sense``, the averaging network of the CMFB. ``layout/ota.tcl``
+draws it from the library (see Layout). Figures marked schematic are of the
+schematic, with diffusion areas on every device, and figures marked extracted
+are of the netlist that signoff extracts from the layout; both come from
+``signoff run signoff/sdm2.toml`` (the results tables) or from ``signoff sim
+signoff/sdm2.toml BENCH`` with or without ``--schematic`` (the operating
+points and the cross-checks), with the kit's models at the corners of
+``signoff/sdm2.limits.toml``. Sections written before the layout give
+schematic figures only.
 
 Circuit and why
 ---------------
@@ -96,7 +99,9 @@ Devices
 
 Units are W/L in um; every multiple is repeated instances with ad = as =
 0.29 W and pd = ps = 2 (W + 0.29). Per side means each of the two halves of
-the differential circuit.
+the differential circuit. XQ, XB0, XB1, XB3 and XET were single 16/4 or
+32/4 devices (16/4 pairs for XET) before the layout; they are now the same
+width in 8/4 units, so that they share a bank's unit.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +128,8 @@ the differential circuit.
      - 1 per side
      - the diode's cascode, gate VCN
    * - XQP, XQN
-     - pfet_01v8_lvt 16/4
-     - 1 per side
+     - pfet_01v8_lvt 8/4
+     - 2 per side
      - the diode's top current, gate VBP
    * - XSP, XSN
      - nfet_01v8_lvt 2/1
@@ -143,16 +148,16 @@ the differential circuit.
      - 6 per side
      - pfet loads, gate VBP
    * - XB0, XB1
-     - nfet_01v8_lvt 16/4
-     - 1 each
+     - nfet_01v8_lvt 8/4
+     - 2 each
      - IBIAS diode and its mirror into the VBP diode
    * - XB2
      - pfet_01v8_lvt 32/4
      - 2
      - VBP diode
    * - XB3, XB4
-     - pfet 32/4, nfet 0.5/4
-     - 1 each
+     - pfet 8/4, nfet 0.5/4
+     - 4, 1
      - VCN branch and its diode
    * - XB5, XB6
      - nfet 8/4, pfet 0.5/1.5
@@ -163,8 +168,8 @@ the differential circuit.
      - 2 each
      - CMFB error pair, gates VS and VCM
    * - XET
-     - nfet_01v8_lvt 16/4
-     - 2
+     - nfet_01v8_lvt 8/4
+     - 4
      - error pair tail
    * - XL1, XL2
      - pfet_01v8_lvt 1/1
@@ -194,13 +199,11 @@ the differential circuit.
 Results
 -------
 
-``signoff run signoff/sdm2.toml`` (the run of this commit's configuration,
-kit models, 2 pF per output, IBIAS 2.5 uA). The OTA has no layout, so each row
-is met only on its ROW/schematic item; the extracted items stay in
-``signoff/pending`` until the layout step. The own rows ``ota_supply``,
-``cm_shift``, ``cm_sense_gain`` and ``cm_phase_margin`` are stretch rows until
-then, because an extracted item cannot pass before the layout and the pending
-list takes no new row that is not a tool row.
+``signoff run signoff/sdm2.toml`` on the schematic step's commit (kit models,
+2 pF per output, IBIAS 2.5 uA), before the OTA had a layout, when each row was
+met on its ROW/schematic item. The extracted figures are under Layout, After
+extraction. The own rows ``ota_supply``, ``cm_shift``, ``cm_sense_gain`` and
+``cm_phase_margin`` were stretch rows then, and gate the extracted OTA now.
 
 .. list-table::
    :header-rows: 1
@@ -539,9 +542,12 @@ tt (``signoff sim signoff/sdm2.toml ota_psrr --schematic --corner tt
 Layout
 ------
 
-The OTA is laid out block by block, each block a subcircuit of
-``cells/ota.spice`` with a cell of its own, until ``ota`` itself gets a
-layout. Until then every OTA row runs on the schematic.
+``layout/ota.tcl`` draws ``ota`` from ``ota_amp`` (``layout/ota_amp.tcl``)
+and ``ota_sense``, each a subcircuit of ``cells/ota.spice`` with a cell of its
+own, so that ``ota_cmloop`` can still load the two apart. The sections below
+go from the input pair up to the whole OTA.
+
+.. image:: images/ota.png
 
 The input pair, ``ota_pair``, is drawn by ``layout/ota_pair.tcl`` from two
 ``prims::pair`` cells with their ring and body on ST, each 16 units of one
@@ -655,6 +661,188 @@ With a layout for ``ota_sense``, ``ota_cmloop`` (which builds the OTA from
 
 The extra load on VS lowers the common-mode unity-gain frequency by about
 11 % and adds about 2 deg of margin.
+
+The amplifier, ``ota_amp``, is the input pair and ten ``prims::bank`` cells
+(``cells/ota_amp.tcl``), one unit size each, stacked on the vertical axis from
+the top down: the VCP diode, the tail with the VBP diode, the top current
+sources, XQ with the VCN branch, the pfet cascodes, the nfet cascodes, the
+input pair, the sinks with the recycling diodes and steering devices, the
+CMFB loads, the error pair, the IBIAS mirror and the VCN diode. Every cell
+keeps its own ring and deep n-well, and the deep n-wells are 6.5 um apart.
+The pfet banks keep to two rows of 8 um fingers, because a three-row bank of
+32/4 units left 93 diffusion points past the 15 um of LU.3 in Magic's full
+rules. The nets of the signal path (FP, FN, DPX, DNX, DP, DN, TP, TN) run on
+met4 trunks over the column at fixed x, twins mirrored about the axis where
+the pair allows, and land on their buses with a via3, so they have no
+run-outs. The rest run on met4 trunks in a channel on each side of the column,
+reached along their own buses on met3, and VDD and VSS reach every ring at a
+corner. ``ota`` places ``ota_sense`` 3 um to the right of ``ota_amp``, its
+string ends facing the right channel, whose outermost trunks are OUTN, VS and
+OUTP, and closes one p-tap ring round both. Every port is labelled on metal
+in both top cells. ``signoff run signoff/sdm2.toml`` passes DRC in both decks,
+LVS and extraction on ``ota_amp`` (65,627 um2) and ``ota`` (87,028 um2,
+277.9 by 312.6 um), and ``make check-rings`` passes both.
+
+Wiring capacitance at the nodes that matter, summed over every Cw element of
+the extracted ``ota`` by ``tclsh benches/wiring_cap.tcl
+build/signoff/sdm2/netlists/ota.spice NODE ...``. Its total, 4803.42 fF for
+the drawn layout, equals the ``ota.wiring_fF`` figure of the same sign-off
+run. The three columns are the three layouts that the phase margin attempts
+below went through; twin is the coupling between the two nets of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Node (fF)
+     - first draft, channels only
+     - attempt 1, trunks over the column
+     - attempt 2, tracks (drawn)
+   * - OUTP, OUTN
+     - 91.2, 92.8
+     - 80.8, 87.2
+     - 71.6, 78.1
+   * - twin OUTP to OUTN
+     - 39.5
+     - 33.4
+     - 17.4
+   * - FP, FN (folding nodes)
+     - 116.6, 114.1
+     - 87.1, 86.4
+     - 88.0, 90.8
+   * - twin FP to FN
+     - 32.8
+     - 14.7
+     - 4.7
+   * - DPX, DNX (recycling diode feet)
+     - 148.4, 155.9
+     - 111.0, 108.9
+     - 105.6, 113.1
+   * - twin DPX to DNX
+     - 51.2
+     - 25.0
+     - 6.3
+   * - DP, DN (recycling diode gates)
+     - 104.6, 102.9
+     - 60.4, 60.3
+     - 58.3, 62.9
+   * - TP, TN (pfet cascode sources)
+     - 124.1, 132.2
+     - 115.6, 107.8
+     - 105.7, 109.1
+   * - ST (tail)
+     - 757.1
+     - 756.7
+     - 756.8
+   * - VS (CMFB sense node)
+     - not read
+     - 81.6
+     - 81.6
+
+About 33 fF of each drain net's wiring is to ST inside ``ota_pair``, between
+the units' drain and source columns and buses, and 11 fF is to its own gate.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``signoff run signoff/sdm2.toml`` on the drawn layout; with a layout, signoff
+runs every row on the extracted netlist only, so the schematic column is the
+run of the schematic step (see Results), whose devices are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Row (worst, corner)
+     - Limit
+     - Schematic
+     - Extracted
+   * - loop_gain
+     - 50 dB
+     - 62.77 dB, fast_hot
+     - 62.78 dB, fast_hot
+   * - ugf
+     - 20 MHz
+     - 25.56 MHz, fast_hot
+     - 26.53 MHz, fast_hot (28.61 tt, 30.54 slow_cold)
+   * - phase_margin
+     - 60 deg
+     - 62.56 deg, fast_hot
+     - -6.25 deg, tt (-2.91 slow_cold, -5.52 fast_hot), missed
+   * - psrr, 40 samples
+     - 60 dB
+     - 65.33 dB
+     - 67.15 dB (sample 39)
+   * - output_cm
+     - 0.58 to 0.62 V
+     - 0.5954 to 0.6083 V
+     - 0.5953 to 0.6083 V
+   * - mismatch_cm, 40 samples
+     - 0.58 to 0.62 V
+     - 0.5869 to 0.6160 V
+     - 0.5903 to 0.6160 V
+   * - ota_supply
+     - 57 uA
+     - 51.00 uA, tt
+     - 51.02 uA, tt
+   * - cm_phase_margin
+     - 45 deg
+     - 70.32 deg
+     - 46.65 deg, tt
+   * - cm_shift, cm_sense_gain
+     - 10 mV, 3 dB
+     - 0.091 mV, under 0.001 dB
+     - 0.058 mV, under 0.001 dB
+   * - input_noise (stretch)
+     - 30 uVrms
+     - 19.53 uVrms
+     - 19.54 uVrms, fast_hot
+   * - output_swing (stretch)
+     - 0.22 V
+     - 0.2476 V
+     - 0.2471 V, tt
+   * - cm_authority (stretch)
+     - 17 uA
+     - 3.03 uA, missed
+     - 3.03 uA, slow_cold, missed
+
+The UGF row is met, but not by margin: the extracted gain has a peak of
+about 4 dB near 20 MHz that the schematic does not have, and it carries the
+crossing out to 28.6 MHz at tt, where the phase has fallen to -186 deg. The
+cause is the low-voltage diode of the recycling path. XDx and its cascode
+XKDx form a loop whose second-order response has a damping of about
+0.5 sqrt(gm_KD C_DP / (gm_D C_DPX)), about 0.27 on the schematic (gm_KD
+13.5 uS at 0.63 uA, gm_D 45 uS at 3.0 uA, from ``ota_op`` at tt). The layout
+adds 106 fF of wiring at DPX, and the loop's peak moves down to the UGF. In
+design runs on the extracted netlists (``signoff sim`` decks of ``ota_ac`` at
+tt run again by ngspice with some elements taken out), taking DPX's wiring
+out of attempt 1's netlist gave -132 deg at the crossing (48 deg of margin)
+and taking DP's wiring out made it worse, as the formula says, and in the
+drawn layout's netlist the 33.6 fF from DPX to ST alone was worth 16 deg.
+
+Attempts on the phase margin, with ``signoff sim signoff/sdm2.toml ota_loop``
+on the extracted netlist (worst of tt and fast_hot) unless named otherwise:
+
+1. Layout: the signal path's nets moved from the side channels to trunks over
+   the column, with no run-outs. Phase margin -28.73 deg to -16.66 deg,
+   UGF 27.53 MHz at tt and 25.54 MHz at fast_hot (from 20.80 and 19.33 MHz).
+2. Layout: ``-tracks`` orders every bank's buses so that no twins lie side by
+   side. -6.25 deg at tt in ``signoff run`` (the drawn layout).
+3. Sizing, in design runs on the extracted netlist of attempt 2: a series RC
+   of 100 kOhm and 100 fF from DP and DN to VSS, 157 deg at the crossing
+   (23 deg of margin, 22.4 MHz); four times the XQ current with the same
+   current stolen from DPX by an IBIAS-mirror unit, 145 deg (35 deg); both
+   together, 41.8 deg at 21.19 MHz at tt and 40.0 deg at 19.98 MHz at
+   fast_hot, which also fails the UGF row. A plain diode in place of the
+   low-voltage one gave 56 deg at 17.7 MHz at tt and 68 deg at 13.3 MHz at
+   fast_hot. None reached
+   60 deg with the UGF held, so no sizing went into the schematic and the
+   layout, and the row stays in ``signoff/pending`` with its best figure.
+
+A fix needs the recycling path redesigned against the extracted DPX
+capacitance: more current in XKDx with the folding currents rebalanced, a
+recycling mirror without the local loop and the pair's headroom kept, or a
+pair laid out with less drain-to-source wiring.
 
 Runs
 ----

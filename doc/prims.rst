@@ -613,6 +613,90 @@ fails it (``rings-res-2``).
 
    res_cmfb
 
+prims::bank
+-----------
+
+Several devices of one unit size in one common-centroid array, for the OTA's
+device groups that share a unit but not a net: the tail with the VBP diode,
+the folding sinks with the recycling diodes and the CMFB's steering devices,
+the cascodes whose sources are four different nets. ``prims::pair`` holds two
+devices on one source, and ``prims::mirror`` joins each unit to its cascode
+through a node of its own, so neither draws these groups. Every device is a
+name with its drain, gate and source nets and its unit count::
+
+    prims::bank bank_n -type n -w 2 -l 1 -rows 2 -devices {
+        SP {d FP g DP s VSS count 4} SN {d FN g DN s VSS count 4}
+        DP {d DPX g DP s VSS count 1} DN {d DNX g DN s VSS count 1}
+        CP {d DPX g VC s VSS count 2} CN {d DNX g VC s VSS count 2}
+        CD {d VC g VC s VSS count 2}}
+
+The units fill R rows of C slots point-symmetrically: the slot at row r,
+column c and the slot at row R-1-r, column C-1-c hold the same device, so
+every device with an even count has its centroid at the array's centre in x
+and y. One device with an odd count takes the centre slot, which needs R and
+C odd. Two devices with odd counts (the recycling diodes of one unit each in
+``bank_n``) take the two slots nearest the centre that are partners, so they
+lie symmetric about it. More odd devices are refused. The rest of each half
+is dealt by largest deficit, so every device is spread evenly, and a tie goes
+to the larger device and then by name, so the order of the list does not
+matter. Slots left over when the units do not fill R by C are fillers at the
+row ends, drawn and tied like the dummies, and a row with no device is
+refused. ``bank_n`` reads, top row first::
+
+    SP SN CP CN DN CD SP SN
+    SN SP CD DP CN CP SN SP
+
+Each row has the buses of its source and drain nets above it and those of its
+gate nets below it, on met3 as in the pair, with every source and drain
+column strapped on met2 through the buses of its net and every gate pad
+brought down on met1. A net with more than one bus (in several rows, or a
+diode's drain and gate) gets met2 spines at both ends of the rows, and a
+diode's drain strap also reaches its gate bus directly. ``-tracks`` orders
+the buses outward from the row, so that twins can be parted by a quiet net
+(the OTA's sinks take ``DPX FP VSS FN DNX`` above the rows and ``DP VC DN``
+below). Buses on the ring net run out to the ring, as the pair's S buses do.
+The ring, the deep n-well and the pins are the pair's. Every unit's body is
+the ring net, VSS for nfets and VDD for pfets, so the schematic must have its
+bodies there.
+
+The ring's contacts are the bank's only taps, and Magic's full rules want
+every diffusion within 15 um of a tap contact (LU.3 for p-diffusion, LU.2
+and LU.2.1 over deep n-well for n-diffusion). The procedure measures the
+farthest diffusion of every row from the ring's contact line and refuses a
+bank past 14.5 um, which keeps 0.5 um for Magic's stepwise grow.
+``tests/bank.test`` draws pfet banks at 14.48 um (drawn, no LU.3 in Magic),
+14.52 um (refused, and clean in Magic when drawn without the check) and
+15.05 um (refused, and flagged under LU.3 when drawn without the check), and
+nfet banks at 15.17 um that Magic flags under LU.2 and LU.2.1. A bank of tall
+units in three rows fails this, so the OTA's pfet banks keep to two rows of
+units under 10 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-type``, ``-w``, ``-l``, ``-fingers``
+     - n, 2, 1, 1
+     - the unit, as for the pair; W is per finger
+   * - ``-rows``
+     - 1
+     - rows of units
+   * - ``-devices``
+     - none
+     - name (letters, not D) and ``{d NET g NET s NET count N}`` per device
+   * - ``-tracks``
+     - none
+     - nets whose buses come first, in this order outward from the row
+   * - ``-dummies``
+     - 1
+     - dummies at each end of each row, at least one
+   * - ``-ring``, ``-shield``, ``-nets``, ``-kit``, ``-replace``
+     - as for the pair
+     - ``-nets`` takes ``ring`` and ``shield`` only
+
 Placement
 ---------
 
@@ -895,6 +979,14 @@ extracted flat too.
      - two strings of two xhigh_po segments of 0.35/10, ABBA, one dummy at
        each end
      - OUTP OUTN VS RP1 RN1 VSS
+   * - ``bank_n``
+     - nfet_01v8_lvt bank of 2/1 units in two rows: the OTA's sinks, recycling
+       diodes and CMFB steering devices (7 devices, 16 units, two of them odd)
+     - FP FN DPX DNX DP DN VC VSS VDD
+   * - ``bank_p``
+     - pfet_01v8_lvt bank of 4/1 units in three rows: two devices of 6 units
+       and one of 1 in the centre slot, with two fillers
+     - DA DB DC G VDD
 
 The OTA can take ``pair_ps`` as its input pair. Its GDS bounding box in
 KLayout is 124.44 um by 25 um, and ``signoff run signoff/prims.toml --only

@@ -74,6 +74,11 @@ proc ota_pair_gates {gates left lx ly right rx ry} {
     }
 }
 
+# layout/ota_amp.tcl sources this file for its procedures alone
+if {[info exists ota_pair_procedures_only]} {
+    return
+}
+
 if {[catch {
     package require prims
     source cells/ota_pair.tcl

@@ -93,6 +93,11 @@ proc ota_sense_draw {parent resistor capacitor gap} {
     return [list res [list $rx $ry] cap [list $cx $cy]]
 }
 
+# layout/ota.tcl sources this file for its procedures alone
+if {[info exists ota_sense_procedures_only]} {
+    return
+}
+
 if {[catch {
     package require prims
     source cells/ota_sense.tcl

@@ -21,12 +21,7 @@ proc prims::pair_defaults {} {
 # Returns the net names
 proc prims::pair_check {p} {
     dict with p {}
-    prims::check_kit prims::pair $kit
-    if {$type ni {n p}} {
-        prims::fail prims::pair "type: '$type' must be n or p"
-    }
-    prims::check_size prims::pair w $w 0.42
-    prims::check_size prims::pair l $l [expr {$type eq "p" ? 0.35 : 0.15}]
+    prims::check_unit prims::pair $kit $type $w $l
     prims::check_count prims::pair units $units 0 1
     prims::check_count prims::pair fingers $fingers 1
     prims::check_count prims::pair dummies $dummies 0

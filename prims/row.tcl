@@ -167,14 +167,16 @@ proc prims::ring_join {buses net rx1 rx2} {
 }
 
 # Dummies at both ends of a row tied to the ring on met1 at pad level.
-# x0 and x1 are the row's first and last slot edges.
-proc prims::dummy_ties {unit y0 x0 x1 pitch dummies rx1 rx2} {
+# x0 and x1 are the row's first and last slot edges; right counts the
+# dummies at the right end where it differs.
+proc prims::dummy_ties {unit y0 x0 x1 pitch dummies rx1 rx2 {right ""}} {
     if {$dummies == 0} return
+    if {$right eq ""} { set right $dummies }
     lassign [dict get $unit box] bx1 -> bx2
     set padtop [expr {$y0 + [lindex [lindex [dict get $unit top] 0] 3]}]
     set padbottom [expr {$y0 + [lindex [lindex [dict get $unit bottom] 0] 1]}]
     set inner [expr {$x0 + ($dummies - 1) * $pitch + $bx2 - $bx1}]
-    set outer [expr {$x1 - ($dummies - 1) * $pitch - ($bx2 - $bx1)}]
+    set outer [expr {$x1 - ($right - 1) * $pitch - ($bx2 - $bx1)}]
     foreach {xa xb} [list [expr {$rx1 + 0.25}] $inner $outer [expr {$rx2 - 0.25}]] {
         prims::paint metal1 $xa [expr {$padtop - 0.28}] $xb $padtop
         prims::paint metal1 $xa $padbottom $xb [expr {$padbottom + 0.28}]

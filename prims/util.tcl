@@ -211,6 +211,16 @@ proc prims::check_count {procname name value minimum {even 0}} {
     }
 }
 
+# Kit, type and size of one transistor unit
+proc prims::check_unit {procname kit type w l} {
+    prims::check_kit $procname $kit
+    if {$type ni {n p}} {
+        prims::fail $procname "type: '$type' must be n or p"
+    }
+    prims::check_size $procname w $w 0.42
+    prims::check_size $procname l $l [expr {$type eq "p" ? 0.35 : 0.15}]
+}
+
 proc prims::check_flag {procname name value} {
     if {$value ni {0 1}} {
         prims::fail $procname "$name: '$value' must be 0 or 1"

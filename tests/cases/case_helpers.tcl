@@ -43,3 +43,28 @@ proc refused {name call} {
     report $name $result
     report $name.left [compare $before [state]]
 }
+
+# The SPICE text of a cell flattened and extracted by Magic in folder, which
+# is left holding the extraction files
+proc flat_spice {cell folder} {
+    set here [pwd]
+    set flat ${cell}_flat
+    cd $folder
+    try {
+        load $cell -silent
+        select top cell
+        flatten $flat
+        load $flat -silent
+        extract all
+        ext2spice lvs
+        ext2spice
+        set handle [open $flat.spice]
+        set text [read $handle]
+        close $handle
+        load $cell -silent
+        cellname delete $flat -noprompt
+    } finally {
+        cd $here
+    }
+    return $text
+}

@@ -35,25 +35,7 @@ proc centroids {order strings segments} {
 # The flat cell extracted by Magic in the scratch folder: its ports, and
 # one "A-B" pair for every resistor that is not shorted, sorted
 proc extracted {cell} {
-    set here [pwd]
-    set flat ${cell}_flat
-    cd $::scratch
-    try {
-        load $cell -silent
-        select top cell
-        flatten $flat
-        load $flat -silent
-        extract all
-        ext2spice lvs
-        ext2spice
-        set handle [open $flat.spice]
-        set text [read $handle]
-        close $handle
-        load $cell -silent
-        cellname delete $flat -noprompt
-    } finally {
-        cd $here
-    }
+    set text [flat_spice $cell $::scratch]
     set ports {}
     set pairs {}
     foreach line [split $text \n] {

@@ -7,7 +7,8 @@ fs 2.048 MHz and OSR 64, laid out whole and signed off after extraction.
 The library, `prims`, draws common-centroid pairs and wide-swing cascode mirrors
 of nfet_01v8_lvt and pfet_01v8_lvt, CMOS switches, deep n-well enclosures
 with their guard rings, cap_mim_m3_1 unit arrays with dummies and a met2
-shield, and interleaved strings of xhigh_po resistors. Start Magic with the kit's startup file:
+shield, interleaved strings of xhigh_po resistors, and banks of several devices of one unit
+size in one common-centroid array. Start Magic with the kit's startup file:
 
 ```sh
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
@@ -53,9 +54,11 @@ tclsh model/sndr.tcl bits.txt                                      # sndr_db = .
 
 `cells/ota.spice` is the fully differential OTA of both integrators: a recycling
 folded cascode with an RC-averaging CMFB and its own bias, at about 51 uA with
-its bias at tt. Its benches are `benches/ota_*.sp`, and `signoff run
-signoff/sdm2.toml` holds it to every OTA row on the schematic until it is laid
-out. `doc/ota.rst` is its datasheet.
+its bias at tt. `layout/ota.tcl` draws it from the library (`make build/gds/ota.gds`).
+Its benches are `benches/ota_*.sp`, and `signoff run signoff/sdm2.toml` holds the
+extracted OTA and its schematic to every OTA row. `doc/ota.rst` is its datasheet.
+`tclsh benches/wiring_cap.tcl NETLIST NODE ...` sums the wiring capacitance at nodes of
+a netlist that signoff extracted.
 
 ## Sign-off
 
