@@ -308,11 +308,7 @@ proc prims::bank_run {entries} {
 
 proc prims::bank_enclose {p names unit buses ties left right rowwidth pitch} {
     dict with p {}
-    set ylow [tcl::mathfunc::min {*}[lmap {n r} $buses {lindex $r 1}]]
-    set yhigh [tcl::mathfunc::max {*}[lmap {n r} $buses {lindex $r 3}]]
-    set clear 0.6
-    set outer [list [expr {$left - $clear - 0.5}] [expr {$ylow - $clear - 0.5}] \
-                    [expr {$right + $clear + 0.5}] [expr {$yhigh + $clear + 0.5}]]
+    set outer [prims::ring_outer $buses $left $right 0.6]
     lassign $outer rx1 -> rx2
 
     if {$ring} {

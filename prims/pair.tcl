@@ -114,11 +114,7 @@ proc prims::pair_draw {cell p names} {
 # Ring around everything drawn so far, dummy ties, wells and pins
 proc prims::pair_enclose {p names unit buses rows left right rowwidth pitch} {
     dict with p {}
-    set ylow [tcl::mathfunc::min {*}[lmap {n r} $buses {lindex $r 1}]]
-    set yhigh [tcl::mathfunc::max {*}[lmap {n r} $buses {lindex $r 3}]]
-    set clear 0.6
-    set outer [list [expr {$left - $clear - 0.5}] [expr {$ylow - $clear - 0.5}] \
-                    [expr {$right + $clear + 0.5}] [expr {$yhigh + $clear + 0.5}]]
+    set outer [prims::ring_outer $buses $left $right 0.6]
     lassign $outer rx1 -> rx2
 
     # a ring on the source net (a body on S) is joined to every S bus

@@ -183,6 +183,14 @@ proc prims::dummy_ties {unit y0 x0 x1 pitch dummies rx1 rx2 {right ""}} {
     }
 }
 
+# Outer edge of a 0.5 um ring clear of every bus and of the spines' reach
+proc prims::ring_outer {buses left right clear} {
+    set ylow [tcl::mathfunc::min {*}[lmap {n r} $buses {lindex $r 1}]]
+    set yhigh [tcl::mathfunc::max {*}[lmap {n r} $buses {lindex $r 3}]]
+    list [expr {$left - $clear - 0.5}] [expr {$ylow - $clear - 0.5}] \
+         [expr {$right + $clear + 0.5}] [expr {$yhigh + $clear + 0.5}]
+}
+
 # Tap ring of the body's kind at outer, and the shield: a deep n-well in
 # its n-well ring for nfets, a deep n-well under the n-well for pfets
 proc prims::ring_and_well {type outer ring shield ringnet shieldnet} {
