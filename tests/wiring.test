@@ -1,4 +1,4 @@
-# benches/wiring_cap.tcl on small netlists whose sums are worked out by hand
+# benches/wiring_cap.tcl on small netlists, each total set against the sum of its elements
 package require tcltest
 namespace import ::tcltest::*
 
