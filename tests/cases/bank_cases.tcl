@@ -8,10 +8,6 @@ set scratch $env(BANK_SCRATCH)
 source [file join [file dirname [info script]] case_helpers.tcl]
 source [file join [file dirname [info script]] magic_drc.tcl]
 
-# Background DRC is kept off. With it on, Magic 8.3.629 crashed in the full
-# check of a bank drawn after a refused call and a flat reading, and
-# drc_total runs its own check in any case.
-drc off
 
 # Port names that prims::info finds, each once
 proc pins {cell} {
