@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 SIGNOFF = signoff
 
 PRIM_CELLS = pair_n pair_n8 pair_p pair_p8 pair_ps pair_n_small mirror_n mirror_p switch_rail switch_midrail mim_int1 mim_int2 res_cmfb res_small bank_n bank_p
-CELLS = $(PRIM_CELLS) enclosure_np composite ota_pair ota_sense ota_amp ota
+CELLS = $(PRIM_CELLS) enclosure_np composite ota_pair ota_sense ota_amp ota comparator
 COMPOSITE_PARTS = pair_ps mirror_p mirror_n switch_midrail
 GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)
@@ -48,18 +48,24 @@ build/gds/ota_sense.gds: cells/ota_sense.tcl cells/res_cmfb.tcl layout/ota_sense
 		{ grep -A20 "layout failed" build/logs/layout_ota_sense.log; exit 1; }
 	@test -s $@ && echo "layout ota_sense"
 
-build/gds/ota_amp.gds: cells/ota_amp.tcl cells/ota_pair.tcl layout/ota_amp.tcl layout/ota_pair.tcl layout/composite.tcl $(PRIMS)
+build/gds/ota_amp.gds: cells/ota_amp.tcl cells/ota_pair.tcl layout/column.tcl layout/ota_amp.tcl layout/ota_pair.tcl layout/composite.tcl $(PRIMS)
 	@mkdir -p build/logs
 	@$(MAGIC) layout/ota_amp.tcl > build/logs/layout_ota_amp.log 2>&1 || \
 		{ grep -A20 "layout failed" build/logs/layout_ota_amp.log; exit 1; }
 	@test -s $@ && echo "layout ota_amp"
 
 build/gds/ota.gds: cells/ota.tcl cells/ota_amp.tcl cells/ota_pair.tcl cells/ota_sense.tcl cells/res_cmfb.tcl \
-		layout/ota.tcl layout/ota_amp.tcl layout/ota_pair.tcl layout/ota_sense.tcl layout/composite.tcl $(PRIMS)
+		layout/ota.tcl layout/column.tcl layout/ota_amp.tcl layout/ota_pair.tcl layout/ota_sense.tcl layout/composite.tcl $(PRIMS)
 	@mkdir -p build/logs
 	@$(MAGIC) layout/ota.tcl > build/logs/layout_ota.log 2>&1 || \
 		{ grep -A20 "layout failed" build/logs/layout_ota.log; exit 1; }
 	@test -s $@ && echo "layout ota"
+
+build/gds/comparator.gds: cells/comparator.tcl layout/comparator.tcl layout/column.tcl layout/composite.tcl $(PRIMS)
+	@mkdir -p build/logs
+	@$(MAGIC) layout/comparator.tcl > build/logs/layout_comparator.log 2>&1 || \
+		{ grep -A20 "layout failed" build/logs/layout_comparator.log; exit 1; }
+	@test -s $@ && echo "layout comparator"
 
 extract: layouts
 	$(SIGNOFF) extract signoff/prims.toml

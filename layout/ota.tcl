@@ -60,7 +60,7 @@ proc ota_draw {parent gap guard sense_nets ports} {
         set xt [dict get $trunks $net]
         set yc [expr {($py1 + $py2) / 2.0}]
         prims::paint metal3 [expr {$xt - 0.3}] $py1 [expr {($px1 + $px2) / 2.0}] $py2
-        ota_amp_via3 $xt $yc
+        column_via3 $xt $yc
         set ys [dict get $reach $net]
         prims::paint metal4 [expr {$xt - 0.3}] [expr {min($yc, [tcl::mathfunc::min {*}$ys])}] \
             [expr {$xt + 0.3}] [expr {max($yc, [tcl::mathfunc::max {*}$ys])}]

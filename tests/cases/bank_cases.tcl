@@ -389,6 +389,11 @@ foreach cell {t_sink t_odd t_w042 t_pl035 t_nl015} {
     measure $cell.drc [list drc_result $cell]
 }
 
+# Short units whose nets are both drains and gates, as in an inverter chain
+refused short_diodes {prims::bank t_short_diodes -type p -w 0.5 -l 0.5 -devices {
+    A {d P g IN s VDD count 2} B {d Q g P s VDD count 2} C {d IN g Q s VDD count 2}}}
+measure t_short_diodes.drc {drc_result t_short_diodes}
+
 # The flat cell extracted by Magic in the scratch folder: its ports, and
 # each transistor's drain, gate, source and body with how many share them
 proc extracted {cell} {

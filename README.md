@@ -60,6 +60,13 @@ extracted OTA and its schematic to every OTA row. `doc/ota.rst` is its datasheet
 `tclsh benches/wiring_cap.tcl NETLIST NODE ...` sums the wiring capacitance at nodes of
 a netlist that signoff extracted.
 
+## Comparator
+
+`cells/comparator.spice` is the modulator's quantizer, a StrongARM latch with an SR latch,
+and `layout/comparator.tcl` draws it (`make build/gds/comparator.gds`). Its benches are
+`benches/comparator_*.sp`; its rows are not in the sign-off yet. `doc/comparator.rst` gives
+its figures and what is left.
+
 ## Sign-off
 
 The sign-off is `signoff`, a command installed on the machine and needed by the
