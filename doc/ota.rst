@@ -339,7 +339,10 @@ Operating point
 
 ``signoff sim signoff/sdm2.toml ota_op --schematic`` (the loop of
 ``ota_loop``). For the first unit of each group: drain current (uA), gm/Id
-(1/V) and Vds - Vdsat (mV, magnitudes).
+(1/V) and Vds - Vdsat (mV, magnitudes). The table is of the schematic step,
+when XQP, XB0, XB1 and XB3 were single devices; ``ota_op`` now prints the
+first of their 8/4 units (xqp1, xb01, xb11, xb31), which carries half of the
+current shown (a quarter for XB3) at the same gm/Id.
 
 .. list-table::
    :header-rows: 1
