@@ -12,7 +12,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 PRIMS = $(wildcard prims/*.tcl)
 STUDIES = transfer osr spread swing compare sinc bench
 
-.PHONY: all layouts extract test check-rings signoff images clean study $(STUDIES:%=study-%)
+.PHONY: all layouts extract test check-rings check-rings-library signoff images clean study $(STUDIES:%=study-%)
 
 all: layouts signoff
 
@@ -73,8 +73,13 @@ extract: layouts
 test: layouts extract
 	tclsh tests/all.tcl
 
-check-rings: layouts
-	@entries=$$(for cell in $(CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
+# the cells of signoff/prims.toml, for its ring fault
+LIBRARY_CELLS = $(PRIM_CELLS) enclosure_np composite
+
+check-rings-library: RING_CELLS = $(LIBRARY_CELLS)
+check-rings: RING_CELLS = $(CELLS)
+check-rings check-rings-library: layouts
+	@entries=$$(for cell in $(RING_CELLS); do tclsh layout/ring_nets.tcl $$cell || exit 1; done) || exit 1; \
 		RINGS_GDS_DIR=build/gds RINGS_CELLS="$$entries" \
 		$(MAGIC) checks/run_rings.tcl 2>&1 | grep -E '^[^ ]+: (pass|fail)|^rings' ; \
 		exit $${PIPESTATUS[0]}

@@ -35,7 +35,8 @@ make test   # runs the project's tests; the last line is "N passed, N failed"
 ```
 
 `make check-rings` runs our ring and shield check on every signed-off cell
-(`doc/ring_check.rst`), and `make signoff` runs the sign-off alone.
+(`doc/ring_check.rst`), `make check-rings-library` on the cells of `signoff/prims.toml`
+only, and `make signoff` runs the sign-off alone.
 
 ## Loop study
 
