@@ -439,8 +439,8 @@ column come from the runs named there.
        of 8 um fingers and its 8/4 nfet bank to one row.
      - ``tests/bank.test`` against Magic's full DRC at 14.48, 14.52, 15.05
        and 15.17 um; Magic DRC of ``ota`` in ``signoff run
-       signoff/sdm2.toml``, where the first draft's three-row 32/4 bank had
-       93 LU.3 errors.
+       signoff/sdm2.toml``. The first draft's three-row 32/4 bank had 93
+       LU.3 errors in a ``signoff run --only drc,lvs`` of ``ota_amp`` alone.
    * - B2
      - One column as wide as its widest cell, with channels outside it,
        makes each OTA 65,000 um2 to 71,000 um2, past the 40,000 um2 target
