@@ -70,9 +70,10 @@ for it.
      - ``ota_ac`` at fast_hot on the schematic (``ugf`` and the stretch row
        ``ugf_margin``). The recycling folded cascode has a tail of about
        18 uA, and the OTA with its bias draws 51 uA at tt (``ota_dc``,
-       stretch row ``ota_supply``); doc/ota.rst. Extracted rows with the
-       layout (``sdm2:spec:ugf*``). Supply current at every corner in steps 8
-       and 9 (``sdm2:spec:supply_current*``).
+       row ``ota_supply``); doc/ota.rst. After extraction ``ugf`` is
+       26.53 MHz at fast_hot and ``ota_supply`` 51.02 uA (doc/ota.rst,
+       Layout). Supply current at every corner in steps 8 and 9
+       (``sdm2:spec:supply_current*``).
    * - 4
      - At fast_hot the folding node is the pair's 48 kOhm in parallel with the
        sink, about 36 kOhm. A short cascode with gm ro of 15 to 30 then gives
@@ -85,9 +86,9 @@ for it.
      - ``ota_loop`` at every corner on the schematic (``loop_gain``), and
        ``ota_op`` (run by ``signoff sim``) for the pair, cascode and sink
        conductances and the folding-node pole, in doc/ota.rst, with
-       ``ota_loop`` once at ff, 85 C and 1.14 V. Extracted rows with the
-       layout (``sdm2:spec:loop_gain*``); the other crossings in step 10
-       (``unbuilt:study:crossings``).
+       ``ota_loop`` once at ff, 85 C and 1.14 V. After extraction
+       ``loop_gain`` is 62.78 dB at fast_hot (doc/ota.rst, Layout); the
+       other crossings in step 10 (``unbuilt:study:crossings``).
    * - 5
      - Noise uses up the loss budget. kT/C (31 uV) and the OTA's sampled
        thermal noise (25 uV to 29 uV) add to 40 uV to 46 uV, which moves the
@@ -152,10 +153,10 @@ for it.
        by 40 mV or more at every corner, and its header states the expected
        shift.
      - The ``missized_cmfb`` fault (``XE1`` four times as wide) in
-       ``signoff run signoff/sdm2.toml`` on ``output_cm/schematic``; its
+       ``signoff run signoff/sdm2.toml`` on ``output_cm``; its
        header gives shifts of -60 mV, -66 mV and -53 mV at tt, fast_hot and
-       slow_cold from design runs. On the extracted row with the layout
-       (``sdm2:spec:output_cm*``).
+       slow_cold from design runs. With the layout the fault also widens the
+       error bank and fails the extracted ``output_cm`` row.
    * - 10
      - The comparator was strobed at the end of phase 1 with 50 ns to decide,
        but the DAC switches close 2 ns to 15 ns later. In the 54 % of periods
@@ -283,8 +284,8 @@ plan and the kit's files by reading and calculation.
        ``pair_ps`` with S as its ring net and its own deep n-well as the
        shield. The OTA schematic has the body on ST (cells/ota.spice) and
        meets ``psrr`` over 40 samples and ``output_cm`` on the schematic
-       (doc/ota.rst). Extracted PSRR and output common mode with the OTA
-       layout in step 6 (``sdm2:spec:psrr*``, ``sdm2:spec:output_cm*``).
+       (doc/ota.rst). After extraction ``psrr`` is at least 67.15 dB over 40
+       samples and ``output_cm`` 0.5953 V to 0.6083 V (doc/ota.rst, Layout).
    * - 16
      - UGF at fast_hot had 1.5 % of margin in a schematic planning run with
        ideal CMFB and bias. About 88 fF of folding-node junction and 15 fF to
@@ -296,9 +297,10 @@ plan and the kit's files by reading and calculation.
        diffusion areas and the real CMFB and bias, with the margin taken from
        a recycling folded cascode rather than from tail current.
      - ``ota_ac`` on the schematic against the 22 MHz stretch row
-       ``ugf_margin`` in ``signoff run signoff/sdm2.toml`` (doc/ota.rst), and
-       after extraction against the ``ugf`` row in step 6
-       (``sdm2:spec:ugf*``).
+       ``ugf_margin`` in ``signoff run signoff/sdm2.toml`` (doc/ota.rst).
+       After extraction ``ugf`` is 26.53 MHz at fast_hot, but carried by a
+       gain peak, and ``phase_margin`` is missed (-6.25 deg, design review
+       B4 and ``sdm2:spec:phase_margin`` in ``signoff/pending``).
    * - 17
      - A native-pair CMFB is non-linear in weak inversion and short of drain
        headroom at 0.2 V of overdrive, and a 0.42/0.8 um native unit has

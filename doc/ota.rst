@@ -311,7 +311,9 @@ model's OTA noise, is 31.8 nV/rtHz at tt, 26.3 at slow_cold and 36.5 at
 fast_hot (differential, ``ota_noise``). With both faults planted, the
 ``faults`` check of the same run passed both entries: ``halved_tail`` (7 of 14
 tail units) fails ``ugf/schematic`` (about 14 MHz in design runs) and
-``missized_cmfb`` fails ``output_cm/schematic``.
+``missized_cmfb`` fails ``output_cm/schematic``. With the layout, both
+patches change the layout's banks too, and the run of the drawn layout
+(attempt 2) passed both on the extracted ``ugf`` and ``output_cm`` rows.
 
 **ff, 85 C, 1.14 V** (design review finding 4's crossing, ``signoff sim
 signoff/sdm2.toml ota_loop --schematic --corner fast_hot --at vdd=1.14``,
@@ -748,66 +750,91 @@ the units' drain and source columns and buses, and 11 fF is to its own gate.
 After extraction
 ~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sdm2.toml`` on the drawn layout; with a layout, signoff
-runs every row on the extracted netlist only, so the schematic column is the
-run of the schematic step (see Results), whose devices are the same.
+``signoff run signoff/sdm2.toml`` on the drawn layout (the run of attempt 2
+below, on 6 cores). With a layout, signoff runs every row on the extracted
+netlist only, so each schematic figure is from the Results table of the
+schematic step, whose devices are the same. Each cell gives schematic /
+extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 26 14 20 20 20
 
-   * - Row (worst, corner)
+   * - Row
      - Limit
-     - Schematic
-     - Extracted
-   * - loop_gain
-     - 50 dB
-     - 62.77 dB, fast_hot
-     - 62.78 dB, fast_hot
-   * - ugf
-     - 20 MHz
-     - 25.56 MHz, fast_hot
-     - 26.53 MHz, fast_hot (28.61 tt, 30.54 slow_cold)
-   * - phase_margin
-     - 60 deg
-     - 62.56 deg, fast_hot
-     - -6.25 deg, tt (-2.91 slow_cold, -5.52 fast_hot), missed
-   * - psrr, 40 samples
-     - 60 dB
-     - 65.33 dB
-     - 67.15 dB (sample 39)
-   * - output_cm
-     - 0.58 to 0.62 V
-     - 0.5954 to 0.6083 V
-     - 0.5953 to 0.6083 V
-   * - mismatch_cm, 40 samples
-     - 0.58 to 0.62 V
-     - 0.5869 to 0.6160 V
-     - 0.5903 to 0.6160 V
-   * - ota_supply
-     - 57 uA
-     - 51.00 uA, tt
-     - 51.02 uA, tt
-   * - cm_phase_margin
-     - 45 deg
-     - 70.32 deg
-     - 46.65 deg, tt
-   * - cm_shift, cm_sense_gain
-     - 10 mV, 3 dB
-     - 0.091 mV, under 0.001 dB
-     - 0.058 mV, under 0.001 dB
-   * - input_noise (stretch)
-     - 30 uVrms
-     - 19.53 uVrms
-     - 19.54 uVrms, fast_hot
-   * - output_swing (stretch)
-     - 0.22 V
-     - 0.2476 V
-     - 0.2471 V, tt
-   * - cm_authority (stretch)
-     - 17 uA
-     - 3.03 uA, missed
-     - 3.03 uA, slow_cold, missed
+     - tt
+     - slow_cold
+     - fast_hot
+   * - loop_gain, dB
+     - at least 50
+     - 64.01 / 64.04
+     - 64.22 / 64.49
+     - 62.77 / 62.78
+   * - ugf, MHz
+     - at least 20
+     - 27.05 / 28.61
+     - 28.24 / 30.54
+     - 25.56 / 26.53
+   * - phase_margin, deg
+     - at least 60
+     - 64.25 / -6.25
+     - 66.63 / -2.91
+     - 62.56 / -5.52
+   * - output_cm, V
+     - 0.58 to 0.62
+     - 0.6025 / 0.6025
+     - 0.5954 / 0.5953
+     - 0.6083 / 0.6083
+   * - psrr, dB, 40 samples at tt
+     - at least 60
+     - least 65.33 / 67.15, mean 78.97 / 82.09
+     -
+     -
+   * - mismatch_cm, V, 40 samples at tt
+     - 0.58 to 0.62
+     - 0.5869 to 0.6160 / 0.5903 to 0.6160, sigma 6.9 / 6.7 mV
+     -
+     -
+   * - ota_supply, uA
+     - at most 57 at tt
+     - 51.00 / 51.02
+     -
+     -
+   * - cm_shift, mV
+     - at most 10
+     - 0.065 / 0.058
+     - 0.091 / 0.028
+     - 0.036 / 0.037
+   * - cm_sense_gain, dB of fall
+     - at most 3
+     - under 0.001 / under 0.001
+     - under 0.001 / under 0.001
+     - under 0.001 / under 0.001
+   * - cm_phase_margin, deg
+     - at least 45
+     - 70.32 / 46.65
+     - 70.39 / 49.45
+     - 72.52 / 49.26
+   * - input_noise, uVrms (stretch)
+     - at most 30
+     - 18.26 / 18.27
+     - 16.54 / 16.55
+     - 19.53 / 19.54
+   * - output_swing, V per side (stretch)
+     - at least 0.22
+     - 0.2472 / 0.2471
+     - 0.2476 / 0.2474
+     - 0.2483 / 0.2483
+   * - cm_authority, uA (stretch)
+     - at least 17
+     - 6.33 / 6.33
+     - 3.03 / 3.03
+     - 6.00 / 6.00
+
+The schematic's cm_phase_margin is that of the schematic step (ota_sense
+still a schematic); with the extracted ``ota_sense`` alone it was 72.34,
+71.87 and 74.68 deg (see above), so the rest of the fall to 46.6 deg comes
+from the extracted ``ota_amp``.
 
 The UGF row is met, but not by margin: the extracted gain has a peak of
 about 4 dB near 20 MHz that the schematic does not have, and it carries the
