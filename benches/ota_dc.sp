@@ -48,7 +48,7 @@ let supply_ua = -i(vdd) * 1e6
 echo "vocm_v = $&vocm_v"
 echo "supply_ua = $&supply_ua"
 let sample = v(mcflag)
-if sample < 0.5
+if sample lt 0.5
 
 * CMFB linearity: vx = +0.22 V is OUTP - OUTN = -0.44 V, +-0.22 V per side, and the other way.
 * One sweep out from rest, one back across to -0.22 V, and one back again with VCM 10 mV up,

@@ -96,7 +96,7 @@ proc column_wire {parent facts placed trunks} {
             lassign [composite_shift [dict get $pin rect] $x $y] px1 py1 px2 py2
             set xc [expr {($px1 + $px2) / 2.0}]
             if {![dict exists $trunks $net]} {
-                error "ota_amp: net $net has no trunk"
+                error "column: net $net has no trunk"
             }
             set xt [dict get $trunks $net]
             if {![dict exists $chosen $net]

@@ -43,7 +43,6 @@ if {[catch {
     source cells/comparator.tcl
     set drawn [column_draw comparator $stack comparator_part $channels $centre $ports $gap]
     comparator_rings comparator $drawn $guard
-    property prims_rings {VDD VSS}
     puts "comparator placed: [dict get $drawn placed]"
     puts "comparator bbox: [dict get [prims::info comparator] bbox]"
     load comparator -silent

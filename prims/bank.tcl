@@ -237,15 +237,19 @@ proc prims::bank_draw {cell p names} {
         set gates [prims::bank_tracks $gates $tracks]
         set found {}
         set count [llength $gates]
-        foreach net $gates i [lsearch -all $gates *] {
+        set i 0
+        foreach net $gates {
             set y [expr {$ycur + ($count - 1 - $i) * ($bus + $space)}]
             lappend found $net [list $y [expr {$y + $bus}]]
+            incr i
         }
         set y0 [expr {$ycur + $count * ($bus + $space) - $space + 0.5 - $by1}]
         set top [expr {$y0 + $by2 + 0.5}]
-        foreach net $sd i [lsearch -all $sd *] {
+        set i 0
+        foreach net $sd {
             set y [expr {$top + $i * ($bus + $space)}]
             lappend found $net [list $y [expr {$y + $bus}]]
+            incr i
         }
         lappend rowbuses $found
         lappend origins $y0
@@ -264,7 +268,8 @@ proc prims::bank_draw {cell p names} {
 
     set buses {}
     set ties {}
-    foreach entries $grid found $rowbuses y0 $origins row [lsearch -all $grid *] {
+    set row 0
+    foreach entries $grid found $rowbuses y0 $origins {
         set centres [dict create]
         foreach {net span} $found {
             lassign $span ya yb
@@ -285,6 +290,7 @@ proc prims::bank_draw {cell p names} {
         set leftend [expr {$dummies + [prims::bank_run $entries]}]
         set rightend [expr {$dummies + [prims::bank_run [lreverse $entries]]}]
         lappend ties [list $y0 $leftend $rightend]
+        incr row
     }
 
     foreach {net rect} $buses {
