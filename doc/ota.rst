@@ -754,7 +754,10 @@ After extraction
 below, on 6 cores). With a layout, signoff runs every row on the extracted
 netlist only, so each schematic figure is from the Results table of the
 schematic step, whose devices are the same. Each cell gives schematic /
-extracted.
+extracted. The cm_shift figures are from the CI run of commit 1b93f09
+(``.ci/run`` on two cores), after ``ota_dc`` stopped sweeping in the mismatch
+samples; that change moved them by up to 0.02 mV, and every other figure of
+that run equals the one here.
 
 .. list-table::
    :header-rows: 1
@@ -802,8 +805,8 @@ extracted.
      -
    * - cm_shift, mV
      - at most 10
-     - 0.065 / 0.058
-     - 0.091 / 0.028
+     - 0.065 / 0.068
+     - 0.091 / 0.011
      - 0.036 / 0.037
    * - cm_sense_gain, dB of fall
      - at most 3
