@@ -25,9 +25,9 @@ while step < 8
   let vn = 0.6 - mid / 2
   alter vinp dc = vp
   alter vinn dc = vn
-  tran 0.1n 60n
+  tran 0.1n 160n
   let half = v(vdd)[0] / 2
-  meas tran level find v(dout) at=58n
+  meas tran level find v(dout) at=158n
   if level gt half
     let hi = mid
   else

@@ -71,7 +71,7 @@ for it.
        ``ugf_margin``). The recycling folded cascode has a tail of about
        18 uA, and the OTA with its bias draws 51 uA at tt (``ota_dc``,
        row ``ota_supply``); doc/ota.rst. After extraction ``ugf`` is
-       26.53 MHz at fast_hot and ``ota_supply`` 51.02 uA (doc/ota.rst,
+       26.55 MHz at fast_hot and ``ota_supply`` 51.02 uA (doc/ota.rst,
        Layout). Supply current at every corner in steps 8 and 9
        (``sdm2:spec:supply_current*``).
    * - 4
@@ -165,7 +165,7 @@ for it.
      - The comparator is strobed at the start of phase 1, when v2 has settled
        and integrator 2 holds. That leaves about 230 ns, and the decision
        limit becomes 100 ns.
-     - The comparator in step 7 (``unbuilt:sdm2:comparator``). Modulator at
+     - The ``decision`` row of the comparator (doc/comparator.rst). Modulator at
        fast_hot comparing the DAC control edges with the latch output in
        step 8 (``unbuilt:sdm2:integrators``).
    * - 11
@@ -298,8 +298,8 @@ plan and the kit's files by reading and calculation.
        a recycling folded cascode rather than from tail current.
      - ``ota_ac`` on the schematic against the 22 MHz stretch row
        ``ugf_margin`` in ``signoff run signoff/sdm2.toml`` (doc/ota.rst).
-       After extraction ``ugf`` is 26.53 MHz at fast_hot, but carried by a
-       gain peak, and ``phase_margin`` is missed (-6.25 deg, design review
+       After extraction ``ugf`` is 26.55 MHz at fast_hot, but carried by a
+       gain peak, and ``phase_margin`` is missed (-5.94 deg, design review
        B4 and ``sdm2:spec:phase_margin`` in ``signoff/pending``).
    * - 17
      - A native-pair CMFB is non-linear in weak inversion and short of drain
@@ -350,8 +350,9 @@ the kit's models. Row R1 is the library repair that the probes asked for.
      - The comparator sees integrator 2's common mode, held at 0.58 V to
        0.62 V by the ``int2_cm`` row. It must decide 1 mV within 100 ns at
        0.55 V, 0.6 V and 0.65 V at every corner, and decide +-0.3 V correctly.
-     - ``comparator_decide`` at every corner after extraction, in the
-       comparator step (``unbuilt:sdm2:comparator``).
+     - The ``decision`` row (``comparator_decide``) at every corner after
+       extraction in ``signoff run signoff/sdm2.toml``: 63.8 ns at
+       slow_cold, the slowest corner (doc/comparator.rst).
    * - 19
      - No cell made the bit-dependent DAC drives, so that logic would fall
        into the top cell, where no gap, early or current row measures it,

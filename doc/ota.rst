@@ -693,7 +693,10 @@ the extracted ``ota`` by ``tclsh benches/wiring_cap.tcl
 build/signoff/sdm2/netlists/ota.spice NODE ...``. Its total, 4803.42 fF for
 the drawn layout, equals the ``ota.wiring_fF`` figure of the same sign-off
 run. The three columns are the three layouts that the phase margin attempts
-below went through; twin is the coupling between the two nets of the row.
+below went through; twin is the coupling between the two nets of the row. Since the bank's
+straps stopped at their own side's buses (comparator step) the total is
+4770.94 fF, and no node of the table moved by more than 1.4 fF (FP 87.9, DPX
+105.1 and ST 755.5 fF).
 
 .. list-table::
    :header-rows: 1
@@ -750,14 +753,15 @@ the units' drain and source columns and buses, and 11 fF is to its own gate.
 After extraction
 ~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sdm2.toml`` on the drawn layout (the run of attempt 2
-below, on 6 cores). With a layout, signoff runs every row on the extracted
-netlist only, so each schematic figure is from the Results table of the
-schematic step, whose devices are the same. Each cell gives schematic /
-extracted. The cm_shift figures are from the CI run of commit 1b93f09
-(``.ci/run`` on two cores), after ``ota_dc`` stopped sweeping in the mismatch
-samples; that change moved them by up to 0.02 mV, and every other figure of
-that run equals the one here.
+``signoff run signoff/sdm2.toml`` on the drawn layout, in the comparator
+step, after ``prims::bank`` stopped running drain straps and gate pads past
+each other to a net's bus on the far side of the row (8 cores, 10 min). That
+change took 127 met2 straps and via2 cuts out of ``ota_amp`` and moved the
+phase margin by up to 2.3 deg, the common-mode phase margin by about 1 deg
+and the UGF by 0.02 MHz; every other figure equals the run of attempt 2
+below. With a layout, signoff runs every row on the extracted netlist only,
+so each schematic figure is from the Results table of the schematic step,
+whose devices are the same. Each cell gives schematic / extracted.
 
 .. list-table::
    :header-rows: 1
@@ -775,14 +779,14 @@ that run equals the one here.
      - 62.77 / 62.78
    * - ugf, MHz
      - at least 20
-     - 27.05 / 28.61
-     - 28.24 / 30.54
-     - 25.56 / 26.53
+     - 27.05 / 28.63
+     - 28.24 / 30.56
+     - 25.56 / 26.55
    * - phase_margin, deg
      - at least 60
-     - 64.25 / -6.25
-     - 66.63 / -2.91
-     - 62.56 / -5.52
+     - 64.25 / -5.94
+     - 66.63 / -2.59
+     - 62.56 / -5.23
    * - output_cm, V
      - 0.58 to 0.62
      - 0.6025 / 0.6025
@@ -790,7 +794,7 @@ that run equals the one here.
      - 0.6083 / 0.6083
    * - psrr, dB, 40 samples at tt
      - at least 60
-     - least 65.33 / 67.15, mean 78.97 / 82.09
+     - least 65.33 / 67.15, mean 78.97 / 82.10
      -
      -
    * - mismatch_cm, V, 40 samples at tt
@@ -815,9 +819,9 @@ that run equals the one here.
      - under 0.001 / under 0.001
    * - cm_phase_margin, deg
      - at least 45
-     - 70.32 / 46.65
-     - 70.39 / 49.45
-     - 72.52 / 49.26
+     - 70.32 / 47.61
+     - 70.39 / 50.31
+     - 72.52 / 50.23
    * - input_noise, uVrms (stretch)
      - at most 30
      - 18.26 / 18.27
@@ -836,7 +840,7 @@ that run equals the one here.
 
 The schematic's cm_phase_margin is that of the schematic step (ota_sense
 still a schematic); with the extracted ``ota_sense`` alone it was 72.34,
-71.87 and 74.68 deg (see above), so the rest of the fall to 46.6 deg comes
+71.87 and 74.68 deg (see above), so the rest of the fall to 47.6 deg comes
 from the extracted ``ota_amp``.
 
 The UGF row is met, but not by margin: the extracted gain has a peak of
@@ -860,7 +864,8 @@ on the extracted netlist (worst of tt and fast_hot) unless named otherwise:
    the column, with no run-outs. Phase margin -28.73 deg to -16.66 deg,
    UGF 27.53 MHz at tt and 25.54 MHz at fast_hot (from 20.80 and 19.33 MHz).
 2. Layout: ``-tracks`` orders every bank's buses so that no twins lie side by
-   side. -6.25 deg at tt in ``signoff run`` (the drawn layout).
+   side. -6.25 deg at tt in ``signoff run`` (-5.94 deg once the bank's
+   straps stopped at their own side's buses, in the comparator step).
 3. Sizing, in design runs on the extracted netlist of attempt 2: a series RC
    of 100 kOhm and 100 fF from DP and DN to VSS, 157 deg at the crossing
    (23 deg of margin, 22.4 MHz); four times the XQ current with the same

@@ -648,10 +648,13 @@ refused. ``bank_n`` reads, top row first::
 
 Each row has the buses of its source and drain nets above it and those of its
 gate nets below it, on met3 as in the pair, with every source and drain
-column strapped on met2 through the buses of its net and every gate pad
-brought down on met1. A net with more than one bus (in several rows, or a
-diode's drain and gate) gets met2 spines at both ends of the rows, and a
-diode's drain strap also reaches its gate bus directly. ``-tracks`` orders
+column strapped on met2 up to the buses of its net and every gate pad
+brought down on met1 to its gate bus. A net with more than one bus (in
+several rows, or a diode's drain and gate) gets met2 spines at both ends of
+the rows. Straps and gate pads never cross the row to a bus on the far
+side, because at short units (0.5/0.5 or 1/0.5) a diode's drain strap
+passing the gate pads, or a gate pad passing the drain straps, breaks
+met2.2 (``tests/bank.test`` case ``bank-short-diodes``). ``-tracks`` orders
 the buses outward from the row, so that twins can be parted by a quiet net
 (the OTA's sinks take ``DPX FP VSS FN DNX`` above the rows and ``DP VC DN``
 below). Buses on the ring net run out to the ring, as the pair's S buses do.

@@ -270,11 +270,19 @@ proc prims::bank_draw {cell p names} {
     set ties {}
     set row 0
     foreach entries $grid found $rowbuses y0 $origins {
-        set centres [dict create]
+        # gate pads go to the gate buses below the row and straps to the
+        # source and drain buses above it, never past each other to a net's
+        # bus on the far side (the spines join a net's buses)
+        set gatecentres [dict create]
+        set sdcentres [dict create]
         foreach {net span} $found {
             lassign $span ya yb
             lappend buses $net [list $left $ya $right $yb]
-            dict lappend centres $net [expr {($ya + $yb) / 2.0}]
+            if {$ya > $y0} {
+                dict lappend sdcentres $net [expr {($ya + $yb) / 2.0}]
+            } else {
+                dict lappend gatecentres $net [expr {($ya + $yb) / 2.0}]
+            }
         }
         set placed [lrepeat $dummies {D {}}]
         foreach name $entries {
@@ -286,7 +294,7 @@ proc prims::bank_draw {cell p names} {
             }
         }
         lappend placed {*}[lrepeat $dummies {D {}}]
-        prims::row $unit $row $placed 0 $y0 $pitch $centres
+        prims::row $unit $row $placed 0 $y0 $pitch $gatecentres {} $sdcentres
         set leftend [expr {$dummies + [prims::bank_run $entries]}]
         set rightend [expr {$dummies + [prims::bank_run [lreverse $entries]]}]
         lappend ties [list $y0 $leftend $rightend]

@@ -46,9 +46,12 @@ proc prims::dummy_short {unit x0 y0} {
 # dummy.  buses maps each net to the y centres of its buses beside this
 # row.  Every source or drain column gets one met2 strap through all the
 # buses of its net, and every gate pad reaches the buses of its net on its
-# own side.  A net in local ends on met2, with no via2.  Returns the x
-# centres of the straps of each slot.
-proc prims::row {unit row slots x0 y0 pitch buses {local {}}} {
+# own side.  A net in local ends on met2, with no via2.  sdbuses, when
+# given, maps the source and drain nets to the buses their straps go to,
+# and buses then holds the gate buses only (a bank, whose drain straps and
+# gate pads would otherwise pass each other to the far bus of a net that
+# is both).  Returns the x centres of the straps of each slot.
+proc prims::row {unit row slots x0 y0 pitch buses {local {}} {sdbuses {}}} {
     lassign [dict get $unit box] bx1
     set straps {}
     set slot 0
@@ -61,7 +64,8 @@ proc prims::row {unit row slots x0 y0 pitch buses {local {}}} {
             lappend straps {}
             continue
         }
-        lappend straps [prims::row_columns $unit $ux $y0 $terminals $buses $local]
+        set columnbuses [expr {[dict size $sdbuses] ? $sdbuses : $buses}]
+        lappend straps [prims::row_columns $unit $ux $y0 $terminals $columnbuses $local]
         prims::row_gates $unit $ux $y0 [dict get $terminals g] $buses
     }
     return $straps

@@ -277,9 +277,9 @@ foreach cell {t_sink t_odd t_w042 t_pl035 t_nl015} {
     test bank-[incr number] "$cell is clean in Magic's full DRC" -body { result $cell.drc } -result 0
 }
 
-# A bank of 0.5/0.5 units whose drain nets are also gate nets: a drain's
-# strap down to its gate bus passes another gate's via stack closer than
-# met2.2 allows. The comparator takes 0.5/1 units for this reason.
+# A bank of 0.5/0.5 units whose drain nets are also gate nets. Before the
+# straps stopped at their own side's buses, a drain's strap down to its gate
+# bus passed another gate's via stack closer than met2.2 allows.
 test bank-short-diodes {short units with diode-connected nets are drawn clean in Magic's full DRC} -body {
     list [result short_diodes] [result t_short_diodes.drc]
 } -result {ok 0}
