@@ -141,8 +141,9 @@ Results
 
 Schematic figures are from ``signoff sim signoff/sdm2.toml comparator_decide
 --schematic`` and ``comparator_offset --schematic --samples 40``; extracted
-figures are from ``signoff run signoff/sdm2.toml`` on the drawn layout (the
-comparator step's run, 8 cores, 10 min). Each cell gives schematic /
+figures are from ``signoff run signoff/sdm2.toml`` on the drawn layout of
+commit 8fac720 (8 cores, 10 min), whose schematic the ``signoff sim`` runs
+also used. Each cell gives schematic /
 extracted.
 
 .. list-table::
@@ -232,17 +233,18 @@ conduct:
    * - measured: STROBE to DOUT (ideal sources)
      - 6.02 ns
 
-The cross-check is missed. The estimate is 0.14 of the decision time, far
-outside the factor of 1.5, because the decision is mostly the input phase
-(2.7 ns) and the two inverters and the NAND gate after the latch (2.0 ns),
-which the formula does not hold. Against the regeneration interval alone
-it is 0.66, and 0.42 with the split measured at the start (53.7 mV, an A0
-of 53.7) in place of the formula's A0. The formula also takes the latch nfets'
-sources as grounded, but X and Y carry only 14.7 fF, so the nfets are
-degenerated at the growth rate. Taking X as the impedance tau / C_X
-(``tau_ns`` of the bench, fixed-point steps) overshoots to 1.30 ns and an
-estimate of 3.1 ns, 2.5 times the measured regeneration. The two bound the
-measured 1.26 ns.
+The cross-check is missed. The estimate (``regen_formula_ns``) is 0.14 of
+the decision time (``decision_ratio``), far outside the factor of 1.5,
+because the decision is mostly the input phase (2.7 ns) and the two
+inverters and the NAND gate after the latch (2.0 ns), which the formula does
+not hold. Against the regeneration interval alone it is 0.66
+(``regen_ratio``), and 0.42 with the split measured at the start (53.7 mV,
+an A0 of 53.7) in place of the formula's A0 (``regen_split_ns``, 0.53 ns).
+The formula also takes the latch nfets' sources as grounded, but X and Y
+carry only 14.7 fF, so the nfets are degenerated at the growth rate. Taking
+X as the impedance tau / C_X (``tau_ns`` of the bench, fixed-point steps)
+overshoots to 1.30 ns and an estimate of 3.1 ns (``regen_degenerated_ns``),
+2.5 times the measured regeneration. The two bound the measured 1.26 ns.
 
 Kickback
 ~~~~~~~~
