@@ -71,7 +71,7 @@ for it.
        ``ugf_margin``). The recycling folded cascode has a tail of about
        18 uA, and the OTA with its bias draws 51 uA at tt (``ota_dc``,
        row ``ota_supply``); doc/ota.rst. After extraction ``ugf`` is
-       26.55 MHz at fast_hot and ``ota_supply`` 51.02 uA (doc/ota.rst,
+       23.71 MHz at fast_hot and ``ota_supply`` 51.10 uA (doc/ota.rst,
        Layout). Supply current at every corner in steps 8 and 9
        (``sdm2:spec:supply_current*``).
    * - 4
@@ -282,10 +282,12 @@ plan and the kit's files by reading and calculation.
      - LVS of the signed-off cell ``pair_ps`` in
        ``signoff run signoff/prims.toml``. ``make check-rings`` on
        ``pair_ps`` with S as its ring net and its own deep n-well as the
-       shield. The OTA schematic has the body on ST (cells/ota.spice) and
-       meets ``psrr`` over 40 samples and ``output_cm`` on the schematic
-       (doc/ota.rst). After extraction ``psrr`` is at least 67.15 dB over 40
-       samples and ``output_cm`` 0.5953 V to 0.6083 V (doc/ota.rst, Layout).
+       shield. The OTA has the body on ST (cells/ota.spice). After
+       extraction ``psrr`` over 40 samples is at least 70.21 dB at tt,
+       64.10 dB at slow_cold and 72.61 dB at fast_hot (``psrr`` and
+       ``psrr_corners``), and ``output_cm`` is 0.5955 V to 0.6118 V
+       (doc/ota.rst, Layout). The 4/0.5 pair units keep the tail's headroom
+       at slow_cold; with 4/1 units the least was 56.9 dB there.
    * - 16
      - UGF at fast_hot had 1.5 % of margin in a schematic planning run with
        ideal CMFB and bias. About 88 fF of folding-node junction and 15 fF to
@@ -298,8 +300,8 @@ plan and the kit's files by reading and calculation.
        a recycling folded cascode rather than from tail current.
      - ``ota_ac`` on the schematic against the 22 MHz stretch row
        ``ugf_margin`` in ``signoff run signoff/sdm2.toml`` (doc/ota.rst).
-       After extraction ``ugf`` is 26.55 MHz at fast_hot, but carried by a
-       gain peak, and ``phase_margin`` is missed (-5.94 deg, design review
+       After extraction ``ugf`` is 23.71 MHz at fast_hot, and
+       ``phase_margin`` is missed (4.66 deg at worst, design review
        B4 and ``sdm2:spec:phase_margin`` in ``signoff/pending``).
    * - 17
      - A native-pair CMFB is non-linear in weak inversion and short of drain

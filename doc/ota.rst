@@ -18,14 +18,14 @@ Circuit and why
 ---------------
 
 **Recycling folded cascode.** Each input device is split into two halves of 16
-units of pfet_01v8_lvt 4/1. The A half of INP feeds the far folding node FN
+units of pfet_01v8_lvt 4/0.5. The A half of INP feeds the far folding node FN
 directly; the B half feeds a recycling diode whose gate node DP the folding
 sinks XSP mirror 1:4 into the near folding node FP. A side therefore turns the
 current of its B half into four times as much at the other side's output
 branch, and the OTA's transconductance is gm_A + 4 gm_B, about 2.5 times that
 of a plain folded cascode on the same 18 uA tail. This is the topology that
 the plan's third planning run found to beat the folded cascode ("OTA"), and it
-is where the margin for extraction comes from: 25.6 MHz at fast_hot on the
+is where the margin for extraction comes from: 24.7 MHz at fast_hot on the
 schematic against the 20 MHz row and the 22 MHz design margin, with about
 51 uA for the whole OTA with its bias at tt against the 57 uA budget (both
 from the results table below).
@@ -34,8 +34,8 @@ from the results table below).
 its foot, DPX, about 0.22 V: XDP sinks at DPX, its cascode XKDP (gate VCN)
 carries a small fixed current from XQP (a quarter unit of the VBP pfets) up to
 DP, and DP drives the gates of XDP and the sinks. The loop holds DPX low and
-lets DP settle at whatever gate voltage XDP needs. The B half then has 0.30 V
-(fast_hot) to 0.74 V (slow_cold) across it (``ota_op``, below), instead of
+lets DP settle at whatever gate voltage XDP needs. The B half then has 0.20 V
+(fast_hot) to 0.66 V (slow_cold) across it (``ota_op``, below), instead of
 the 0.05 V that a plain diode at DP left it at fast_hot with the pair's body
 on its source (design runs), and
 XDP works at nearly the sinks' drain voltage, so the 1:4 mirror holds its
@@ -51,6 +51,16 @@ effect and the ripple current reached the outputs through the mirrors, where
 mismatch of the 1:4 ratio made it differential: PSRR over 40 samples was
 52.9 dB in its worst sample with 16/1 tail units, 58.2 dB with 64/4 units,
 and over 60 dB only with the body on ST (see "PSRR over mismatch").
+
+**Pair length.** The pair's units are 0.5 um long, so that the pair's
+source-gate voltage leaves the tail its headroom at slow_cold, where the
+inputs sit at 0.30 V on a 1.14 V supply. ST sits at 0.849 V there and the
+tail keeps 222 mV of Vds - Vdsat (``ota_op``, below). With 1 um units ST sat
+at 0.935 V and the tail kept 136 mV; its output conductance then turned VDD
+ripple into a common-mode current that the 1:4 mirrors carry to the outputs
+and mismatch makes differential, and ``psrr`` over the 40 samples at
+slow_cold was 55.4 dB in its worst sample on the schematic (56.9 dB
+extracted) against 63.8 dB (64.1 dB extracted) now.
 
 **Biases from VDD.** The tail (14 units), the pfet loads (6 units per side)
 and the VBP diode (2 units) are units of pfet_01v8_lvt 32/4; the long units
@@ -112,7 +122,7 @@ width in 8/4 units, so that they share a bank's unit.
      - Units
      - Role
    * - XPA, XPB, XNA, XNB
-     - pfet_01v8_lvt 4/1
+     - pfet_01v8_lvt 4/0.5
      - 16 each
      - input pair halves, body on ST
    * - XT
@@ -199,11 +209,10 @@ width in 8/4 units, so that they share a bank's unit.
 Results
 -------
 
-``signoff run signoff/sdm2.toml`` on the schematic step's commit (kit models,
-2 pF per output, IBIAS 2.5 uA), before the OTA had a layout, when each row was
-met on its ROW/schematic item. The extracted figures are under Layout, After
-extraction. The own rows ``ota_supply``, ``cm_shift``, ``cm_sense_gain`` and
-``cm_phase_margin`` were stretch rows then, and gate the extracted OTA now.
+``signoff sim signoff/sdm2.toml BENCH --schematic --corner C`` on this commit
+(kit models, 2 pF per output, IBIAS 2.5 uA), with ``--samples 40`` for the
+sampled rows. Signoff judges the extracted OTA only; its figures are under
+Layout, After extraction, beside these.
 
 .. list-table::
    :header-rows: 1
@@ -217,134 +226,135 @@ extraction. The own rows ``ota_supply``, ``cm_shift``, ``cm_sense_gain`` and
      - Worst
    * - loop_gain (ota_loop), dB
      - at least 50
-     - 64.01
-     - 64.22
-     - 62.77
-     - 62.77, fast_hot
+     - 63.02
+     - 63.61
+     - 61.28
+     - 61.28, fast_hot
    * - ugf (ota_ac), MHz
      - at least 20
-     - 27.05
-     - 28.24
-     - 25.56
-     - 25.56, fast_hot
+     - 27.16
+     - 28.52
+     - 24.72
+     - 24.72, fast_hot
    * - phase_margin (ota_loop), deg
      - at least 60
-     - 64.25
-     - 66.63
-     - 62.56
-     - 62.56, fast_hot
+     - 63.93
+     - 65.30
+     - 62.23
+     - 62.23, fast_hot
    * - output_cm (ota_dc), V
      - 0.58 to 0.62
-     - 0.6025
-     - 0.5954
-     - 0.6083
-     - 0.6083, fast_hot
-   * - psrr (ota_psrr), dB, 40 samples at tt
+     - 0.6044
+     - 0.5962
+     - 0.6119
+     - 0.6119, fast_hot
+   * - psrr (ota_psrr), dB, 40 samples; psrr_corners at slow_cold and
+       fast_hot
      - at least 60
-     - least 65.33, mean 78.97, greatest 105.73
-     -
-     -
-     - 65.33, sample 2
-   * - mismatch_cm (ota_dc), V, 40 samples at tt
+     - least 69.09, mean 78.36
+     - least 63.80, mean 73.31
+     - least 71.39, mean 81.40
+     - 63.80, slow_cold sample 31
+   * - mismatch_cm (ota_dc), V, 40 samples; mismatch_cm_corners at
+       slow_cold and fast_hot
      - 0.58 to 0.62
-     - least 0.5869, mean 0.6024, greatest 0.6160 (sigma 6.9 mV)
-     -
-     -
-     - 0.6160, 4.0 mV inside the limit
+     - 0.5869 to 0.6211, sigma 7.8 mV
+     - 0.5734 to 0.6151, sigma 9.3 mV
+     - 0.5961 to 0.6279, sigma 7.4 mV
+     - missed at every corner on the schematic (see Misses)
    * - input_noise (ota_noise), uVrms, stretch
      - at most 30
-     - 18.26
-     - 16.54
-     - 19.53
-     - 19.53, fast_hot
-   * - ota_supply (ota_dc), uA, stretch until layout
+     - 18.01
+     - 16.53
+     - 19.31
+     - 19.31, fast_hot
+   * - ota_supply (ota_dc), uA
      - at most 57 at tt
-     - 51.00
-     - 47.52 (printed)
-     - 53.09 (printed)
-     - 51.00, tt
-   * - cm_shift (ota_dc), mV, stretch until layout
+     - 51.07
+     - 47.74 (printed)
+     - 53.12 (printed)
+     - 51.07, tt
+   * - cm_shift (ota_dc), mV
      - at most 10
-     - 0.065
-     - 0.091
-     - 0.036
-     - 0.091, slow_cold
-   * - cm_sense_gain (ota_dc), dB of fall, stretch until layout
+     - 0.042
+     - 0.130
+     - 0.023
+     - 0.130, slow_cold
+   * - cm_sense_gain (ota_dc), dB of fall
      - at most 3
      - 0.000
      - 0.000
      - 0.000
      - 0.000
-   * - cm_phase_margin (ota_cmloop), deg, stretch until layout; schematic
-       (extracted ``ota_sense`` with the ``ota_amp`` schematic)
+   * - cm_phase_margin (ota_cmloop), deg
      - at least 45
-     - 70.32 (72.34)
-     - 70.39 (71.87)
-     - 72.52 (74.68)
-     - 70.32, tt (71.87, slow_cold)
+     - 71.89
+     - 72.46
+     - 76.16
+     - 71.89, tt
    * - ugf_margin (ota_ac), MHz, stretch
      - at least 22
-     - 27.05
-     - 28.24
-     - 25.56
-     - 25.56, fast_hot
+     - 27.16
+     - 28.52
+     - 24.72
+     - 24.72, fast_hot
    * - output_swing (ota_swing), V per side, stretch
      - at least 0.22
-     - 0.2472
-     - 0.2476
-     - 0.2483
-     - 0.2472, tt
+     - 0.2507
+     - 0.2521
+     - 0.2495
+     - 0.2495, fast_hot
    * - cm_authority (ota_swing), uA per side, stretch
      - at least 17
-     - 6.33
-     - 3.03
-     - 6.00
-     - 3.03, slow_cold: missed
+     - 6.09
+     - 3.04
+     - 5.74
+     - 3.04, slow_cold: missed
 
-The PSRR sample numbers are those of the run's fixed seeds. The output swing at
-slow_cold runs from 0.348 V to 0.843 V per side where the gain has fallen
-6 dB (``signoff sim signoff/sdm2.toml ota_swing --schematic``); at fast_hot
-0.360 V to 0.857 V. The common-mode loop crosses at 7.19 MHz, 6.73 MHz and
-6.66 MHz (tt, slow_cold, fast_hot) with 49.0 dB, 34.3 dB and 51.6 dB of gain
-at 10 Hz. The white input noise density at 1 MHz, the figure for the loop
-model's OTA noise, is 31.8 nV/rtHz at tt, 26.3 at slow_cold and 36.5 at
-fast_hot (differential, ``ota_noise``). With both faults planted, the
-``faults`` check of the same run passed both entries: ``halved_tail`` (7 of 14
-tail units) fails ``ugf/schematic`` (about 14 MHz in design runs) and
-``missized_cmfb`` fails ``output_cm/schematic``. With the layout, both
-patches change the layout's banks too, and the run of the drawn layout
-(attempt 2) passed both on the extracted ``ugf`` and ``output_cm`` rows.
+The sample numbers are those of the fixed seeds, the same in every bench. The
+output swing at slow_cold runs from 0.344 V to 0.848 V per side where the gain
+has fallen 6 dB; at fast_hot 0.362 V to 0.861 V. The common-mode loop crosses
+at 6.86 MHz, 6.51 MHz and 6.18 MHz (tt, slow_cold, fast_hot) with 64.1 dB,
+44.2 dB and 32.6 dB of gain at 10 Hz. The white input noise density at
+1 MHz, the figure for the loop model's OTA noise, is 30.6 nV/rtHz at tt, 25.4
+at slow_cold and 35.8 at fast_hot (differential, ``ota_noise``). With both
+faults planted, the ``faults`` check of ``signoff run`` passes both entries on
+the extracted OTA: ``halved_tail`` (7 of 14 tail units) fails ``ugf`` (about
+14 MHz in design runs) and ``missized_cmfb`` fails ``output_cm``; both patches
+change the layout's banks as well as the schematic.
 
 **ff, 85 C, 1.14 V** (design review finding 4's crossing, ``signoff sim
-signoff/sdm2.toml ota_loop --schematic --corner fast_hot --at vdd=1.14``,
-outside CI): loop gain 61.18 dB, phase margin 62.70 deg, crossing at
-25.15 MHz, output common mode 0.6081 V. No miss.
+signoff/sdm2.toml ota_loop --schematic --corner fast_hot --at vdd=1.14``, and
+the same for ``ota_dc`` with ``--samples 40``, outside CI): loop gain
+59.89 dB, phase margin 62.34 deg, crossing at 24.35 MHz, output common mode
+0.6117 V, and 0.5959 V to 0.6277 V over the 40 samples, over 0.62 V as at
+fast_hot.
 
-**Misses.** The CMFB's authority, the DC current per side that moves the
-output common mode by 50 mV, is 3.0 uA to 6.3 uA against the 17 uA that the
+**Misses.** The output common mode over the 40 samples leaves 0.58 V to
+0.62 V on the schematic at every corner, and after extraction at slow_cold
+and fast_hot (``mismatch_cm_corners``, listed in ``signoff/pending``; see
+Layout, After extraction); the extracted OTA meets ``mismatch_cm`` at tt. The
+CMFB's authority, the DC current per side that moves the
+output common mode by 50 mV, is 3.0 uA to 6.1 uA against the 17 uA that the
 OTA issue asks (stretch row ``cm_authority``; the plan's planning runs had
 9 uA to 12 uA). The steal and add devices act on the 2.5 uA to 3 uA recycling
 diode, so the sinks can move by about four times the error pair's steered
 current, and within 50 mV of input the error pair steers only part of its
 4.7 uA tail. More authority needs more error-pair current into the diodes or
 sink fingers driven by the CMFB directly; either costs current or
-common-mode loop margin, and was not tried in this step. The modulator bench
+common-mode loop margin. The modulator bench
 will show whether the slewing kick of "Slewing" is recovered. The error
-pair's tail XET has only 5.7 mV of Vds - Vdsat at slow_cold (below). In the
-sign-off run, ngspice reached some operating points of ota_loop, ota_dc,
-ota_cmloop and ota_swing only by its transient fallback (signoff's note);
-their figures agree with the design runs, but the nodesets do not yet give a
-direct Newton start at every corner.
+pair's tail XET has only 6 mV of Vds - Vdsat at slow_cold (below). In the
+sign-off run, ngspice reached some operating points of ota_swing only by its
+transient fallback (signoff's note); its figures agree with the schematic
+runs, but the nodesets do not yet give a direct Newton start at every corner.
 
 Operating point
 ---------------
 
 ``signoff sim signoff/sdm2.toml ota_op --schematic`` (the loop of
 ``ota_loop``). For the first unit of each group: drain current (uA), gm/Id
-(1/V) and Vds - Vdsat (mV, magnitudes). The table is of the schematic step,
-when XQP, XB0, XB1 and XB3 were single devices; ``ota_op`` now prints the
-first of their 8/4 units (xqp1, xb01, xb11, xb31), which carries half of the
-current shown (a quarter for XB3) at the same gm/Id.
+(1/V) and Vds - Vdsat (mV, magnitudes), at each corner on this commit.
 
 .. list-table::
    :header-rows: 1
@@ -355,124 +365,125 @@ current shown (a quarter for XB3) at the same gm/Id.
      - slow_cold
      - fast_hot
    * - XPA1 (pair A half)
-     - 0.28, 16.5, 483
-     - 0.259, 18.9, 730
-     - 0.296, 15.0, 271
+     - 0.286, 17.3, 400
+     - 0.265, 19.4, 657
+     - 0.305, 15.7, 181
    * - XPB1 (pair B half)
-     - 0.276, 16.6, 437
-     - 0.255, 19.0, 690
-     - 0.289, 15.0, 220
+     - 0.274, 17.4, 354
+     - 0.256, 19.5, 616
+     - 0.284, 15.8, 130
    * - XT1 (tail unit)
-     - 1.27, 14.7, 381
-     - 1.17, 18.1, 136
-     - 1.33, 12.8, 604
+     - 1.28, 14.6, 476
+     - 1.19, 18.1, 222
+     - 1.34, 12.8, 705
    * - XDP (recycling diode)
-     - 3.01, 14.9, 115
-     - 2.82, 17.5, 109
-     - 3.15, 13.4, 113
+     - 3.04, 14.9, 113
+     - 2.86, 17.4, 106
+     - 3.18, 13.3, 112
    * - XKDP (diode cascode)
-     - 0.639, 21.3, 287
-     - 0.602, 24.4, 389
-     - 0.666, 19.0, 208
-   * - XQP (diode top current)
-     - 0.639, 14.6, 529
-     - 0.602, 18.1, 434
-     - 0.667, 12.8, 618
+     - 0.632, 21.3, 290
+     - 0.589, 24.4, 393
+     - 0.665, 19.0, 209
+   * - XQP1 (diode top current, one of two 8/4 units)
+     - 0.316, 14.7, 529
+     - 0.294, 18.2, 434
+     - 0.332, 12.9, 618
    * - XSP1 (folding sink)
-     - 2.96, 14.8, 69
-     - 2.77, 17.4, 69
-     - 3.09, 13.3, 63
+     - 2.98, 14.8, 67
+     - 2.8, 17.4, 65
+     - 3.12, 13.2, 62
    * - XCP1 (steal)
-     - 1.46, 18.2, 141
-     - 1.29, 21.4, 131
-     - 1.56, 16.2, 143
+     - 1.44, 18.2, 140
+     - 1.28, 21.4, 129
+     - 1.51, 16.3, 143
    * - XIP1 (add)
-     - 0.442, 11.0, 834
-     - 0.358, 14.0, 841
-     - 0.498, 9.4, 844
+     - 0.45, 10.9, 835
+     - 0.363, 14.0, 844
+     - 0.513, 9.4, 843
    * - XKP1 (nfet cascode)
-     - 1.84, 17.4, 328
-     - 1.73, 20.2, 366
-     - 1.91, 15.7, 304
+     - 1.84, 17.4, 332
+     - 1.74, 20.2, 371
+     - 1.91, 15.7, 308
    * - XUP1 (pfet cascode)
-     - 1.84, 11.9, 277
-     - 1.73, 14.7, 281
-     - 1.91, 10.4, 286
+     - 1.84, 11.9, 274
+     - 1.74, 14.7, 278
+     - 1.91, 10.4, 282
    * - XLP1 (pfet load)
-     - 1.22, 14.6, 98
-     - 1.16, 18.1, 94
-     - 1.27, 12.8, 96
-   * - XB0 (IBIAS diode)
-     - 2.5, 19.0, 397
-     - 2.5, 22.1, 475
-     - 2.5, 17.1, 331
-   * - XB1 (VBP feed)
-     - 2.55, 18.9, 617
-     - 2.47, 22.1, 371
-     - 2.6, 16.9, 845
+     - 1.22, 14.6, 99
+     - 1.16, 18.1, 96
+     - 1.27, 12.8, 97
+   * - XB01 (IBIAS diode, one of two)
+     - 1.25, 19.0, 398
+     - 1.25, 22.0, 476
+     - 1.25, 17.1, 331
+   * - XB11 (VBP feed, one of two)
+     - 1.28, 18.9, 617
+     - 1.24, 22.1, 371
+     - 1.3, 16.9, 845
    * - XB21 (VBP diode)
      - 1.28, 14.6, 418
      - 1.24, 18.0, 641
      - 1.3, 12.9, 218
-   * - XB3 (VCN feed)
-     - 1.27, 14.7, 351
-     - 1.2, 18.1, 279
-     - 1.32, 12.9, 429
+   * - XB31 (VCN feed, one of four)
+     - 0.313, 14.7, 353
+     - 0.291, 18.2, 284
+     - 0.329, 12.9, 430
    * - XB4 (VCN diode)
-     - 1.27, 6.1, 496
-     - 1.2, 7.2, 575
-     - 1.32, 5.6, 425
+     - 1.25, 6.2, 496
+     - 1.16, 7.3, 573
+     - 1.32, 5.6, 424
    * - XB5 (VCP feed)
-     - 1.23, 19.0, 331
-     - 1.17, 22.4, 119
-     - 1.27, 17.1, 535
+     - 1.24, 19.0, 329
+     - 1.19, 22.3, 116
+     - 1.27, 17.1, 534
    * - XB6 (VCP diode)
-     - 1.23, 5.4, 455
-     - 1.17, 6.3, 686
+     - 1.24, 5.3, 455
+     - 1.19, 6.3, 686
      - 1.27, 4.7, 242
    * - XE11 (error pair, VS)
-     - 1.22, 21.7, 507
-     - 1.02, 25.5, 327
-     - 1.31, 19.3, 684
+     - 1.24, 21.7, 505
+     - 1.03, 25.4, 326
+     - 1.35, 19.2, 678
    * - XE21 (error pair, VCM)
-     - 1.15, 21.9, 513
-     - 1.14, 25.1, 318
-     - 1.12, 19.7, 702
-   * - XET1 (error tail)
-     - 2.37, 18.9, 48
-     - 2.16, 21.2, 6
-     - 2.43, 17.2, 86
+     - 1.13, 21.9, 514
+     - 1.13, 25.2, 318
+     - 1.08, 19.8, 705
+   * - XET1 (error tail, one of four)
+     - 1.18, 18.9, 48
+     - 1.08, 21.2, 6
+     - 1.21, 17.2, 87
    * - XL11 (load E1)
-     - 0.405, 11.3, 370
-     - 0.339, 14.3, 600
-     - 0.437, 9.6, 159
+     - 0.413, 11.2, 370
+     - 0.343, 14.3, 601
+     - 0.451, 9.5, 160
    * - XL21 (load E2)
-     - 0.384, 11.4, 368
-     - 0.38, 13.9, 603
-     - 0.372, 10.1, 154
+     - 0.376, 11.5, 367
+     - 0.377, 13.9, 603
+     - 0.359, 10.2, 152
    * - XL31 (steal drive)
-     - 0.397, 11.3, 526
-     - 0.364, 14.0, 436
-     - 0.414, 10.0, 613
+     - 0.389, 11.4, 528
+     - 0.362, 14.1, 437
+     - 0.399, 10.1, 618
    * - XCD1 (steal diode)
-     - 1.59, 17.8, 452
-     - 1.46, 20.7, 532
-     - 1.65, 16.0, 384
+     - 1.56, 17.9, 452
+     - 1.45, 20.7, 532
+     - 1.6, 16.1, 383
 
-Node voltages (V), tt / slow_cold / fast_hot: ST 0.730 / 0.935 / 0.547; FP 0.181 / 0.157 / 0.194; DP 0.582 / 0.638 / 0.533; DPX 0.227 / 0.197 / 0.244; VC 0.538 / 0.597 / 0.486; TP 1.013 / 0.978 / 1.055; E1 0.691 / 0.438 / 0.930; E2 0.696 / 0.430 / 0.945; ET 0.124 / 0.066 / 0.174; VBP 0.693 / 0.431 / 0.934; VCN 0.760 / 0.792 / 0.722; VCP 0.406 / 0.179 / 0.623; VS 0.603 / 0.595 / 0.608.
+Node voltages (V), tt / slow_cold / fast_hot: ST 0.635 / 0.849 / 0.446; FP 0.179 / 0.153 / 0.193; DP 0.582 / 0.639 / 0.534; DPX 0.225 / 0.194 / 0.244; VC 0.537 / 0.597 / 0.483; TP 1.011 / 0.976 / 1.054; E1 0.689 / 0.437 / 0.927; E2 0.697 / 0.431 / 0.949; ET 0.124 / 0.066 / 0.176; VBP 0.693 / 0.431 / 0.934; VCN 0.757 / 0.788 / 0.722; VCP 0.404 / 0.177 / 0.622; VS 0.604 / 0.596 / 0.612.
 
-Current per branch at tt (uA, from the same run): tail 17.8 (14 units of 1.272);
-pfet loads 2 x 7.34; recycling diodes 2 x 3.01, of which the top current XQ
-2 x 0.639; sinks 2 x 11.83; IBIAS 2.50; VBP feed 2.55; VCN branch 1.27; VCP
-branch 1.23; error pair tail 4.73; steal drive XL3 3.17; add XIP 2 x 0.88.
-VDD carries 51.00 uA at tt, 47.52 at slow_cold and 53.09 at fast_hot, IBIAS
-included. The sum of the branches drawn from VDD (tail, loads, XQ, IBIAS, VBP
-feed, VCN and VCP branches, E1 and E2 loads, XL3 and XIP) is 51.00 uA, equal to
-the measured 51.00 uA to the printed digits (the plan's cross-check asks 10 %).
+Current per branch at tt (uA, from the same run): tail 17.92 (14 units of
+1.280); pfet loads 2 x 7.35; recycling diodes 2 x 3.04, of which the top
+current XQ 2 x 0.632; sinks 2 x 11.93; IBIAS 2.50; VBP feed 2.55; VCN branch
+1.25; VCP branch 1.24; error pair tail 4.73; steal drive XL3 3.11; add XIP
+2 x 0.90. VDD carries 51.07 uA at tt, 47.74 at slow_cold and 53.12 at
+fast_hot, IBIAS included. The sum of the branches drawn from VDD (tail, loads,
+XQ, IBIAS, VBP feed, VCN and VCP branches, E1 and E2 loads, XL3 and XIP) is
+51.07 uA, equal to the measured 51.07 uA to the printed digits (the plan's
+cross-check asks 10 %).
 
 The margins show where the headroom is thin: the error pair's tail XET keeps
-5.7 mV at slow_cold, the folding sinks 63 mV to 69 mV and the pfet loads
-94 mV to 98 mV; the pair halves keep 220 mV or more and the tail 136 mV or
+6 mV at slow_cold, the folding sinks 62 mV to 67 mV and the pfet loads
+96 mV to 99 mV; the pair halves keep 130 mV or more and the tail 222 mV or
 more.
 
 Cross-checks
@@ -489,43 +500,41 @@ At tt, from the runs above (``ota_op`` for the hand figures):
      - Values
      - Agreement
    * - ugf_mhz (ota_ac)
-     - gm_A + 4 gm_B = 367.6 uS over 2 pi (2 pF + 113.7 fF of own output
+     - gm_A + 4 gm_B = 383.5 uS over 2 pi (2 pF + 113.7 fF of own output
        capacitance, the MIM across the resistor included); with the B path
-       rolled off by the 120 MHz mirror pole
-     - 27.05 against 27.68; 27.07
-     - 2.3 %; 0.1 %
+       rolled off by the 128 MHz mirror pole
+     - 27.16 against 28.88; 28.26
+     - 6.3 %; 4.0 %
    * - dc_gain_db (ota_ac)
      - gm times the output resistance from the printed conductances:
-       Rout = 4.51 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 1.46 uS
-       of pair and 6.25 uS of sinks; pfet side 0.055 uS; 12.98 MOhm of
-       averaging). Taken with 10 MOhm of averaging, as first written, it
-       gave 4.09 MOhm and 63.53 dB
-     - 64.04 against 64.38
+       Rout = 3.57 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 4.33 uS
+       of pair and 6.53 uS of sinks, the pfet side and 12.98 MOhm of
+       averaging)
+     - 63.05 against 62.74
      - 0.3 dB
    * - loop_gain_db (ota_loop probe)
      - ota_ac's open-loop gain at 10 Hz
-     - 64.006 against 64.006
+     - 63.019 against 63.020
      - under 0.01 dB
    * - phase_margin_deg (ota_loop)
-     - 90 deg less the folding pole (373 MHz: 149.2 uS on 63.6 fF), the pfet
+     - 90 deg less the folding pole (366 MHz: 149.2 uS on 64.8 fF), the pfet
        cascodes' source pole (120 MHz) and the mirror's pole and zero
-       (120 MHz, zero at 5 times) at the estimated crossing
-     - 64.25 against 63.06
-     - 1.2 deg
+       (128 MHz, zero at 5 times) at the estimated crossing
+     - 63.93 against 62.48
+     - 1.5 deg
    * - psrr_db (ota_psrr)
      - ``ota_psrr_tran``: a 10 mV, 10 kHz VDD ripple in a transient, correlated
        over two periods, at samples 1 to 3
-     - 69.70, 65.33, 74.62 against 69.69, 65.33, 74.60
-     - 0.02 dB
+     - 70.41, 70.27, 74.86 against 70.39, 70.22, 74.82
+     - 0.05 dB
    * - supply_ua (ota_dc)
      - sum of the branch currents drawn from VDD
-     - 51.00 against 51.00
+     - 51.07 against 51.07
      - under 0.01 %
 
 The PSRR pair is from ``signoff sim signoff/sdm2.toml ota_psrr --schematic
 --corner tt --samples 3`` and the same for ``ota_psrr_tran``; the two benches
-gave the same figures as the sign-off run's samples 1 to 3, so a sample's seed
-is the same in both.
+agree sample by sample, so a sample's seed is the same in both.
 
 PSRR over mismatch
 ------------------
@@ -542,7 +551,12 @@ tt (``signoff sim signoff/sdm2.toml ota_psrr --schematic --corner tt
    them did not help, and long bias nfets (16/4) helped the common-mode
    rejection but not the differential one.
 3. Low-voltage recycling diode (B half into DPX): least 61.9 dB.
-4. With the pair's body on ST: least 65.3 dB, mean 79.0 dB (this design).
+4. With the pair's body on ST: least 65.3 dB, mean 79.0 dB at tt, but least
+   55.4 dB at slow_cold (56.9 dB extracted), where the tail had lost its
+   headroom (see "Pair length").
+5. Pair units of 4/0.5 (this design): least 69.1 dB at tt, 63.8 dB at
+   slow_cold and 71.4 dB at fast_hot on the schematic; 70.2 dB, 64.1 dB and
+   72.6 dB extracted.
 
 Layout
 ------
@@ -556,7 +570,7 @@ go from the input pair up to the whole OTA.
 
 The input pair, ``ota_pair``, is drawn by ``layout/ota_pair.tcl`` from two
 ``prims::pair`` cells with their ring and body on ST, each 16 units of one
-4/1 finger per half in cross-quad with one dummy at each end of each row. The
+4/0.5 finger per half in cross-quad with one dummy at each end of each row. The
 A halves (FN from INP, FP from INN) sit left of the B halves (DPX from INP,
 DNX from INN). Their deep n-wells are both ST and touch, so they merge, and
 the parent joins INP, INN (met3 across the seam) and ST (a met1 bridge between
@@ -569,8 +583,11 @@ The pair's drain and gate buses first ran side by side on met3 0.4 um apart
 (the pair's default), and most of the gate-to-drain wiring was there. The
 OTA's pair now takes ``-gategap 1.2``, which parts each drain bus from the
 gate bus beyond it by 1.2 um. Both columns below are from ``signoff run
-signoff/sdm2.toml --only drc,lvs,pex`` (wiring capacitance of the extracted
-netlist, summed per net pair with a scratch script).
+signoff/sdm2.toml --only drc,lvs,pex`` with the pair's earlier 4/1 units
+(wiring capacitance of the extracted netlist, summed per net pair with a
+scratch script). With the 4/0.5 units the drawn pair is 2460.2 um2 with
+554.2 fF of wiring in all (``ota_pair.area_um2`` and ``ota_pair.wiring_fF``
+of the sign-off run under After extraction).
 
 .. list-table::
    :header-rows: 1
@@ -694,9 +711,9 @@ build/signoff/sdm2/netlists/ota.spice NODE ...``. Its total, 4803.42 fF for
 the drawn layout, equals the ``ota.wiring_fF`` figure of the same sign-off
 run. The three columns are the three layouts that the phase margin attempts
 below went through; twin is the coupling between the two nets of the row. Since the bank's
-straps stopped at their own side's buses (comparator step) the total is
-4770.94 fF, and no node of the table moved by more than 1.4 fF (FP 87.9, DPX
-105.1 and ST 755.5 fF).
+straps stopped at their own side's buses (comparator step), and with the
+pair's 4/0.5 units, the total is 4688.63 fF; ST fell to 681.8 fF and no
+other node of the table moved by more than 1.5 fF (FP 87.4, DPX 104.7 fF).
 
 .. list-table::
    :header-rows: 1
@@ -753,15 +770,10 @@ the units' drain and source columns and buses, and 11 fF is to its own gate.
 After extraction
 ~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sdm2.toml`` on the drawn layout, in the comparator
-step, after ``prims::bank`` stopped running drain straps and gate pads past
-each other to a net's bus on the far side of the row (8 cores, 10 min). That
-change took 127 met2 straps and via2 cuts out of ``ota_amp`` and moved the
-phase margin by up to 2.3 deg, the common-mode phase margin by about 1 deg
-and the UGF by 0.02 MHz; every other figure equals the run of attempt 2
-below. With a layout, signoff runs every row on the extracted netlist only,
-so each schematic figure is from the Results table of the schematic step,
-whose devices are the same. Each cell gives schematic / extracted.
+``signoff run signoff/sdm2.toml`` on the drawn layout of this commit, with
+the pair's 4/0.5 units (8 cores, 11 min). With a layout, signoff runs every
+row on the extracted netlist only, so each schematic figure is from the
+Results table above. Each cell gives schematic / extracted.
 
 .. list-table::
    :header-rows: 1
@@ -774,44 +786,45 @@ whose devices are the same. Each cell gives schematic / extracted.
      - fast_hot
    * - loop_gain, dB
      - at least 50
-     - 64.01 / 64.04
-     - 64.22 / 64.49
-     - 62.77 / 62.78
+     - 63.02 / 63.10
+     - 63.61 / 63.78
+     - 61.28 / 61.30
    * - ugf, MHz
      - at least 20
-     - 27.05 / 28.63
-     - 28.24 / 30.56
-     - 25.56 / 26.55
+     - 27.16 / 27.25
+     - 28.52 / 29.63
+     - 24.72 / 23.71
    * - phase_margin, deg
      - at least 60
-     - 64.25 / -5.94
-     - 66.63 / -2.59
-     - 62.56 / -5.23
+     - 63.93 / 4.97
+     - 65.30 / 4.66
+     - 62.23 / 13.81
    * - output_cm, V
      - 0.58 to 0.62
-     - 0.6025 / 0.6025
-     - 0.5954 / 0.5953
-     - 0.6083 / 0.6083
-   * - psrr, dB, 40 samples at tt
+     - 0.6044 / 0.6041
+     - 0.5962 / 0.5955
+     - 0.6119 / 0.6118
+   * - psrr, dB, 40 samples; psrr_corners at slow_cold and fast_hot
      - at least 60
-     - least 65.33 / 67.15, mean 78.97 / 82.10
-     -
-     -
-   * - mismatch_cm, V, 40 samples at tt
+     - least 69.09 / 70.21, mean 78.36 / 80.35
+     - least 63.80 / 64.10, mean 73.31 / 76.05
+     - least 71.39 / 72.61, mean 81.40 / 82.11
+   * - mismatch_cm, V, 40 samples; mismatch_cm_corners at slow_cold and
+       fast_hot
      - 0.58 to 0.62
-     - 0.5869 to 0.6160 / 0.5903 to 0.6160, sigma 6.9 / 6.7 mV
-     -
-     -
+     - 0.5869 to 0.6211 / 0.5846 to 0.6166, sigma 7.8 / 6.9 mV
+     - 0.5734 to 0.6151 / 0.5718 to 0.6095, sigma 9.3 / 8.2 mV: missed
+     - 0.5961 to 0.6279 / 0.5940 to 0.6240, sigma 7.4 / 6.5 mV: missed
    * - ota_supply, uA
      - at most 57 at tt
-     - 51.00 / 51.02
+     - 51.07 / 51.10
      -
      -
    * - cm_shift, mV
      - at most 10
-     - 0.065 / 0.068
-     - 0.091 / 0.011
-     - 0.036 / 0.037
+     - 0.042 / 0.043
+     - 0.130 / 0.050
+     - 0.023 / 0.024
    * - cm_sense_gain, dB of fall
      - at most 3
      - under 0.001 / under 0.001
@@ -819,34 +832,40 @@ whose devices are the same. Each cell gives schematic / extracted.
      - under 0.001 / under 0.001
    * - cm_phase_margin, deg
      - at least 45
-     - 70.32 / 47.61
-     - 70.39 / 50.31
-     - 72.52 / 50.23
+     - 71.89 / 51.75
+     - 72.46 / 54.14
+     - 76.16 / 57.19
    * - input_noise, uVrms (stretch)
      - at most 30
-     - 18.26 / 18.27
-     - 16.54 / 16.55
-     - 19.53 / 19.54
+     - 18.01 / 18.02
+     - 16.53 / 16.54
+     - 19.31 / 19.32
    * - output_swing, V per side (stretch)
      - at least 0.22
-     - 0.2472 / 0.2471
-     - 0.2476 / 0.2474
-     - 0.2483 / 0.2483
+     - 0.2507 / 0.2501
+     - 0.2521 / 0.2515
+     - 0.2495 / 0.2493
    * - cm_authority, uA (stretch)
      - at least 17
-     - 6.33 / 6.33
-     - 3.03 / 3.03
-     - 6.00 / 6.00
+     - 6.09 / 6.13
+     - 3.04 / 2.64
+     - 5.74 / 5.75
 
-The schematic's cm_phase_margin is that of the schematic step (ota_sense
-still a schematic); with the extracted ``ota_sense`` alone it was 72.34,
-71.87 and 74.68 deg (see above), so the rest of the fall to 47.6 deg comes
-from the extracted ``ota_amp``.
+The psrr and mismatch_cm samples at tt are the specification's rows; those at
+slow_cold and fast_hot are the rows ``psrr_corners`` and
+``mismatch_cm_corners``. In the extracted runs the least psrr is sample 38 at
+every corner, and the output common mode leaves its limits in 2 samples at
+slow_cold (least sample 9) and 5 at fast_hot (greatest sample 25).
 
-The UGF row is met, but not by margin: the extracted gain has a peak of
-about 4 dB near 20 MHz that the schematic does not have, and it carries the
-crossing out to 28.6 MHz at tt, where the phase has fallen to -186 deg. The
-cause is the low-voltage diode of the recycling path. XDx and its cascode
+With the extracted ``ota_sense`` alone and the schematic of ``ota_amp``
+the common-mode phase margin was 72.34, 71.87 and 74.68 deg with the earlier
+4/1 pair (see above), so most of its fall to 51.8 deg comes from the
+extracted ``ota_amp``.
+
+The UGF row is met, but the phase margin is not: the extracted loop crosses
+at 27.26 MHz at tt, where the phase has fallen to -175.0 deg (with the
+earlier 4/1 pair, a gain peak of about 4 dB near 20 MHz carried the crossing
+out to 28.6 MHz, at -186 deg). The cause is the low-voltage diode of the recycling path. XDx and its cascode
 XKDx form a loop whose second-order response has a damping of about
 0.5 sqrt(gm_KD C_DP / (gm_D C_DPX)), about 0.27 on the schematic (gm_KD
 13.5 uS at 0.63 uA, gm_D 45 uS at 3.0 uA, from ``ota_op`` at tt). The layout
@@ -876,6 +895,10 @@ on the extracted netlist (worst of tt and fast_hot) unless named otherwise:
    fast_hot. None reached
    60 deg with the UGF held, so no sizing went into the schematic and the
    layout, and the row stays in ``signoff/pending`` with its best figure.
+
+The pair's 4/0.5 units, taken for the psrr rows (see "Pair length"), raised
+the extracted margin to 4.97 deg at tt, 4.66 deg at slow_cold and 13.81 deg
+at fast_hot, the figures listed now.
 
 A fix needs the recycling path redesigned against the extracted DPX
 capacitance: more current in XKDx with the folding currents rebalanced, a
