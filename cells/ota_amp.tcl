@@ -27,14 +27,17 @@ set stack {
         KP {d OUTP g VCN s FP count 4} KN {d OUTN g VCN s FN count 4}
         KDP {d DP g VCN s DPX count 1} KDN {d DN g VCN s DNX count 1}}}
     pair pair
-    sink {-type n -w 2 -l 1 -rows 2 -tracks {DPX FP VSS FN DNX DP VC DN} -devices {
+    sink {-type n -w 2 -l 1 -rows 2 -tracks {DPX FP VSS FN DNX DP DN} -devices {
         SP {d FP g DP s VSS count 4} SN {d FN g DN s VSS count 4}
-        DP {d DPX g DP s VSS count 1} DN {d DNX g DN s VSS count 1}
+        DP {d DPX g DP s VSS count 1} DN {d DNX g DN s VSS count 1}}}
+    steal {-type n -w 2 -l 2 -rows 1 -tracks {DPX VSS DNX VC} -devices {
         CP {d DPX g VC s VSS count 2} CN {d DNX g VC s VSS count 2} CD {d VC g VC s VSS count 2}}}
-    cmload {-type p -w 1 -l 1 -rows 2 -tracks {DPX VDD DNX E1 VC E2} -devices {
-        LA {d E1 g E1 s VDD count 6} LB {d E2 g E2 s VDD count 6} LC {d VC g E2 s VDD count 8}
-        IP {d DPX g E1 s VDD count 2} IN {d DNX g E1 s VDD count 2}}}
-    err {-type n -w 8 -l 2 -rows 1 -tracks {E1 ET E2} -devices {EA {d E1 g VS s ET count 2} EB {d E2 g VCM s ET count 2}}}
+    cmadd {-type p -w 1 -l 1 -rows 2 -tracks {DPX VDD DNX E1} -devices {
+        LA {d E1 g E1 s VDD count 6} IP {d DPX g E1 s VDD count 2} IN {d DNX g E1 s VDD count 2}}}
+    cmsteal {-type p -w 2 -l 2 -rows 2 -tracks {VC VDD E2} -devices {
+        LB {d E2 g E2 s VDD count 7} LC {d VC g E2 s VDD count 9}}}
+    err {-type n -w 8 -l 2 -rows 1 -tracks {E1 ET E2} -devices {EA {d E1 g VS s ET count 2} EB {d E2 g VCM s ET count 2}
+        CV {d VSS g VS s VSS count 2}}}
     nbias {-type n -w 8 -l 4 -rows 1 -devices {
         BI {d IBIAS g IBIAS s VSS count 2} BV {d VBP g IBIAS s VSS count 2}
         ET {d ET g IBIAS s VSS count 4} BC {d VCP g IBIAS s VSS count 1}}}

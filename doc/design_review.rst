@@ -71,7 +71,7 @@ for it.
        ``ugf_margin``). The recycling folded cascode has a tail of about
        18 uA, and the OTA with its bias draws 51 uA at tt (``ota_dc``,
        row ``ota_supply``); doc/ota.rst. After extraction ``ugf`` is
-       23.71 MHz at fast_hot and ``ota_supply`` 51.10 uA (doc/ota.rst,
+       23.77 MHz at fast_hot and ``ota_supply`` 50.95 uA (doc/ota.rst,
        Layout). Supply current at every corner in steps 8 and 9
        (``sdm2:spec:supply_current*``).
    * - 4
@@ -283,9 +283,9 @@ plan and the kit's files by reading and calculation.
        ``signoff run signoff/prims.toml``. ``make check-rings`` on
        ``pair_ps`` with S as its ring net and its own deep n-well as the
        shield. The OTA has the body on ST (cells/ota.spice). After
-       extraction ``psrr`` over 40 samples is at least 70.21 dB at tt,
-       64.10 dB at slow_cold and 72.61 dB at fast_hot (``psrr`` and
-       ``psrr_corners``), and ``output_cm`` is 0.5955 V to 0.6118 V
+       extraction ``psrr`` over 40 samples is at least 67.40 dB at tt,
+       61.06 dB at slow_cold and 71.30 dB at fast_hot (``psrr`` and
+       ``psrr_corners``), and ``output_cm`` is 0.5976 V to 0.6054 V
        (doc/ota.rst, Layout). The 4/0.5 pair units keep the tail's headroom
        at slow_cold; with 4/1 units the least was 56.9 dB there.
    * - 16
@@ -300,8 +300,8 @@ plan and the kit's files by reading and calculation.
        a recycling folded cascode rather than from tail current.
      - ``ota_ac`` on the schematic against the 22 MHz stretch row
        ``ugf_margin`` in ``signoff run signoff/sdm2.toml`` (doc/ota.rst).
-       After extraction ``ugf`` is 23.71 MHz at fast_hot, and
-       ``phase_margin`` is missed (4.66 deg at worst, design review
+       After extraction ``ugf`` is 23.77 MHz at fast_hot, and
+       ``phase_margin`` is missed (9.44 deg at worst, design review
        B4 and ``sdm2:spec:phase_margin`` in ``signoff/pending``).
    * - 17
      - A native-pair CMFB is non-linear in weak inversion and short of drain
@@ -320,9 +320,13 @@ plan and the kit's files by reading and calculation.
      - RC averaging was chosen. ``ota_dc`` rows ``cm_shift`` and
        ``cm_sense_gain`` at every corner and ``mismatch_cm`` over 40 samples
        on the schematic, and ``ota_cmloop`` for the common-mode loop
-       (doc/ota.rst). Authority: stretch row ``cm_authority``, missed at
-       about 6 uA per side. The modulator's worst end-of-phase common mode
-       later (``sdm2:spec:mismatch_cm*``, ``sdm2:spec:int1_cm*``).
+       (doc/ota.rst). After extraction the 40 samples lie within 0.5905 V
+       to 0.6129 V at tt, 0.5847 V to 0.6102 V at slow_cold, 0.5945 V to
+       0.6164 V at fast_hot (``mismatch_cm``, ``mismatch_cm_corners``) and
+       0.5952 V to 0.6170 V at ff, 1.14 V, 85 C. Authority: stretch row
+       ``cm_authority``, missed at 2.6 uA to 6 uA per side. The
+       modulator's worst end-of-phase common mode later
+       (``sdm2:spec:int1_cm*``, ``sdm2:spec:int2_cm*``).
 
 Review of the plan before the block layouts
 -------------------------------------------
@@ -487,17 +491,21 @@ column come from the runs named there.
      - medium
      - ``prims::bank -tracks`` orders the buses. FP to FN fell from 32.8 fF
        to 4.7 fF, DPX to DNX from 51.2 fF to 6.3 fF and OUTP to OUTN from
-       39.5 fF to 17.4 fF. No row checks twin capacitance.
+       39.5 fF to 17.4 fF. Since the steal devices left the sink bank,
+       its gate buses are DP and DN alone, side by side, with 7.3 fF
+       between them. No row checks twin capacitance.
      - ``benches/wiring_cap.tcl`` on the extracted ``ota`` (doc/ota.rst).
    * - B6
      - A one-unit recycling diode against four sink units has 5 % to 9 %
        sigma on its ratio, which eats CMFB authority.
      - medium
-     - Not changed: the schematic keeps its sizes, and ``mismatch_cm`` over
-       40 samples is run on the extracted OTA. The two diodes sit in the
-       bank's two central partner slots.
-     - ``mismatch_cm`` in ``signoff run signoff/sdm2.toml``; stretch row
-       ``cm_authority``.
+     - The diode keeps one unit, in the bank's central partner slots. The
+       spread came mostly from the steal chain (over half of the variance
+       in design runs), so XL2, XL3, XCD, XCP and XCN take 2/2 units, with
+       a VS load that keeps the common-mode margin. The samples now run at
+       every corner.
+     - ``mismatch_cm`` and ``mismatch_cm_corners`` in ``signoff run
+       signoff/sdm2.toml``; stretch row ``cm_authority``.
    * - B7
      - The proposal gave no counts for some groups, no body terminal and no
        view of the CMFB's matching.

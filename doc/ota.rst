@@ -60,7 +60,9 @@ at 0.935 V and the tail kept 136 mV; its output conductance then turned VDD
 ripple into a common-mode current that the 1:4 mirrors carry to the outputs
 and mismatch makes differential, and ``psrr`` over the 40 samples at
 slow_cold was 55.4 dB in its worst sample on the schematic (56.9 dB
-extracted) against 63.8 dB (64.1 dB extracted) now.
+extracted). With 0.5 um units it was 63.8 dB (64.1 dB extracted) before the
+CMFB's steal chain took its longer units (see "CMFB matching"), and it is
+60.2 dB (61.1 dB extracted) now.
 
 **Biases from VDD.** The tail (14 units), the pfet loads (6 units per side)
 and the VBP diode (2 units) are units of pfet_01v8_lvt 32/4; the long units
@@ -89,7 +91,20 @@ and XCN at DPX; its E1 side drives the add devices XIP and XIN at DPX. A
 higher output common mode raises E1's current, lowers E2's, steals less and
 adds more, and so lowers the common mode through the 1:4 mirrors. Driving from
 both sides of the error pair doubles the loop gain at no extra current; the
-output common mode stays within 0.5954 V to 0.6083 V over the corners.
+output common mode stays within 0.5982 V to 0.6055 V over the corners.
+
+**CMFB matching.** The output common mode over mismatch is set mostly by the
+steal chain (XL2, XL3, XCD, XCP and XCN), which carries the CMFB's larger
+currents in small units: in design runs that offset each device group's gates
+by 1 mV, those groups gave over half of the common mode's variance at
+slow_cold and fast_hot with 1/1 and 2/1 units. The chain now takes units of
+2/2, four times the area, with XL2 at 7 units and XL3 at 9, a ratio of 9/7
+that steals a little less than 8/6 and centres the common mode over the
+corners. The add side (XL1, XIP, XIN) keeps its 1/1 units. Two nfet gates of
+8/2 (XCV1, XCV2, drain and source at VSS) load VS: above the resistors' corner
+the sense capacitors and this load divide the common-mode signal, which brings
+the common-mode loop's crossing down to 3.2 MHz to 4.1 MHz and keeps its
+margin with the chain's larger gates on E2 and VC.
 
 **Common-mode loop.** ``ota_cmloop`` builds the OTA from its two parts and
 opens the CMFB loop where VS reaches the error pair, with Middlebrook's double
@@ -181,16 +196,24 @@ width in 8/4 units, so that they share a bank's unit.
      - nfet_01v8_lvt 8/4
      - 4
      - error pair tail
-   * - XL1, XL2
+   * - XCV
+     - nfet_01v8_lvt 8/2
+     - 2
+     - load on VS, gate VS, drain, source and body at VSS
+   * - XL1
      - pfet_01v8_lvt 1/1
-     - 6 each
-     - error pair diode loads (E1, E2)
+     - 6
+     - error pair diode load (E1)
+   * - XL2
+     - pfet_01v8_lvt 2/2
+     - 7
+     - error pair diode load (E2)
    * - XL3, XCD
-     - pfet 1/1, nfet 2/1
-     - 8, 2
+     - pfet 2/2, nfet 2/2
+     - 9, 2
      - E2's drive into the steal diode VC
    * - XCP, XCN
-     - nfet_01v8_lvt 2/1
+     - nfet_01v8_lvt 2/2
      - 2 per side
      - steal from DPX, gate VC
    * - XIP, XIN
@@ -227,59 +250,59 @@ Layout, After extraction, beside these.
    * - loop_gain (ota_loop), dB
      - at least 50
      - 63.02
-     - 63.61
-     - 61.28
-     - 61.28, fast_hot
+     - 63.60
+     - 61.23
+     - 61.23, fast_hot
    * - ugf (ota_ac), MHz
      - at least 20
-     - 27.16
-     - 28.52
-     - 24.72
-     - 24.72, fast_hot
+     - 27.31
+     - 28.71
+     - 24.73
+     - 24.73, fast_hot
    * - phase_margin (ota_loop), deg
      - at least 60
-     - 63.93
-     - 65.30
-     - 62.23
-     - 62.23, fast_hot
+     - 63.84
+     - 65.20
+     - 62.07
+     - 62.07, fast_hot
    * - output_cm (ota_dc), V
      - 0.58 to 0.62
-     - 0.6044
-     - 0.5962
-     - 0.6119
-     - 0.6119, fast_hot
+     - 0.6020
+     - 0.5982
+     - 0.6055
+     - 0.6055, fast_hot
    * - psrr (ota_psrr), dB, 40 samples; psrr_corners at slow_cold and
        fast_hot
      - at least 60
-     - least 69.09, mean 78.36
-     - least 63.80, mean 73.31
-     - least 71.39, mean 81.40
-     - 63.80, slow_cold sample 31
+     - least 66.10, mean 81.63
+     - least 60.23, mean 75.50
+     - least 68.52, mean 83.57
+     - 60.23, slow_cold sample 2
    * - mismatch_cm (ota_dc), V, 40 samples; mismatch_cm_corners at
        slow_cold and fast_hot
      - 0.58 to 0.62
-     - 0.5869 to 0.6211, sigma 7.8 mV
-     - 0.5734 to 0.6151, sigma 9.3 mV
-     - 0.5961 to 0.6279, sigma 7.4 mV
-     - missed at every corner on the schematic (see Misses)
+     - 0.5883 to 0.6132, sigma 5.8 mV
+     - 0.5820 to 0.6107, sigma 6.6 mV
+     - 0.5921 to 0.6163, sigma 5.6 mV
+     - 0.5820, slow_cold sample 19
    * - input_noise (ota_noise), uVrms, stretch
      - at most 30
-     - 18.01
-     - 16.53
-     - 19.31
-     - 19.31, fast_hot
+     - 17.14
+     - 15.84
+     - 18.34
+     - 18.34, fast_hot
    * - ota_supply (ota_dc), uA
      - at most 57 at tt
-     - 51.07
-     - 47.74 (printed)
-     - 53.12 (printed)
-     - 51.07, tt
+     - 50.92
+     - 47.67 (printed)
+     - 52.91 (printed)
+     - 50.92, tt
    * - cm_shift (ota_dc), mV
      - at most 10
-     - 0.042
-     - 0.130
-     - 0.023
-     - 0.130, slow_cold
+     - 0.039
+     - 0.095
+     - 0.013
+     - 0.095, slow_cold
    * - cm_sense_gain (ota_dc), dB of fall
      - at most 3
      - 0.000
@@ -288,36 +311,36 @@ Layout, After extraction, beside these.
      - 0.000
    * - cm_phase_margin (ota_cmloop), deg
      - at least 45
-     - 71.89
-     - 72.46
-     - 76.16
-     - 71.89, tt
+     - 72.03
+     - 71.57
+     - 78.61
+     - 71.57, slow_cold
    * - ugf_margin (ota_ac), MHz, stretch
      - at least 22
-     - 27.16
-     - 28.52
-     - 24.72
-     - 24.72, fast_hot
+     - 27.31
+     - 28.71
+     - 24.73
+     - 24.73, fast_hot
    * - output_swing (ota_swing), V per side, stretch
      - at least 0.22
-     - 0.2507
-     - 0.2521
-     - 0.2495
-     - 0.2495, fast_hot
+     - 0.2514
+     - 0.2506
+     - 0.2478
+     - 0.2478, fast_hot
    * - cm_authority (ota_swing), uA per side, stretch
      - at least 17
-     - 6.09
-     - 3.04
-     - 5.74
-     - 3.04, slow_cold: missed
+     - 6.04
+     - 2.60
+     - 5.52
+     - 2.60, slow_cold: missed
 
 The sample numbers are those of the fixed seeds, the same in every bench. The
-output swing at slow_cold runs from 0.344 V to 0.848 V per side where the gain
-has fallen 6 dB; at fast_hot 0.362 V to 0.861 V. The common-mode loop crosses
-at 6.86 MHz, 6.51 MHz and 6.18 MHz (tt, slow_cold, fast_hot) with 64.1 dB,
-44.2 dB and 32.6 dB of gain at 10 Hz. The white input noise density at
-1 MHz, the figure for the loop model's OTA noise, is 30.6 nV/rtHz at tt, 25.4
-at slow_cold and 35.8 at fast_hot (differential, ``ota_noise``). With both
+output swing at slow_cold runs from 0.347 V to 0.849 V per side where the gain
+has fallen 6 dB; at fast_hot 0.358 V to 0.853 V. The common-mode loop crosses
+at 3.88 MHz, 4.14 MHz and 3.16 MHz (tt, slow_cold, fast_hot) with 63.4 dB,
+44.3 dB and 31.5 dB of gain at 10 Hz. The white input noise density at
+1 MHz, the figure for the loop model's OTA noise, is 29.8 nV/rtHz at tt, 25.0
+at slow_cold and 35.0 at fast_hot (differential, ``ota_noise``). With both
 faults planted, the ``faults`` check of ``signoff run`` passes both entries on
 the extracted OTA: ``halved_tail`` (7 of 14 tail units) fails ``ugf`` (about
 14 MHz in design runs) and ``missized_cmfb`` fails ``output_cm``; both patches
@@ -326,16 +349,12 @@ change the layout's banks as well as the schematic.
 **ff, 85 C, 1.14 V** (design review finding 4's crossing, ``signoff sim
 signoff/sdm2.toml ota_loop --schematic --corner fast_hot --at vdd=1.14``, and
 the same for ``ota_dc`` with ``--samples 40``, outside CI): loop gain
-59.89 dB, phase margin 62.34 deg, crossing at 24.35 MHz, output common mode
-0.6117 V, and 0.5959 V to 0.6277 V over the 40 samples, over 0.62 V as at
-fast_hot.
+59.93 dB, phase margin 62.19 deg, crossing at 24.38 MHz, output common mode
+0.6061 V, and 0.5928 V to 0.6169 V over the 40 samples; extracted (the same
+commands without ``--schematic``), 0.5952 V to 0.6170 V.
 
-**Misses.** The output common mode over the 40 samples leaves 0.58 V to
-0.62 V on the schematic at every corner, and after extraction at slow_cold
-and fast_hot (``mismatch_cm_corners``, listed in ``signoff/pending``; see
-Layout, After extraction); the extracted OTA meets ``mismatch_cm`` at tt. The
-CMFB's authority, the DC current per side that moves the
-output common mode by 50 mV, is 3.0 uA to 6.1 uA against the 17 uA that the
+**Misses.** The CMFB's authority, the DC current per side that moves the
+output common mode by 50 mV, is 2.6 uA to 6.0 uA against the 17 uA that the
 OTA issue asks (stretch row ``cm_authority``; the plan's planning runs had
 9 uA to 12 uA). The steal and add devices act on the 2.5 uA to 3 uA recycling
 diode, so the sinks can move by about four times the error pair's steered
@@ -365,21 +384,21 @@ Operating point
      - slow_cold
      - fast_hot
    * - XPA1 (pair A half)
-     - 0.286, 17.3, 400
-     - 0.265, 19.4, 657
-     - 0.305, 15.7, 181
+     - 0.286, 17.3, 398
+     - 0.265, 19.4, 659
+     - 0.305, 15.7, 175
    * - XPB1 (pair B half)
-     - 0.274, 17.4, 354
-     - 0.256, 19.5, 616
-     - 0.284, 15.8, 130
+     - 0.274, 17.4, 352
+     - 0.256, 19.5, 618
+     - 0.283, 15.8, 124
    * - XT1 (tail unit)
-     - 1.28, 14.6, 476
-     - 1.19, 18.1, 222
-     - 1.34, 12.8, 705
+     - 1.28, 14.6, 478
+     - 1.19, 18.1, 220
+     - 1.34, 12.8, 711
    * - XDP (recycling diode)
      - 3.04, 14.9, 113
      - 2.86, 17.4, 106
-     - 3.18, 13.3, 112
+     - 3.19, 13.3, 112
    * - XKDP (diode cascode)
      - 0.632, 21.3, 290
      - 0.589, 24.4, 393
@@ -391,23 +410,23 @@ Operating point
    * - XSP1 (folding sink)
      - 2.98, 14.8, 67
      - 2.8, 17.4, 65
-     - 3.12, 13.2, 62
+     - 3.12, 13.2, 61
    * - XCP1 (steal)
-     - 1.44, 18.2, 140
-     - 1.28, 21.4, 129
-     - 1.51, 16.3, 143
+     - 1.43, 15.0, 121
+     - 1.29, 18.0, 113
+     - 1.48, 13.5, 124
    * - XIP1 (add)
-     - 0.45, 10.9, 835
-     - 0.363, 14.0, 844
-     - 0.513, 9.4, 843
+     - 0.441, 11.0, 836
+     - 0.373, 13.9, 842
+     - 0.488, 9.5, 846
    * - XKP1 (nfet cascode)
-     - 1.84, 17.4, 332
-     - 1.74, 20.2, 371
-     - 1.91, 15.7, 308
+     - 1.84, 17.4, 330
+     - 1.74, 20.2, 373
+     - 1.91, 15.7, 301
    * - XUP1 (pfet cascode)
-     - 1.84, 11.9, 274
-     - 1.74, 14.7, 278
-     - 1.91, 10.4, 282
+     - 1.84, 11.9, 277
+     - 1.74, 14.7, 276
+     - 1.91, 10.4, 288
    * - XLP1 (pfet load)
      - 1.22, 14.6, 99
      - 1.16, 18.1, 96
@@ -441,49 +460,49 @@ Operating point
      - 1.19, 6.3, 686
      - 1.27, 4.7, 242
    * - XE11 (error pair, VS)
-     - 1.24, 21.7, 505
-     - 1.03, 25.4, 326
-     - 1.35, 19.2, 678
+     - 1.21, 21.7, 508
+     - 1.06, 25.3, 323
+     - 1.28, 19.3, 688
    * - XE21 (error pair, VCM)
-     - 1.13, 21.9, 514
-     - 1.13, 25.2, 318
-     - 1.08, 19.8, 705
+     - 1.15, 21.9, 486
+     - 1.1, 25.2, 300
+     - 1.15, 19.6, 667
    * - XET1 (error tail, one of four)
-     - 1.18, 18.9, 48
+     - 1.18, 18.9, 47
      - 1.08, 21.2, 6
-     - 1.21, 17.2, 87
+     - 1.21, 17.2, 84
    * - XL11 (load E1)
-     - 0.413, 11.2, 370
-     - 0.343, 14.3, 601
-     - 0.451, 9.5, 160
+     - 0.404, 11.3, 370
+     - 0.354, 14.1, 602
+     - 0.427, 9.7, 158
    * - XL21 (load E2)
-     - 0.376, 11.5, 367
-     - 0.377, 13.9, 603
-     - 0.359, 10.2, 152
+     - 0.33, 12.1, 407
+     - 0.315, 15.0, 631
+     - 0.327, 10.6, 202
    * - XL31 (steal drive)
-     - 0.389, 11.4, 528
-     - 0.362, 14.1, 437
-     - 0.399, 10.1, 618
+     - 0.333, 12.1, 523
+     - 0.308, 15.1, 437
+     - 0.342, 10.6, 609
    * - XCD1 (steal diode)
-     - 1.56, 17.9, 452
-     - 1.45, 20.7, 532
-     - 1.6, 16.1, 383
+     - 1.5, 14.9, 449
+     - 1.39, 17.7, 526
+     - 1.54, 13.5, 383
 
-Node voltages (V), tt / slow_cold / fast_hot: ST 0.635 / 0.849 / 0.446; FP 0.179 / 0.153 / 0.193; DP 0.582 / 0.639 / 0.534; DPX 0.225 / 0.194 / 0.244; VC 0.537 / 0.597 / 0.483; TP 1.011 / 0.976 / 1.054; E1 0.689 / 0.437 / 0.927; E2 0.697 / 0.431 / 0.949; ET 0.124 / 0.066 / 0.176; VBP 0.693 / 0.431 / 0.934; VCN 0.757 / 0.788 / 0.722; VCP 0.404 / 0.177 / 0.622; VS 0.604 / 0.596 / 0.612.
+Node voltages (V), tt / slow_cold / fast_hot: ST 0.632 / 0.851 / 0.440; FP 0.179 / 0.153 / 0.193; DP 0.582 / 0.639 / 0.534; DPX 0.225 / 0.194 / 0.244; VC 0.553 / 0.607 / 0.503; TP 1.011 / 0.976 / 1.054; E1 0.691 / 0.435 / 0.932; E2 0.669 / 0.413 / 0.910; ET 0.123 / 0.067 / 0.173; VBP 0.693 / 0.431 / 0.934; VCN 0.757 / 0.788 / 0.722; VCP 0.404 / 0.177 / 0.622; VS 0.602 / 0.598 / 0.605.
 
 Current per branch at tt (uA, from the same run): tail 17.92 (14 units of
 1.280); pfet loads 2 x 7.35; recycling diodes 2 x 3.04, of which the top
 current XQ 2 x 0.632; sinks 2 x 11.93; IBIAS 2.50; VBP feed 2.55; VCN branch
-1.25; VCP branch 1.24; error pair tail 4.73; steal drive XL3 3.11; add XIP
-2 x 0.90. VDD carries 51.07 uA at tt, 47.74 at slow_cold and 53.12 at
+1.25; VCP branch 1.24; error pair tail 4.73; steal drive XL3 3.00; add XIP
+2 x 0.88. VDD carries 50.92 uA at tt, 47.67 at slow_cold and 52.91 at
 fast_hot, IBIAS included. The sum of the branches drawn from VDD (tail, loads,
 XQ, IBIAS, VBP feed, VCN and VCP branches, E1 and E2 loads, XL3 and XIP) is
-51.07 uA, equal to the measured 51.07 uA to the printed digits (the plan's
+50.92 uA, equal to the measured 50.92 uA to the printed digits (the plan's
 cross-check asks 10 %).
 
 The margins show where the headroom is thin: the error pair's tail XET keeps
-6 mV at slow_cold, the folding sinks 62 mV to 67 mV and the pfet loads
-96 mV to 99 mV; the pair halves keep 130 mV or more and the tail 222 mV or
+6 mV at slow_cold, the folding sinks 61 mV to 67 mV and the pfet loads
+96 mV to 99 mV; the pair halves keep 124 mV or more and the tail 220 mV or
 more.
 
 Cross-checks
@@ -503,33 +522,33 @@ At tt, from the runs above (``ota_op`` for the hand figures):
      - gm_A + 4 gm_B = 383.5 uS over 2 pi (2 pF + 113.7 fF of own output
        capacitance, the MIM across the resistor included); with the B path
        rolled off by the 128 MHz mirror pole
-     - 27.16 against 28.88; 28.26
-     - 6.3 %; 4.0 %
+     - 27.31 against 28.88; 28.26
+     - 5.7 %; 3.5 %
    * - dc_gain_db (ota_ac)
      - gm times the output resistance from the printed conductances:
        Rout = 3.57 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 4.33 uS
-       of pair and 6.53 uS of sinks, the pfet side and 12.98 MOhm of
+       of pair and 6.54 uS of sinks, the pfet side and 12.98 MOhm of
        averaging)
-     - 63.05 against 62.74
+     - 63.06 against 62.74
      - 0.3 dB
    * - loop_gain_db (ota_loop probe)
      - ota_ac's open-loop gain at 10 Hz
-     - 63.019 against 63.020
+     - 63.024 against 63.025
      - under 0.01 dB
    * - phase_margin_deg (ota_loop)
      - 90 deg less the folding pole (366 MHz: 149.2 uS on 64.8 fF), the pfet
        cascodes' source pole (120 MHz) and the mirror's pole and zero
        (128 MHz, zero at 5 times) at the estimated crossing
-     - 63.93 against 62.48
-     - 1.5 deg
+     - 63.84 against 62.48
+     - 1.4 deg
    * - psrr_db (ota_psrr)
      - ``ota_psrr_tran``: a 10 mV, 10 kHz VDD ripple in a transient, correlated
        over two periods, at samples 1 to 3
-     - 70.41, 70.27, 74.86 against 70.39, 70.22, 74.82
-     - 0.05 dB
+     - 67.73, 66.10, 78.65 against 67.70, 66.07, 78.61
+     - 0.04 dB
    * - supply_ua (ota_dc)
      - sum of the branch currents drawn from VDD
-     - 51.07 against 51.07
+     - 50.92 against 50.92
      - under 0.01 %
 
 The PSRR pair is from ``signoff sim signoff/sdm2.toml ota_psrr --schematic
@@ -554,9 +573,15 @@ tt (``signoff sim signoff/sdm2.toml ota_psrr --schematic --corner tt
 4. With the pair's body on ST: least 65.3 dB, mean 79.0 dB at tt, but least
    55.4 dB at slow_cold (56.9 dB extracted), where the tail had lost its
    headroom (see "Pair length").
-5. Pair units of 4/0.5 (this design): least 69.1 dB at tt, 63.8 dB at
-   slow_cold and 71.4 dB at fast_hot on the schematic; 70.2 dB, 64.1 dB and
-   72.6 dB extracted.
+5. Pair units of 4/0.5: least 69.1 dB at tt, 63.8 dB at slow_cold and
+   71.4 dB at fast_hot on the schematic; 70.2 dB, 64.1 dB and 72.6 dB
+   extracted.
+6. With the CMFB's steal chain in 2/2 units and the VS load (this design,
+   see "CMFB matching"): least 66.1 dB at tt, 60.2 dB at slow_cold and
+   68.5 dB at fast_hot on the schematic; 67.4 dB, 61.1 dB and 71.3 dB
+   extracted. The longer steal units lowered the common-mode rejection of
+   the supply at slow_cold (48.6 dB to 37.9 dB on the schematic), and the
+   differential least with it.
 
 Layout
 ------
@@ -688,8 +713,9 @@ The amplifier, ``ota_amp``, is the input pair and ten ``prims::bank`` cells
 (``cells/ota_amp.tcl``), one unit size each, stacked on the vertical axis from
 the top down: the VCP diode, the tail with the VBP diode, the top current
 sources, XQ with the VCN branch, the pfet cascodes, the nfet cascodes, the
-input pair, the sinks with the recycling diodes and steering devices, the
-CMFB loads, the error pair, the IBIAS mirror and the VCN diode. Every cell
+input pair, the sinks with the recycling diodes, the steal devices (2/2), the
+CMFB's add side (1/1) and steal side (2/2), the error pair with the VS load
+gates, the IBIAS mirror and the VCN diode. Every cell
 keeps its own ring and deep n-well, and the deep n-wells are 6.5 um apart.
 The pfet banks keep to two rows of 8 um fingers, because a three-row bank of
 32/4 units left 93 diffusion points past the 15 um of LU.3 in Magic's full
@@ -702,8 +728,8 @@ corner. ``ota`` places ``ota_sense`` 3 um to the right of ``ota_amp``, its
 string ends facing the right channel, whose outermost trunks are OUTN, VS and
 OUTP, and closes one p-tap ring round both. Every port is labelled on metal
 in both top cells. ``signoff run signoff/sdm2.toml`` passes DRC in both decks,
-LVS and extraction on ``ota_amp`` (65,627 um2) and ``ota`` (87,028 um2,
-277.9 by 312.6 um), and ``make check-rings`` passes both.
+LVS and extraction on ``ota_amp`` (72,619 um2) and ``ota`` (96,173 um2,
+278.2 by 345.8 um), and ``make check-rings`` passes both.
 
 Wiring capacitance at the nodes that matter, summed over every Cw element of
 the extracted ``ota`` by ``tclsh benches/wiring_cap.tcl
@@ -711,9 +737,12 @@ build/signoff/sdm2/netlists/ota.spice NODE ...``. Its total, 4803.42 fF for
 the drawn layout, equals the ``ota.wiring_fF`` figure of the same sign-off
 run. The three columns are the three layouts that the phase margin attempts
 below went through; twin is the coupling between the two nets of the row. Since the bank's
-straps stopped at their own side's buses (comparator step), and with the
-pair's 4/0.5 units, the total is 4688.63 fF; ST fell to 681.8 fF and no
-other node of the table moved by more than 1.5 fF (FP 87.4, DPX 104.7 fF).
+straps stopped at their own side's buses (comparator step), with the pair's
+4/0.5 units and with the steal devices in a bank of their own, the total is
+4735.11 fF: ST fell to 681.8 fF, FP and FN to 78.4 and 82.4 fF, DPX and DNX
+to 88.3 and 91.7 fF, DP and DN to 52.2 and 56.0 fF, and OUTP, OUTN, TP and
+TN are as drawn in attempt 2. The sink bank's gate buses are now DP and DN
+alone, side by side, with 7.3 fF between them.
 
 .. list-table::
    :header-rows: 1
@@ -770,10 +799,10 @@ the units' drain and source columns and buses, and 11 fF is to its own gate.
 After extraction
 ~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sdm2.toml`` on the drawn layout of this commit, with
-the pair's 4/0.5 units (8 cores, 11 min). With a layout, signoff runs every
-row on the extracted netlist only, so each schematic figure is from the
-Results table above. Each cell gives schematic / extracted.
+``signoff run signoff/sdm2.toml`` on the drawn layout of this commit
+(8 cores, 11 min). With a layout, signoff runs every row on the extracted
+netlist only, so each schematic figure is from the Results table above. Each
+cell gives schematic / extracted.
 
 .. list-table::
    :header-rows: 1
@@ -786,45 +815,45 @@ Results table above. Each cell gives schematic / extracted.
      - fast_hot
    * - loop_gain, dB
      - at least 50
-     - 63.02 / 63.10
-     - 63.61 / 63.78
-     - 61.28 / 61.30
+     - 63.02 / 63.11
+     - 63.60 / 63.78
+     - 61.23 / 61.25
    * - ugf, MHz
      - at least 20
-     - 27.16 / 27.25
-     - 28.52 / 29.63
-     - 24.72 / 23.71
+     - 27.31 / 27.72
+     - 28.71 / 30.18
+     - 24.73 / 23.77
    * - phase_margin, deg
      - at least 60
-     - 63.93 / 4.97
-     - 65.30 / 4.66
-     - 62.23 / 13.81
+     - 63.84 / 9.74
+     - 65.20 / 9.44
+     - 62.07 / 19.10
    * - output_cm, V
      - 0.58 to 0.62
-     - 0.6044 / 0.6041
-     - 0.5962 / 0.5955
-     - 0.6119 / 0.6118
+     - 0.6020 / 0.6017
+     - 0.5982 / 0.5976
+     - 0.6055 / 0.6054
    * - psrr, dB, 40 samples; psrr_corners at slow_cold and fast_hot
      - at least 60
-     - least 69.09 / 70.21, mean 78.36 / 80.35
-     - least 63.80 / 64.10, mean 73.31 / 76.05
-     - least 71.39 / 72.61, mean 81.40 / 82.11
+     - least 66.10 / 67.40, mean 81.63 / 77.62
+     - least 60.23 / 61.06, mean 75.50 / 71.52
+     - least 68.52 / 71.30, mean 83.57 / 81.55
    * - mismatch_cm, V, 40 samples; mismatch_cm_corners at slow_cold and
        fast_hot
      - 0.58 to 0.62
-     - 0.5869 to 0.6211 / 0.5846 to 0.6166, sigma 7.8 / 6.9 mV
-     - 0.5734 to 0.6151 / 0.5718 to 0.6095, sigma 9.3 / 8.2 mV: missed
-     - 0.5961 to 0.6279 / 0.5940 to 0.6240, sigma 7.4 / 6.5 mV: missed
+     - 0.5883 to 0.6132 / 0.5905 to 0.6129, sigma 5.8 / 4.5 mV
+     - 0.5820 to 0.6107 / 0.5847 to 0.6102, sigma 6.6 / 5.1 mV
+     - 0.5921 to 0.6163 / 0.5945 to 0.6164, sigma 5.6 / 4.4 mV
    * - ota_supply, uA
      - at most 57 at tt
-     - 51.07 / 51.10
+     - 50.92 / 50.95
      -
      -
    * - cm_shift, mV
      - at most 10
-     - 0.042 / 0.043
-     - 0.130 / 0.050
-     - 0.023 / 0.024
+     - 0.039 / 0.040
+     - 0.095 / 0.014
+     - 0.013 / 0.014
    * - cm_sense_gain, dB of fall
      - at most 3
      - under 0.001 / under 0.001
@@ -832,38 +861,40 @@ Results table above. Each cell gives schematic / extracted.
      - under 0.001 / under 0.001
    * - cm_phase_margin, deg
      - at least 45
-     - 71.89 / 51.75
-     - 72.46 / 54.14
-     - 76.16 / 57.19
+     - 72.03 / 60.67
+     - 71.57 / 60.32
+     - 78.61 / 68.95
    * - input_noise, uVrms (stretch)
      - at most 30
-     - 18.01 / 18.02
-     - 16.53 / 16.54
-     - 19.31 / 19.32
+     - 17.14 / 17.14
+     - 15.84 / 15.85
+     - 18.34 / 18.34
    * - output_swing, V per side (stretch)
      - at least 0.22
-     - 0.2507 / 0.2501
-     - 0.2521 / 0.2515
-     - 0.2495 / 0.2493
+     - 0.2514 / 0.2508
+     - 0.2506 / 0.2501
+     - 0.2478 / 0.2476
    * - cm_authority, uA (stretch)
      - at least 17
-     - 6.09 / 6.13
-     - 3.04 / 2.64
-     - 5.74 / 5.75
+     - 6.04 / 6.04
+     - 2.60 / 3.53
+     - 5.52 / 5.52
 
 The psrr and mismatch_cm samples at tt are the specification's rows; those at
 slow_cold and fast_hot are the rows ``psrr_corners`` and
-``mismatch_cm_corners``. In the extracted runs the least psrr is sample 38 at
-every corner, and the output common mode leaves its limits in 2 samples at
-slow_cold (least sample 9) and 5 at fast_hot (greatest sample 25).
+``mismatch_cm_corners``. In the extracted runs the least psrr is sample 10 at
+tt and slow_cold and sample 36 at fast_hot; the output common mode's least is
+sample 19 and its greatest sample 12 at every corner. The extracted netlist
+lists its devices in another order than the schematic, so a seed draws other
+values for each device, and the two columns differ sample by sample.
 
 With the extracted ``ota_sense`` alone and the schematic of ``ota_amp``
 the common-mode phase margin was 72.34, 71.87 and 74.68 deg with the earlier
-4/1 pair (see above), so most of its fall to 51.8 deg comes from the
+4/1 pair and CMFB (see above), so most of its fall to 60.3 deg comes from the
 extracted ``ota_amp``.
 
 The UGF row is met, but the phase margin is not: the extracted loop crosses
-at 27.26 MHz at tt, where the phase has fallen to -175.0 deg (with the
+at 27.73 MHz at tt, where the phase has fallen to -170.3 deg (with the
 earlier 4/1 pair, a gain peak of about 4 dB near 20 MHz carried the crossing
 out to 28.6 MHz, at -186 deg). The cause is the low-voltage diode of the recycling path. XDx and its cascode
 XKDx form a loop whose second-order response has a damping of about
@@ -898,7 +929,9 @@ on the extracted netlist (worst of tt and fast_hot) unless named otherwise:
 
 The pair's 4/0.5 units, taken for the psrr rows (see "Pair length"), raised
 the extracted margin to 4.97 deg at tt, 4.66 deg at slow_cold and 13.81 deg
-at fast_hot, the figures listed now.
+at fast_hot; the steal devices' own bank (see "CMFB matching") took 16 fF of
+wiring off DPX and raised it to 9.74 deg, 9.44 deg and 19.10 deg, the
+figures listed now.
 
 A fix needs the recycling path redesigned against the extracted DPX
 capacitance: more current in XKDx with the folding currents rebalanced, a
