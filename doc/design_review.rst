@@ -300,8 +300,9 @@ plan and the kit's files by reading and calculation.
        a recycling folded cascode rather than from tail current.
      - ``ota_ac`` on the schematic against the 22 MHz stretch row
        ``ugf_margin`` in ``signoff run signoff/sdm2.toml`` (doc/ota.rst).
-       After extraction ``ugf`` is 23.77 MHz at fast_hot, and
-       ``phase_margin`` is missed (9.44 deg at worst, design review
+       After extraction ``ugf`` is 23.77 MHz at fast_hot, and ``phase_margin``
+       is missed (9.44 deg at worst, with the feedback through ideal buffers,
+       which keep the input pair's capacitance off the outputs; design review
        B4 and ``sdm2:spec:phase_margin`` in ``signoff/pending``).
    * - 17
      - A native-pair CMFB is non-linear in weak inversion and short of drain
@@ -480,8 +481,11 @@ column come from the runs named there.
      - Measured at 91 fF on OUTP and 117 fF on FP in the first draft. The
        signal path's nets now run on trunks over the column that land on
        their buses, and the banks part twins with a quiet bus, which gives
-       72 fF on OUTP and 88 fF on FP. The recycling diode's foot DPX (106 fF)
-       is the node that the phase margin cannot bear (see the next row).
+       72 fF on OUTP and 88 fF on FP. The recycling diode's foot DPX (106 fF
+       then, 88 fF since the steal devices have a bank of their own) is the
+       node that the phase margin of ``ota_loop``, with the feedback through
+       ideal buffers, which keep the input pair's capacitance off the outputs,
+       cannot bear (9.44 deg at worst; see row 16).
      - ``benches/wiring_cap.tcl`` on the extracted ``ota`` (doc/ota.rst,
        Layout); ``phase_margin`` in ``signoff/pending``.
    * - B5

@@ -234,8 +234,14 @@ Results
 
 ``signoff sim signoff/sdm2.toml BENCH --schematic --corner C`` on this commit
 (kit models, 2 pF per output, IBIAS 2.5 uA), with ``--samples 40`` for the
-sampled rows. Signoff judges the extracted OTA only; its figures are under
-Layout, After extraction, beside these.
+sampled rows. Every figure is at 2 pF per output. With 1 pF per output the OTA
+oscillates in unity feedback, so it must not be used with less than 2 pF on
+each output. (A differential kick of 2 uA for 20 ns into the extracted OTA in
+unity feedback through the level shifts alone, in a scratch deck run by
+ngspice: at 2 pF per output it dies away at every corner; at 1 pF it grows to
+a steady oscillation of 0.06 V to 0.25 V peak to peak.) Signoff judges the
+extracted OTA only; its figures are under Layout, After extraction, beside
+these.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +265,8 @@ Layout, After extraction, beside these.
      - 28.71
      - 24.73
      - 24.73, fast_hot
-   * - phase_margin (ota_loop), deg
+   * - phase_margin (ota_loop), deg, with the feedback through ideal buffers,
+       which keep the input pair's capacitance off the outputs
      - at least 60
      - 63.84
      - 65.20
@@ -348,10 +355,11 @@ change the layout's banks as well as the schematic.
 
 **ff, 85 C, 1.14 V** (design review finding 4's crossing, ``signoff sim
 signoff/sdm2.toml ota_loop --schematic --corner fast_hot --at vdd=1.14``, and
-the same for ``ota_dc`` with ``--samples 40``, outside CI): loop gain
-59.93 dB, phase margin 62.19 deg, crossing at 24.38 MHz, output common mode
-0.6061 V, and 0.5928 V to 0.6169 V over the 40 samples; extracted (the same
-commands without ``--schematic``), 0.5952 V to 0.6170 V.
+the same for ``ota_dc`` with ``--samples 40``, outside CI): loop gain 59.93
+dB, phase margin 62.19 deg (with the feedback through ideal buffers, which
+keep the input pair's capacitance off the outputs), crossing at 24.38 MHz,
+output common mode 0.6061 V, and 0.5928 V to 0.6169 V over the 40 samples;
+extracted (the same commands without ``--schematic``), 0.5952 V to 0.6170 V.
 
 **Misses.** The CMFB's authority, the DC current per side that moves the
 output common mode by 50 mV, is 2.6 uA to 6.0 uA against the 17 uA that the
@@ -535,7 +543,8 @@ At tt, from the runs above (``ota_op`` for the hand figures):
      - ota_ac's open-loop gain at 10 Hz
      - 63.024 against 63.025
      - under 0.01 dB
-   * - phase_margin_deg (ota_loop)
+   * - phase_margin_deg (ota_loop), with the feedback through ideal buffers,
+       which keep the input pair's capacitance off the outputs
      - 90 deg less the folding pole (366 MHz: 149.2 uS on 64.8 fF), the pfet
        cascodes' source pole (120 MHz) and the mirror's pole and zero
        (128 MHz, zero at 5 times) at the estimated crossing
@@ -823,7 +832,8 @@ cell gives schematic / extracted.
      - 27.31 / 27.72
      - 28.71 / 30.18
      - 24.73 / 23.77
-   * - phase_margin, deg
+   * - phase_margin, deg, with the feedback through ideal buffers, which keep
+       the input pair's capacitance off the outputs
      - at least 60
      - 63.84 / 9.74
      - 65.20 / 9.44
@@ -893,10 +903,12 @@ the common-mode phase margin was 72.34, 71.87 and 74.68 deg with the earlier
 4/1 pair and CMFB (see above), so most of its fall to 60.3 deg comes from the
 extracted ``ota_amp``.
 
-The UGF row is met, but the phase margin is not: the extracted loop crosses
-at 27.73 MHz at tt, where the phase has fallen to -170.3 deg (with the
-earlier 4/1 pair, a gain peak of about 4 dB near 20 MHz carried the crossing
-out to 28.6 MHz, at -186 deg). The cause is the low-voltage diode of the recycling path. XDx and its cascode
+The UGF row is met, but the phase margin is not: the extracted loop, with the
+feedback through ideal buffers, which keep the input pair's capacitance off
+the outputs, crosses at 27.73 MHz at tt, where the phase has fallen to -170.3
+deg (with the earlier 4/1 pair, a gain peak of about 4 dB near 20 MHz carried
+the crossing out to 28.6 MHz, at -186 deg). The cause is the low-voltage
+diode of the recycling path. XDx and its cascode
 XKDx form a loop whose second-order response has a damping of about
 0.5 sqrt(gm_KD C_DP / (gm_D C_DPX)), about 0.27 on the schematic (gm_KD
 13.5 uS at 0.63 uA, gm_D 45 uS at 3.0 uA, from ``ota_op`` at tt). The layout
@@ -908,7 +920,11 @@ and taking DP's wiring out made it worse, as the formula says, and in the
 drawn layout's netlist the 33.6 fF from DPX to ST alone was worth 16 deg.
 
 Attempts on the phase margin, with ``signoff sim signoff/sdm2.toml ota_loop``
-on the extracted netlist (worst of tt and fast_hot) unless named otherwise:
+on the extracted netlist (worst of tt and fast_hot) unless named otherwise;
+every margin below is with the feedback through ideal buffers, which keep the
+input pair's capacitance off the outputs. With the inputs tied to the outputs
+through the level shifts alone, the same extracted OTA at 2 pF per output has
+a positive margin, and a kick dies away (the scratch deck under Results):
 
 1. Layout: the signal path's nets moved from the side channels to trunks over
    the column, with no run-outs. Phase margin -28.73 deg to -16.66 deg,
@@ -928,10 +944,11 @@ on the extracted netlist (worst of tt and fast_hot) unless named otherwise:
    layout, and the row stays in ``signoff/pending`` with its best figure.
 
 The pair's 4/0.5 units, taken for the psrr rows (see "Pair length"), raised
-the extracted margin to 4.97 deg at tt, 4.66 deg at slow_cold and 13.81 deg
-at fast_hot; the steal devices' own bank (see "CMFB matching") took 16 fF of
-wiring off DPX and raised it to 9.74 deg, 9.44 deg and 19.10 deg, the
-figures listed now.
+the extracted margin (with the feedback through ideal buffers, which keep the
+input pair's capacitance off the outputs) to 4.97 deg at tt, 4.66 deg at
+slow_cold and 13.81 deg at fast_hot; the steal devices' own bank (see "CMFB
+matching") took 16 fF of wiring off DPX and raised it to 9.74 deg, 9.44 deg
+and 19.10 deg, the figures listed now.
 
 A fix needs the recycling path redesigned against the extracted DPX
 capacitance: more current in XKDx with the folding currents rebalanced, a
