@@ -54,8 +54,8 @@ and over 60 dB only with the body on ST (see "PSRR over mismatch").
 
 **Pair length.** The pair's units are 0.5 um long, so that the pair's
 source-gate voltage leaves the tail its headroom at slow_cold, where the
-inputs sit at 0.30 V on a 1.14 V supply. ST sits at 0.849 V there and the
-tail keeps 222 mV of Vds - Vdsat (``ota_op``, below). With 1 um units ST sat
+inputs sit at 0.30 V on a 1.14 V supply. ST sits at 0.851 V there and the
+tail keeps 220 mV of Vds - Vdsat (``ota_op``, below). With 1 um units ST sat
 at 0.935 V and the tail kept 136 mV; its output conductance then turned VDD
 ripple into a common-mode current that the 1:4 mirrors carry to the outputs
 and mismatch makes differential, and ``psrr`` over the 40 samples at
@@ -103,7 +103,7 @@ that steals a little less than 8/6 and centres the common mode over the
 corners. The add side (XL1, XIP, XIN) keeps its 1/1 units. Two nfet gates of
 8/2 (XCV1, XCV2, drain and source at VSS) load VS: above the resistors' corner
 the sense capacitors and this load divide the common-mode signal, which brings
-the common-mode loop's crossing down to 3.2 MHz to 4.1 MHz and keeps its
+the common-mode loop's crossing down (see "Common-mode loop") and keeps its
 margin with the chain's larger gates on E2 and VC.
 
 **Common-mode loop.** ``ota_cmloop`` builds the OTA from its two parts and
@@ -113,11 +113,10 @@ and a partly cross-coupled error-pair load crossed unity near 1 MHz at
 fast_hot with a negative margin, where a closed-loop estimate from VCM to VS
 (tried first in ``ota_loop`` and removed) gave 72 deg to 109 deg: VCM also
 reaches VS through the error pair's gate capacitance, so that estimate is not
-the loop gain. With 103 fF across the resistors and diode loads the loop
-crosses once, at 6.7 MHz to 7.2 MHz, with 70 deg to 73 deg, on the schematic.
-Since ``ota_sense`` has a layout, ``ota_cmloop`` loads it extracted with the
-schematic of ``ota_amp``, and the loop crosses at 5.9 MHz to 6.4 MHz with
-71.9 deg to 74.7 deg (see Layout).
+the loop gain. With 103 fF across the resistors, diode loads and the VS load
+of "CMFB matching", the loop crosses once, at 3.2 MHz to 4.1 MHz with
+71.6 deg to 78.6 deg on the schematic, and at 3.1 MHz to 4.0 MHz with
+60.3 deg to 69.0 deg extracted (Results; Layout, After extraction).
 
 Devices
 -------
@@ -692,11 +691,11 @@ segments; the array itself is 37.6 by 36.7 um.
      - 60.49
      - to VSS 46.73 (the bottom plates over the shield)
 
-With a layout for ``ota_sense``, ``ota_cmloop`` (which builds the OTA from
-``ota_amp`` and ``ota_sense``) loads the extracted network, while ``ota_ac``,
-``ota_dc`` and the other benches still load the whole schematic of ``ota``.
-``signoff sim signoff/sdm2.toml ota_cmloop --corner C``, with and without
-``--schematic``:
+When ``ota_sense`` alone had a layout (with the earlier 4/1 pair and CMFB,
+before ``ota_amp`` was drawn), ``ota_cmloop`` (which builds the OTA from
+``ota_amp`` and ``ota_sense``) loaded the extracted network with the
+schematic of ``ota_amp``. ``signoff sim signoff/sdm2.toml ota_cmloop --corner
+C`` at that step, with and without ``--schematic``:
 
 .. list-table::
    :header-rows: 1
@@ -718,7 +717,7 @@ With a layout for ``ota_sense``, ``ota_cmloop`` (which builds the OTA from
 The extra load on VS lowers the common-mode unity-gain frequency by about
 11 % and adds about 2 deg of margin.
 
-The amplifier, ``ota_amp``, is the input pair and ten ``prims::bank`` cells
+The amplifier, ``ota_amp``, is the input pair and thirteen ``prims::bank`` cells
 (``cells/ota_amp.tcl``), one unit size each, stacked on the vertical axis from
 the top down: the VCP diode, the tail with the VBP diode, the top current
 sources, XQ with the VCN branch, the pfet cascodes, the nfet cascodes, the
