@@ -533,7 +533,7 @@ At tt, from the runs above (``ota_op`` for the hand figures):
      - 5.7 %; 3.5 %
    * - dc_gain_db (ota_ac)
      - gm times the output resistance from the printed conductances:
-       Rout = 3.57 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 4.33 uS
+       Rout = 3.57 MOhm (cascode 1.73 uS, gm 149.2 uS, folding node 4.34 uS
        of pair and 6.54 uS of sinks, the pfet side and 12.98 MOhm of
        averaging)
      - 63.06 against 62.74
@@ -897,10 +897,11 @@ sample 19 and its greatest sample 12 at every corner. The extracted netlist
 lists its devices in another order than the schematic, so a seed draws other
 values for each device, and the two columns differ sample by sample.
 
-With the extracted ``ota_sense`` alone and the schematic of ``ota_amp``
-the common-mode phase margin was 72.34, 71.87 and 74.68 deg with the earlier
-4/1 pair and CMFB (see above), so most of its fall to 60.3 deg comes from the
-extracted ``ota_amp``.
+The common-mode phase margin is 71.57 deg at worst on the schematic and
+60.32 deg extracted. With the earlier 4/1 pair and CMFB, the extracted
+``ota_sense`` alone on the schematic of ``ota_amp`` gave 72.34, 71.87 and
+74.68 deg (see above), so most of the fall then came from the extracted
+``ota_amp``; that split was not measured again for this design.
 
 The UGF row is met, but the phase margin is not: the extracted loop, with the
 feedback through ideal buffers, which keep the input pair's capacitance off
@@ -922,8 +923,9 @@ Attempts on the phase margin, with ``signoff sim signoff/sdm2.toml ota_loop``
 on the extracted netlist (worst of tt and fast_hot) unless named otherwise;
 every margin below is with the feedback through ideal buffers, which keep the
 input pair's capacitance off the outputs. With the inputs tied to the outputs
-through the level shifts alone, the same extracted OTA at 2 pF per output has
-a positive margin, and a kick dies away (the scratch deck under Results):
+through the level shifts alone, a kick into the extracted OTA at 2 pF per
+output dies away at every corner (the scratch deck under Results); no margin
+was measured in that loop:
 
 1. Layout: the signal path's nets moved from the side channels to trunks over
    the column, with no run-outs. Phase margin -28.73 deg to -16.66 deg,
